@@ -1,13 +1,15 @@
 # rumba-front build
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlist cosim sar-test test signoff clean
+.PHONY: all netlist cosim layout sar-test test signoff clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 netlist: $(NETLISTS)
 
@@ -17,6 +19,17 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(BUILD)/netlist/$* $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(BUILD)/netlist/$* $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $(BUILD)/netlist/$*/$*.spice > $@
+
+layout: $(foreach cell,$(LAYOUTS),$(BUILD)/layout/$(cell)/$(cell).gds)
+
+# draw each leaf in its own folder
+# Magic exits 0 after a script error, so the log is searched and the GDS must exist.
+.SECONDEXPANSION:
+$(BUILD)/layout/%.gds: layout/$$(notdir $$*).tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(notdir $*).tcl > magic.log 2>&1 < /dev/null
+	@! grep -n -i -E "^(error|.*: error)|can't read|invalid command" $(@D)/magic.log
+	@test -s $@ || { echo "layout: $@ was not written, see $(@D)/magic.log"; exit 1; }
 
 cosim: $(BUILD)/cosim/sar_cal.vvp
 
