@@ -16,7 +16,7 @@ Brf rf_drive 0 v = 0.02 * v(envelope) * sin(2 * 3.14159265 * 2.44e9 * time)
 .control
 set num_threads=1
 save v(supply) v(xip.en) v(done) v(rf_out) i(vsupply_rf) i(vsupply) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
-+ v(xip.xdut.half) v(xip.xdut.xana.xcore.d1) v(xip.xdut.xana.xcore.d1r) v(xip.xdut.xana.rep) v(xip.xdut.xana.ref)
++ v(xip.xdut.half) v(xip.xdut.xana.vb) v(xip.xdut.xana.xcore.d1) v(xip.xdut.xana.xcore.d1r) v(xip.xdut.xana.rep) v(xip.xdut.xana.ref)
 tran 0.5n 8.26u
 meas tran vdd_level find v(supply) at=10n
 let vdd = vdd_level
@@ -27,6 +27,10 @@ meas tran t_en when v(xip.en)=vth rise=last
 meas tran t_done when v(done)=vth rise=1
 let done_us = (t_done - t_en) * 1e6
 echo "done_us = $&done_us"
+
+* lowest vb during start-up and calibration
+meas tran vb_low min v(xip.xdut.xana.vb) from=$&t_en to=$&t_done
+echo "vb_min_v = $&vb_low"
 
 * final code
 let code = 0
