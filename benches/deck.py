@@ -9,6 +9,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
+# A co-simulation that lost its module runs on with the logic missing, and
+# ngspice only warns of it.
+LOGIC_MISSING = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator")
+
+# a run may take 30 minutes
+POLL_SECONDS = 2
+RUN_POLLS = 900
+
 
 def fail(message):
     print(message, flush=True)
@@ -17,17 +25,29 @@ def fail(message):
 
 def signoff_lines():
     """Models, corner and leaf cells as the sign-off command supplies them."""
-    return f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+    return f".include \"{os.environ['SIGNOFF_HEADER']}\"\n.include \"{os.environ['SIGNOFF_NETLIST']}\"\n"
 
 
 def expand(text, folder):
     """Fill in project and kit paths; ngspice does not expand them itself."""
-    vvp = ROOT / "build/cosim/sar_cal.vvp"
-    if "rumba_front_cal.spice" in text and not vvp.is_file():
-        fail(f"deck: {vvp} is missing, run make cosim")
-    logic_top = folder / "rumba_front_cal.spice"
-    logic_top.write_text((ROOT / "spice/rumba_front_cal.spice").read_text().replace("$ROOT", str(ROOT)))
-    text = text.replace('"$ROOT/spice/rumba_front_cal.spice"', f'"{logic_top}"')
+    if "rumba_front_cal.spice" in text:
+        vvp = ROOT / "build/cosim/sar_cal.vvp"
+        if not vvp.is_file():
+            fail(f"deck: {vvp} is missing, run make cosim")
+
+        # link the logic into the run folder
+        # ngspice lowers the case of sim_args, so the module is named by a path
+        # relative to the run folder, which ngspice runs in.
+        link = folder / "sar_cal.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(vvp)
+        logic = (ROOT / "spice/rumba_front_cal.spice").read_text()
+        logic = logic.replace('sim_args=["$ROOT/build/cosim/sar_cal.vvp"]', 'sim_args=["./sar_cal.vvp"]')
+        if "$ROOT" in logic:
+            fail("deck: rumba_front_cal.spice names a project path that the run folder cannot reach")
+        logic_top = folder / "rumba_front_cal.spice"
+        logic_top.write_text(logic)
+        text = text.replace('"$ROOT/spice/rumba_front_cal.spice"', f'"{logic_top}"')
     return text.replace("$PDK_ROOT", PDK_ROOT).replace("$ROOT", str(ROOT))
 
 
@@ -47,15 +67,29 @@ def run(path):
     """Run one deck and return its log, failing on any simulator error."""
     log = path.with_suffix(".log")
     with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=1800, check=False)
-        except subprocess.TimeoutExpired:
-            fail(f"deck: {path.name} timed out")
-    text = log.read_text()
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdin=subprocess.DEVNULL,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+
+        # watch the log while ngspice runs
+        # A co-simulation without its module can hang after the warning, so
+        # the run is stopped as soon as the warning appears.
+        for _ in range(RUN_POLLS):
+            try:
+                process.wait(timeout=POLL_SECONDS)
+                break
+            except subprocess.TimeoutExpired:
+                if LOGIC_MISSING.search(log.read_text(errors="replace")):
+                    break
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+            if not LOGIC_MISSING.search(log.read_text(errors="replace")):
+                fail(f"deck: {path.name} timed out")
+
+    text = log.read_text(errors="replace")
     problems = [line for line in text.splitlines()
-                if re.match(r"\s*(Error|.*failed!|.*aborted|doAnalyses)", line)]
-    if result.returncode != 0 or problems:
+                if re.match(r"\s*(Error|.*failed!|.*aborted|doAnalyses)", line) or LOGIC_MISSING.search(line)]
+    if process.returncode != 0 or problems:
         fail(f"deck: {path.name} failed: {problems[:3]}, see {log}")
     return text
 

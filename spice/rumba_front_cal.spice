@@ -30,8 +30,8 @@ Xbc clk_cmp_r vss vss vdd vdd clk_cmp sky130_fd_sc_hd__buf_2
 Xbd done_r vss vss vdd vdd done sky130_fd_sc_hd__buf_2
 .ends
 
-* The bridges switch at mid-rail of the typical supply; the kit buffers
-* restore full swing at the actual vdd of each corner.
-.model sar_cal_in adc_bridge in_low=0.9 in_high=0.9
-.model sar_cal_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9
+* bridges at the corner's supply
+* One threshold at mid-rail, so a slow edge gives the logic one transition.
+.model sar_cal_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}
+.model sar_cal_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2}
 .model sar_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_cal.vvp"]
