@@ -3,11 +3,13 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD := build
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlist cosim layout sar-test test signoff clean
+.PHONY: all netlist cosim layout sar-test test signoff crossings mismatch layout-png clean
 
 all: netlist cosim layout
 
@@ -30,6 +32,13 @@ $(BUILD)/layout/%.gds: layout/$$(notdir $$*).tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(notdir $*).tcl > magic.log 2>&1 < /dev/null
 	@! grep -n -i -E "^(error|.*: error)|can't read|invalid command" $(@D)/magic.log
 	@test -s $@ || { echo "layout: $@ was not written, see $(@D)/magic.log"; exit 1; }
+
+# render the committed layout pictures
+layout-png: layout
+	@mkdir -p doc/layout
+	for cell in $(LAYOUTS); do \
+	    klayout -zz -r layout/render.py -rd gds=$(BUILD)/layout/$$cell/$$cell.gds -rd png=doc/layout/$$cell.png || exit 1; \
+	done
 
 cosim: $(BUILD)/cosim/sar_cal.vvp
 
@@ -54,6 +63,20 @@ signoff: all
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
 	done
+
+# shortest benches at the crossings of the specification's ranges
+CROSSINGS := ss_cold_hv_low,ff_hot_lv_high,tt_hot_lv
+crossings: all
+	signoff sim crossings/crossings.toml cmp copy sp cal --corner $(CROSSINGS) --samples 0 | tee $(BUILD)/crossings.txt
+
+# long mismatch run of cal_mc at ss_cold
+MISMATCH_SAMPLES := 200
+mismatch: all
+	signoff sim signoff/rumba_front.toml cal_mc --corner ss_cold --samples $(MISMATCH_SAMPLES) | tee $(BUILD)/mismatch.txt
+	awk -F, '$$1 == "core_current_mismatch" { n++; sum += $$3; squares += $$3 * $$3; if ($$3 > worst) worst = $$3 } \
+	    END { mean = sum / n; printf "samples %d, worst %.3f %%, mean %.3f %%, standard deviation %.3f %%\n", \
+	    n, worst, mean, sqrt((squares - n * mean * mean) / (n - 1)) }' \
+	    $(BUILD)/signoff/rumba_front.sim.cal_mc/spec/values.csv | tee -a $(BUILD)/mismatch.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -2,6 +2,7 @@
 """cal bench: whole IP through calibration, then tone bursts."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -29,9 +30,28 @@ def fine_envelope():
     return "\n".join(lines) + "\n+ )"
 
 
+def cascodes():
+    """Instance names of M2 and M2r in lna_core as the netlist holds it, schematic or extracted."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text().replace("\n+", " ")
+    block = re.search(r"(?ims)^\.subckt\s+lna_core\s.*?^\.ends", text)
+    if not block:
+        deck.fail("cal: the netlist holds no lna_core")
+    found = {}
+    for line in block[0].lower().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] == "sky130_fd_pr__nfet_01v8" and words[2] == "vcas":
+            found.setdefault(words[1], words[0])
+    if not {"d2", "d2r"} <= found.keys():
+        deck.fail("cal: no cascode device on d2 and d2r in lna_core")
+    return found["d2"], found["d2r"]
+
+
 def simulate(folder, name, enable):
+    core, replica = cascodes()
     path = deck.compose("benches/cal.sp", folder, f"cal bench, {name}",
                         [(ENVELOPE, fine_envelope()), (ENABLE, enable)])
+    text = path.read_text().replace("xcore.xm2.", f"xcore.{core}.").replace("xcore.xm2r.", f"xcore.{replica}.")
+    path.write_text(text)
     path = path.rename(folder / f"{name}.sp")
     return deck.figures(deck.run(path))
 

@@ -17,6 +17,8 @@ Brf rf_drive 0 v = 0.02 * v(envelope) * sin(2 * 3.14159265 * 2.44e9 * time)
 set num_threads=1
 save v(supply) v(xip.en) v(done) v(rf_out) i(vsupply_rf) i(vsupply) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 + v(xip.xdut.half) v(xip.xdut.xana.vb) v(xip.xdut.xana.xcore.d1) v(xip.xdut.xana.xcore.d1r) v(xip.xdut.xana.rep) v(xip.xdut.xana.ref)
++ @m.xip.xdut.xana.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xip.xdut.xana.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xip.xdut.xana.xcore.xm2r.msky130_fd_pr__nfet_01v8[vds] @m.xip.xdut.xana.xcore.xm2r.msky130_fd_pr__nfet_01v8[vdsat]
 tran 0.5n 8.26u
 meas tran vdd_level find v(supply) at=10n
 let vdd = vdd_level
@@ -77,6 +79,16 @@ meas tran vrep avg v(xip.xdut.xana.rep) from=$&t_from to=$&t_to
 meas tran vref avg v(xip.xdut.xana.ref) from=$&t_from to=$&t_to
 echo "m1_drain_v = $&vd1"
 echo "m1r_drain_v = $&vd1r"
+
+* cascode headroom, Vds - Vdsat of M2 and M2r
+meas tran m2_vds avg @m.xip.xdut.xana.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] from=$&t_from to=$&t_to
+meas tran m2_vdsat avg @m.xip.xdut.xana.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat] from=$&t_from to=$&t_to
+meas tran m2r_vds avg @m.xip.xdut.xana.xcore.xm2r.msky130_fd_pr__nfet_01v8[vds] from=$&t_from to=$&t_to
+meas tran m2r_vdsat avg @m.xip.xdut.xana.xcore.xm2r.msky130_fd_pr__nfet_01v8[vdsat] from=$&t_from to=$&t_to
+let m2_headroom = m2_vds - m2_vdsat
+let m2r_headroom = m2r_vds - m2r_vdsat
+echo "m2_headroom_v = $&m2_headroom"
+echo "m2r_headroom_v = $&m2r_headroom"
 
 * power after calibration
 meas tran supply_after avg i(vsupply) from=$&t_from to=$&t_to
