@@ -28,10 +28,12 @@ XRcas vdd vcas vss sky130_fd_pr__res_high_po w=0.69 l=1.8
 XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1
 
 * drain inductor, Q = 8
-Xld core_feed d2 inductor_q l=5.7n q=8 fsr=14g w=6
+Xld core_feed d2 inductor_q l=5.0n q=8 fsr=14g w=6
 
-* output series capacitor, 0.62 pF
-XCout d2 rf_out sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6 mf=1
+* output series capacitor, 0.80 pF
+* Ld and Cout present about 140 ohm at the drain. The drain swing, not the
+* gate, limits IIP3, so a higher drain resistance would cost linearity.
+XCout d2 rf_out sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1
 
 * calibration loads, comparator and bias
 Xloads vdd vdd_rf rep ref core_feed vss cal_loads
