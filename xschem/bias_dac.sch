@@ -11,17 +11,18 @@ T {input cascode, same as MNCC} -260 -355 0 0 0.15 0.15 {}
 T {input, 50 uA} -260 -215 0 0 0.15 0.15 {}
 T {copy cascode} 40 -355 0 0 0.15 0.15 {}
 T {copy, 50 uA to icopy} 40 -215 0 0 0.15 0.15 {}
-T {4 units, 10 uA} 340 -355 0 0 0.15 0.15 {}
+T {4 unit instances, 10 uA} 340 -355 0 0 0.15 0.15 {}
 T {vc diode, long and narrow: mirror drains near 0.35 V, 0.1 V over Vdsat at every corner} 340 -215 0 0 0.15 0.15 {}
 T {DAC feed, 50 uA into MPD} 640 -215 0 0 0.15 0.15 {}
-T {PMOS diode, 20 units} 640 -355 0 0 0.15 0.15 {}
+T {PMOS diode, 20 unit instances} 640 -355 0 0 0.15 0.15 {}
 T {enable: en low pulls iref and pg to the rails, so the DAC, vc and the copy carry no current} -300 -100 0 0 0.2 0.2 {}
 T {sinks iref while off} 140 45 0 0 0.15 0.15 {}
 T {parks pg at vdd} 340 45 0 0 0.15 0.15 {}
 T {PMOS unit: W = 5, L = 2, 2.5 uA, Vdsat near 0.15 V so it stays saturated with vb at 0.95 V and vdd at 1.62 V} -300 200 0 0 0.2 0.2 {}
+T {every unit is its own instance (vector name), so each draws its own mismatch} -300 175 0 0 0.2 0.2 {}
 T {switch pairs are low-Vt PMOS, L = 0.35: a regular PMOS needs Vsg near 1.1 V at ss cold and would push the unit drains to 1.2 V} -300 225 0 0 0.2 0.2 {}
 T {switch W grows with the weight from 8 units on, so the drop at 80 uA stays near 0.13 V} -300 250 0 0 0.2 0.2 {}
-T {fixed base, 68 units, 170 uA} -260 385 0 0 0.15 0.15 {}
+T {fixed base, 68 unit instances, 170 uA} -260 385 0 0 0.15 0.15 {}
 T {weight 1, 1 units} -60 385 0 0 0.15 0.15 {}
 T {to vb} -60 605 0 0 0.15 0.15 {}
 T {to dump} 70 605 0 0 0.15 0.15 {}
@@ -46,11 +47,13 @@ T {to dump} 1870 605 0 0 0.15 0.15 {}
 T {MB at the core current density, 25 uA/um} 2300 200 0 0 0.2 0.2 {}
 T {no capacitor on vb: the DAC drives a diode with no loop, so there is nothing to stabilise} 2300 225 0 0 0.2 0.2 {}
 T {250 uA at code 32} 2340 385 0 0 0.15 0.15 {}
-T {estimated wire loads} 2300 560 0 0 0.3 0.3 {}
-T {pg along the array} 2340 705 0 0 0.15 0.15 {}
-T {vb along the array} 2540 705 0 0 0.15 0.15 {}
-T {icopy to the comparator} 2740 705 0 0 0.15 0.15 {}
-T {iref from the pad} 2940 705 0 0 0.15 0.15 {}
+T {vb start-up hold} 2300 -560 0 0 0.3 0.3 {}
+T {vb stays clamped until the array carries current, because pg falling past the array's gate-drain capacitance would pull a floating vb below vss} 2300 -530 0 0 0.2 0.2 {}
+T {detector, one more unit on pg, 2.5 uA once the mirror is on} 2340 -355 0 0 0.15 0.15 {}
+T {sink, gate on iref, W/L a hundredth of MNI: 0.3 to 0.45 uA over the corners, so det rises only once the units carry current} 2340 -215 0 0 0.15 0.15 {}
+T {clears det while en is low, when iref and the sink are off} 2640 -215 0 0 0.15 0.15 {}
+T {hold = not det} 2940 -355 0 0 0.15 0.15 {}
+T {vb clamp, W = 1 as in enable_sw before: vb stays above -30 mV while pg falls at every corner} 3240 -215 0 0 0.15 0.15 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -320 0 0 {name=p3 lab=iref}
@@ -84,7 +87,7 @@ C {lab_pin.sym} 120 -290 2 0 {name=l13 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 80 -260 0 0 {name=l14 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 120 -230 2 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 -260 2 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPVC W=5 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPVC[3:0] W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -430 2 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -400 0 0 {name=l18 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 420 -370 2 0 {name=l19 sig_type=std_logic lab=vc}
@@ -99,7 +102,7 @@ C {lab_pin.sym} 720 -290 2 0 {name=l25 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 680 -260 0 0 {name=l26 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 720 -230 2 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 -260 2 0 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MPD W=5 L=2 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MPD[19:0] W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -430 2 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 -400 0 0 {name=l30 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 720 -370 2 0 {name=l31 sig_type=std_logic lab=pg}
@@ -134,7 +137,7 @@ C {lab_pin.sym} 420 -30 2 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l54 sig_type=std_logic lab=en_p}
 C {lab_pin.sym} 420 30 2 0 {name=l55 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 420 0 2 0 {name=l56 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -200 340 0 0 {name=MPB W=5 L=2 nf=1 mult=68 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 340 0 0 {name=MPB[67:0] W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 310 2 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -220 340 0 0 {name=l58 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -180 370 2 0 {name=l59 sig_type=std_logic lab=vb}
@@ -174,7 +177,7 @@ C {lab_pin.sym} 150 750 2 0 {name=l85 sig_type=std_logic lab=code0_p}
 C {lab_pin.sym} 110 780 0 0 {name=l86 sig_type=std_logic lab=code0_n}
 C {lab_pin.sym} 150 810 2 0 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 150 780 2 0 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 340 0 0 {name=MPU1 W=5 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 340 0 0 {name=MPU1[1:0] W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 310 2 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 340 0 0 {name=l90 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 320 370 2 0 {name=l91 sig_type=std_logic lab=x1}
@@ -209,7 +212,7 @@ C {lab_pin.sym} 450 750 2 0 {name=l113 sig_type=std_logic lab=code1_p}
 C {lab_pin.sym} 410 780 0 0 {name=l114 sig_type=std_logic lab=code1_n}
 C {lab_pin.sym} 450 810 2 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 450 780 2 0 {name=l116 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 340 0 0 {name=MPU2 W=5 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 340 0 0 {name=MPU2[3:0] W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 310 2 0 {name=l117 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 340 0 0 {name=l118 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 620 370 2 0 {name=l119 sig_type=std_logic lab=x2}
@@ -244,7 +247,7 @@ C {lab_pin.sym} 750 750 2 0 {name=l141 sig_type=std_logic lab=code2_p}
 C {lab_pin.sym} 710 780 0 0 {name=l142 sig_type=std_logic lab=code2_n}
 C {lab_pin.sym} 750 810 2 0 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 750 780 2 0 {name=l144 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 340 0 0 {name=MPU3 W=5 L=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 340 0 0 {name=MPU3[7:0] W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 310 2 0 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 340 0 0 {name=l146 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 920 370 2 0 {name=l147 sig_type=std_logic lab=x3}
@@ -279,7 +282,7 @@ C {lab_pin.sym} 1050 750 2 0 {name=l169 sig_type=std_logic lab=code3_p}
 C {lab_pin.sym} 1010 780 0 0 {name=l170 sig_type=std_logic lab=code3_n}
 C {lab_pin.sym} 1050 810 2 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1050 780 2 0 {name=l172 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 340 0 0 {name=MPU4 W=5 L=2 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 340 0 0 {name=MPU4[15:0] W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 310 2 0 {name=l173 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 340 0 0 {name=l174 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1220 370 2 0 {name=l175 sig_type=std_logic lab=x4}
@@ -314,7 +317,7 @@ C {lab_pin.sym} 1350 750 2 0 {name=l197 sig_type=std_logic lab=code4_p}
 C {lab_pin.sym} 1310 780 0 0 {name=l198 sig_type=std_logic lab=code4_n}
 C {lab_pin.sym} 1350 810 2 0 {name=l199 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1350 780 2 0 {name=l200 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 340 0 0 {name=MPU5 W=5 L=2 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 340 0 0 {name=MPU5[31:0] W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 310 2 0 {name=l201 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 340 0 0 {name=l202 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1520 370 2 0 {name=l203 sig_type=std_logic lab=x5}
@@ -394,15 +397,33 @@ C {lab_pin.sym} 2420 310 2 0 {name=l261 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 2380 340 0 0 {name=l262 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 2420 370 2 0 {name=l263 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 340 2 0 {name=l264 sig_type=std_logic lab=vss}
-C {capa.sym} 2400 660 0 0 {name=C1 m=1 value=60f}
-C {lab_pin.sym} 2400 630 2 0 {name=l265 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 2400 690 2 0 {name=l266 sig_type=std_logic lab=vdd}
-C {capa.sym} 2600 660 0 0 {name=C2 m=1 value=40f}
-C {lab_pin.sym} 2600 630 2 0 {name=l267 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 2600 690 2 0 {name=l268 sig_type=std_logic lab=vss}
-C {capa.sym} 2800 660 0 0 {name=C3 m=1 value=30f}
-C {lab_pin.sym} 2800 630 2 0 {name=l269 sig_type=std_logic lab=icopy}
-C {lab_pin.sym} 2800 690 2 0 {name=l270 sig_type=std_logic lab=vss}
-C {capa.sym} 3000 660 0 0 {name=C4 m=1 value=20f}
-C {lab_pin.sym} 3000 630 2 0 {name=l271 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 3000 690 2 0 {name=l272 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=MPDT W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -430 2 0 {name=l273 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 -400 0 0 {name=l274 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 2420 -370 2 0 {name=l275 sig_type=std_logic lab=det}
+C {lab_pin.sym} 2420 -400 2 0 {name=l276 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -260 0 0 {name=MNDT W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -290 2 0 {name=l277 sig_type=std_logic lab=det}
+C {lab_pin.sym} 2380 -260 0 0 {name=l278 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2420 -230 2 0 {name=l279 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 -260 2 0 {name=l280 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -260 0 0 {name=MNDR W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -290 2 0 {name=l281 sig_type=std_logic lab=det}
+C {lab_pin.sym} 2680 -260 0 0 {name=l282 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 2720 -230 2 0 {name=l283 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 -260 2 0 {name=l284 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -400 0 0 {name=XIHP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -430 2 0 {name=l285 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 -400 0 0 {name=l286 sig_type=std_logic lab=det}
+C {lab_pin.sym} 3020 -370 2 0 {name=l287 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 3020 -400 2 0 {name=l288 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -320 0 0 {name=XIHN W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -350 2 0 {name=l289 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2980 -320 0 0 {name=l290 sig_type=std_logic lab=det}
+C {lab_pin.sym} 3020 -290 2 0 {name=l291 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 -320 2 0 {name=l292 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -260 0 0 {name=MNCV W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 -290 2 0 {name=l293 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 3280 -260 0 0 {name=l294 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 3320 -230 2 0 {name=l295 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3320 -260 2 0 {name=l296 sig_type=std_logic lab=vss}

@@ -4,8 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {clamps for en low} -300 -560 0 0 0.3 0.3 {}
-T {vb clamp, the DAC is already off} 40 -355 0 0 0.15 0.15 {}
+T {gate clamp for en low} -300 -560 0 0 0.3 0.3 {}
 T {gate clamp, minimum width for a small junction on the RF node, tau near 30 ns into 10 pF} 340 -355 0 0 0.15 0.15 {}
 T {Rb bypass for fast high} -300 -160 0 0 0.3 0.3 {}
 T {low-Vt PMOS: with vb at 0.95 V and vdd at 1.62 V a regular NMOS or PMOS would be off} -300 -130 0 0 0.2 0.2 {}
@@ -29,11 +28,6 @@ C {lab_pin.sym} -180 -350 2 0 {name=l5 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} -220 -320 0 0 {name=l6 sig_type=std_logic lab=en}
 C {lab_pin.sym} -180 -290 2 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 -320 2 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=MNCV W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 -430 2 0 {name=l9 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 80 -400 0 0 {name=l10 sig_type=std_logic lab=en_n}
-C {lab_pin.sym} 120 -370 2 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 -400 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MNCG W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -430 2 0 {name=l13 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 380 -400 0 0 {name=l14 sig_type=std_logic lab=en_n}
