@@ -10,8 +10,14 @@ T {M2 as wide as M1, so Vgs2 stays low and the cascode keeps 0.15 V over its kne
 T {replica M1r and M2r at 1:4} 660 -340 0 0 0.3 0.3 {}
 T {W = 50 um in 10 fingers of 5 um, same finger as the core for the common-centroid array} 660 -300 0 0 0.2 0.2 {}
 T {50 um keeps the replica Vth term near 1.4 % at 3 sigma budget} 660 -270 0 0 0.2 0.2 {}
-T {end dummies, one 5 um finger pair on each side of the array} 1260 -340 0 0 0.3 0.3 {}
-T {estimated wire loads} 60 260 0 0 0.3 0.3 {}
+T {end dummies, all terminals vss} 1260 -340 0 0 0.3 0.3 {}
+T {one 5 um finger at each end of each row of the array: MD1 the left pair, MD2 the right pair} 1260 -300 0 0 0.2 0.2 {}
+T {input device: 200 um for 5 mA at gm/Id near 10} 300 120 0 0 0.2 0.2 {}
+T {cascode: as wide as M1, low Vgs2} 300 -80 0 0 0.2 0.2 {}
+T {replica input: 50 um, 1:4 of M1} 900 120 0 0 0.2 0.2 {}
+T {replica cascode: 50 um, 1:4 of M2} 900 -80 0 0 0.2 0.2 {}
+T {row 2 end fingers} 1400 -80 0 0 0.2 0.2 {}
+T {row 1 end fingers} 1400 120 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=d2}
 C {iopin.sym} -300 -160 0 0 {name=p2 lab=g1}
 C {iopin.sym} -300 -120 0 0 {name=p3 lab=s1}
@@ -50,23 +56,3 @@ C {lab_pin.sym} 1320 50 2 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 80 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 110 2 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 80 2 0 {name=l24 sig_type=std_logic lab=vss}
-C {capa.sym} 100 360 0 0 {name=C1 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 330 2 0 {name=l25 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 100 390 2 0 {name=l26 sig_type=std_logic lab=vss}
-T {gate feed across the array} 130 350 0 0 0.2 0.2 {}
-C {capa.sym} 400 360 0 0 {name=C2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 330 2 0 {name=l27 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 400 390 2 0 {name=l28 sig_type=std_logic lab=vss}
-T {source strap to Ls} 430 350 0 0 0.2 0.2 {}
-C {capa.sym} 700 360 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 330 2 0 {name=l29 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 700 390 2 0 {name=l30 sig_type=std_logic lab=vss}
-T {shared M1 and M2 diffusion} 730 350 0 0 0.2 0.2 {}
-C {capa.sym} 1000 360 0 0 {name=C4 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 330 2 0 {name=l31 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1000 390 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {drain strap to Ld and the output} 1030 350 0 0 0.2 0.2 {}
-C {capa.sym} 1300 360 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1300 330 2 0 {name=l33 sig_type=std_logic lab=d2r}
-C {lab_pin.sym} 1300 390 2 0 {name=l34 sig_type=std_logic lab=vss}
-T {replica drain to cal_loads} 1330 350 0 0 0.2 0.2 {}
