@@ -23,15 +23,15 @@ GROUPS = [
     ("lg_loss", r"r\.xboard\.rlg"),
     ("ls_loss", r"r\.xdut\.xls\."),
     ("rb", r"r\.xdut\.xrb\."),
-    ("m1_gate", M1 + r"(rg|igs|igd|igb)$"),
+    ("m1_gate", r"r\.xdut\.xrg1\.|" + M1 + r"(rg|igs|igd|igb)$"),
     ("m1_channel", M1 + r"id$"),
     ("m1_flicker", M1 + r"1overf$"),
     ("m1_source_drain", M1 + r"(rs|rd)$"),
     ("m1_body", M1 + r"rb\w+$"),
-    ("m2_cascode", r"m\.xdut\.xcore\.xm2\."),
+    ("m2_cascode", r"m\.xdut\.xcore\.xm2\.|r\.xdut\.xrg2\."),
     ("output_side", r"r\.(xdut\.xld\.|xdut\.xloads\.xrd\d+\.|xdut\.rfeed|xbond_rf\.)"),
 ]
-REQUIRED = ("source", "lg_loss", "ls_loss", "rb", "m1_channel", "m2_cascode")
+REQUIRED = ("source", "lg_loss", "ls_loss", "rb", "m1_gate", "m1_channel", "m2_cascode")
 
 # operating point of the core for the hand calculation
 DEVICES = {"m1": "m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8", "m2": "m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8"}

@@ -20,8 +20,15 @@ Cdc_bottom rf_in vss 60f
 * gate bias resistor, about 30 kohm
 XRb vb gate vss sky130_fd_pr__res_high_po w=0.69 l=63
 
+* gate resistance of the drawn M1 and M2
+* The kit's transistor card has no gate resistance, so each gate gets it here.
+* Both are 40 fingers of 5 um contacted at both ends: 48.2 x 5 / (12 x 0.15 x 40)
+* = 3.35 ohm in the poly, 1.9 ohm in 80 poly contacts and about 0.5 ohm of feed.
+XRg1 g1 gate sky130_fd_pr__res_generic_po w=10 l=1.2
+XRg2 g2 vcas sky130_fd_pr__res_generic_po w=10 l=1.2
+
 * core and replica
-Xcore d2 gate s1 rep vb s1r vcas vss lna_core
+Xcore d2 g1 s1 rep vb s1r g2 vss lna_core
 
 * cascode gate from vdd behind 1 kohm with its own MIM
 XRcas vdd vcas vss sky130_fd_pr__res_high_po w=0.69 l=1.8
@@ -29,6 +36,13 @@ XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1
 
 * drain inductor, Q = 8
 Xld core_feed d2 inductor_q l=5.0n q=8 fsr=14g w=6
+
+* drain damping above the band, 96 ohm and 150 fF
+* The drawn M2 couples its drain to its source by 35 fF, which gives d2 a
+* negative conductance above 10 GHz. The RC shunt outweighs it there and
+* costs about 0.8 dB of S21 in the band.
+XRst d2 damp sky130_fd_pr__res_generic_po w=1 l=2.1
+XCst damp vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 mf=1
 
 * output series capacitor, 0.80 pF
 * Ld and Cout present about 140 ohm at the drain. The drain swing, not the
