@@ -50,7 +50,7 @@ T {250 uA at code 32} 2340 385 0 0 0.15 0.15 {}
 T {vb start-up hold} 2300 -560 0 0 0.3 0.3 {}
 T {vb stays clamped until the array carries current, because pg falling past the array's gate-drain capacitance would pull a floating vb below vss} 2300 -530 0 0 0.2 0.2 {}
 T {detector, one more unit on pg, 2.5 uA once the mirror is on} 2340 -355 0 0 0.15 0.15 {}
-T {sink, gate on iref, W/L a hundredth of MNI: 0.3 to 0.45 uA over the corners, so det rises only once the units carry current} 2340 -215 0 0 0.15 0.15 {}
+T {sink, gate on iref, W/L a hundredth of MNI: 0.33 to 0.47 uA over the corners, so det rises only once the units carry current} 2340 -215 0 0 0.15 0.15 {}
 T {clears det while en is low, when iref and the sink are off} 2640 -215 0 0 0.15 0.15 {}
 T {hold = not det} 2940 -355 0 0 0.15 0.15 {}
 T {vb clamp, W = 1 as in enable_sw before: vb stays above -30 mV while pg falls at every corner} 3240 -215 0 0 0.15 0.15 {}
