@@ -66,13 +66,14 @@ signoff: all
 
 # shortest benches at the crossings of the specification's ranges
 CROSSINGS := ss_cold_hv_low,ff_hot_lv_high,tt_hot_lv
+JOBS ?= $(shell nproc)
 crossings: all
-	signoff sim crossings/crossings.toml cmp copy sp cal --corner $(CROSSINGS) --samples 0 | tee $(BUILD)/crossings.txt
+	signoff sim crossings/crossings.toml cmp copy sp cal -j $(JOBS) --corner $(CROSSINGS) --samples 0 | tee $(BUILD)/crossings.txt
 
 # long mismatch run of cal_mc at ss_cold
 MISMATCH_SAMPLES := 200
 mismatch: all
-	signoff sim signoff/rumba_front.toml cal_mc --corner ss_cold --samples $(MISMATCH_SAMPLES) | tee $(BUILD)/mismatch.txt
+	signoff sim signoff/rumba_front.toml cal_mc -j $(JOBS) --corner ss_cold --samples $(MISMATCH_SAMPLES) | tee $(BUILD)/mismatch.txt
 	awk -F, '$$1 == "core_current_mismatch" { n++; sum += $$3; squares += $$3 * $$3; if ($$3 > worst) worst = $$3 } \
 	    END { mean = sum / n; printf "samples %d, worst %.3f %%, mean %.3f %%, standard deviation %.3f %%\n", \
 	    n, worst, mean, sqrt((squares - n * mean * mean) / (n - 1)) }' \

@@ -101,7 +101,7 @@ Lg loss
    The loss resistor is in series with the source, so its share is R_Lg / RS = 3.87 / 50 = 0.0774, or 0.0801 at 290 K.
 
 Gate resistance
-   The kit's nfet_01v8 model has rgatemod = 0, so it contains no gate resistance. For the drawn device you estimate it from the kit's poly sheet resistance (48.2 ohm/sq). Forty fingers of 5 um, each contacted at both ends, give Rg = 48.2 x 5 / (12 x 0.15 x 40) = 3.35 ohm before the contacts. Rg is in series with the intrinsic gate, so its share is Rg / R_th = 0.027, or 0.028 at 290 K.
+   The kit's nfet_01v8 model has rgatemod = 0, so it contains no gate resistance. For the drawn device you take it from the kit's poly sheet resistance (48.2 ohm/sq). Forty fingers of 5 um, each contacted at both ends, give Rg = 48.2 x 5 / (12 x 0.15 x 40) = 3.35 ohm in the poly. The 80 poly contacts of the drawn M1 add 1.9 ohm and the feed about 0.5 ohm, so Rg is about 5.75 ohm. Rg is in series with the intrinsic gate, so its share is Rg / R_th = 0.046, or 0.048 at 290 K. The hand sums below were made for the poly alone (3.35 ohm, 0.028 at 290 K).
 
 Ls loss
    A noise voltage at the source of M1 reaches the channel through Cgs, while the gate is held towards ground by Cp. The share is
@@ -221,7 +221,7 @@ Where hand and simulation disagree
 ----------------------------------
 
 Gate resistance
-   The simulation has none, because the kit model sets rgatemod = 0. The hand value of 0.028 applies to the drawn device only and is larger than the 0.02 that the budget allows. Until lna_core is drawn and its gate resistance is extracted or added, every simulated NF of this design is low by about 0.1 dB.
+   The figures of this table come from the first schematic, which had no gate resistance, so the simulated share is 0. The section on the drawn core below gives the share with the drawn gate resistance in place.
 
 Gate node real part, resonance and bandwidth
    The hand model treats Cgd of M1 as a Miller shunt at the gate. In the circuit Cgd returns to d1, whose voltage follows the drain current of M1 and not the gate voltage, so part of the Cgd current is in phase with the gate voltage and adds resistance. Solved node by node with Cgd returned to d1, the same small-signal model gives a gate node of 83 - j220 ohm, close to the simulated 78.1 - j214.9 ohm. The low hand resistance (31.3 against 35.5 ohm at resonance) is what narrows the hand bandwidth. The bandwidth equation above, fed with the simulated R = 35.5 ohm and Q_in = 1.69, gives 397 MHz against the 405 MHz read from the sweep. Note that in both hand and simulation the gate node makes less resistance than the 116 ohm that the pad L-section asks for, so the input resistance at resonance is 35.5 ohm and not 50 ohm. The resonance sits at 2.378 GHz, below the band, and S11 stays below -13.5 dB across the band.
@@ -238,11 +238,59 @@ Flicker and body noise
 Cascode and output side
    Without the Cgd path the cascode share would be 0.0022, nearly nine times below the simulation. With it the hand value is 0.0145 against 0.0189, of which 0.0021 is flicker. The nodal solution gives 0.0134 without flicker. An AC run of the noise deck with a 1 A test current across M2 (run outside the bench) put 3.85 V on the gate and 15.5 V on rf_out, which confirms the path. The same kind of run with the test current into the drain of M2 gave 69.6 V on rf_out, so the circuit delivers 0.066 A to the drain of M2 per volt of source EMF, against 0.076 A in the hand model. Every output-side share scales with the inverse square of that current, which raises the hand value of 0.0055 to 0.0072 against the simulated 0.0078.
 
+The drawn core
+--------------
+
+The hand calculation and the table above belong to the first schematic of the input, with Ld = 5.7 nH and no gate resistance. Since then Ld has become 5.0 nH with a 0.80 pF Cout for linearity, lna_core has been drawn, and rumba_front places a kit poly resistor (res_generic_po, 5.75 ohm at typical) in series with the gate of M1 and with the gate of M2, sized from the drawn fingers and contacts. The input side is otherwise unchanged.
+
+The noise terms of the kit's nfet_01v8 card are these. It carries the channel thermal noise in the holistic form (tnoimod = 1), which returns part of the channel noise to the gate with its correlation, the flicker noise (fnoimod = 1), the thermal noise of the body resistance network (rbodymod = 1) and of the source and drain resistances. It leaves out the gate resistance (rgatemod = 0), which the poly resistors above stand in for, the non-quasi-static channel (trnqsmod = 0, acnqsmod = 0), and the shot noise of gate tunnelling currents (igcmod = 0, igbmod = 0). The .sp analysis also passes no flicker noise into its noise figure.
+
+``signoff sim signoff/rumba_front.toml input_terms --corner tt --schematic`` on this revision (code 39) gives the shares below. The bench names the schematic devices, so it runs on the schematic leaves, which no longer carry estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share at 290 K
+     - First schematic
+     - This revision
+   * - Lg loss
+     - 0.0801
+     - 0.0801
+   * - Gate resistance of M1
+     - 0
+     - 0.0461
+   * - Ls loss
+     - 0.0065
+     - 0.0072
+   * - Rb
+     - 0.0177
+     - 0.0176
+   * - M1 channel, flicker, source and drain, body
+     - 0.0947
+     - 0.0948
+   * - M2 cascode and its gate resistance
+     - 0.0189
+     - 0.0211
+   * - Ld loss and core feed
+     - 0.0078
+     - 0.0094
+   * - Everything else
+     - 0.0006
+     - 0.0034
+   * - F - 1
+     - 0.226
+     - 0.280
+   * - NF
+     - 0.886 dB
+     - 1.071 dB
+
+The gate resistance of M1 now costs 0.046 of F - 1, close to the hand value of 0.048 for 5.75 ohm. With the extracted lna_core and bias_dac the sp bench reads 1.077 dB at tt (run B of the README), against the specification's 4.0 dB and the stretch figure of 3.0 dB.
+
 Running the bench
 -----------------
 
 You rerun every simulated figure of this page with::
 
-   signoff sim signoff/rumba_front.toml input_terms --corner tt
+   signoff sim signoff/rumba_front.toml input_terms --corner tt --schematic
 
 The bench prints the operating point, the noise factor and nf_db, one ``share_`` line for each group of noise sources, share_sum (equal to F - 1), the gate node impedance, and the resonance, Q_in and -10 dB band of the input. It fails if the noise sources do not add up to the total output noise, if a group that must be present finds no source, or if the -10 dB band runs off the sweep. No row of the specification refers to it.
