@@ -1,20 +1,4 @@
-# lna_core layout: run by `make layout` in build/layout/lna_core, writes lna_core.gds.
-# Two rows of 5 um x 0.15 um fingers in the same columns: M1 and M1r in row 1,
-# M2 and M2r above them in row 2, so each d1/d1r strap is a short vertical m1
-# link (the links of each net are joined by an m2 bus between the rows).
-# Groups in each row, mirror symmetric (A core, B replica, D dummy on vss):
-#   D A2 B A4 B A4 B A4 B A4 B A4 B A4 B A4 B A4 B A4 B A2 D
-# = 40 core and 10 replica fingers per row on a common centroid. Each group is
-# one generated nfet_01v8 (nf = group size), 0.27 um apart.
-# Gates: M1, M2 and M2r fingers are contacted at both ends. At L = 0.15 the
-# generator alternates top and bottom contacts, so it runs here with
-# min_allc 0 and the pads of each group are joined by poly bars. M1r is
-# contacted at its bottom end only: its fingers run under the g1 line to
-# pads on the g1r line.
-# Metal: m2 stubs on the row 1 sources and the row 2 drains, m3 straps over
-# the rows: s1 and d2 3.2 um, s1r and d2r 1.1 um wide (met3 6.8 mA/um at
-# 90 C: 5 mA and 1.25 mA with 4x margin). p+ guard ring on vss round it all.
-# Units: um. Row 1 centred on y = 0, row 2 on y = Y2.
+# lna_core layout
 
 drc off
 load lna_core
@@ -25,6 +9,9 @@ proc r {layer x1 y1 x2 y2} {
     paint $layer
 }
 # a generated group of nf fingers, diffusion from x0, centred on yc
+# At L = 0.15 the generator contacts alternate fingers at the top and the
+# bottom, so it runs with min_allc 0 and poly bars join the pads, which
+# contacts every finger at both ends for a low gate resistance.
 proc fet {name x0 yc nf topc botc} {
     set ylo [expr {$yc - ($botc ? 2.94 : 2.63)}]
     box values [um $x0] [um $ylo] [um $x0] [um $ylo]
@@ -41,6 +28,9 @@ set Y2 8.5
 set gap 0.27
 
 # ---- the groups
+# D A2 B A4 B ... A4 B A2 D in each row, mirror symmetric: 40 core (A) and
+# 10 replica (B) fingers on a common centroid, a dummy (D) at each end.
+# Row 1 holds M1 and M1r, row 2 above it M2 and M2r in the same columns.
 set groups [list D A2 B]
 for {set i 0} {$i < 9} {incr i} { lappend groups A4 B }
 lappend groups A2 D
@@ -153,6 +143,8 @@ r via1 [expr {$xr0 + 0.075}] [expr {$Y2 + 2.80}] [expr {$xr1 - 0.075}] [expr {$Y
 
 # ---- straps: m2 stubs under each strap only, on the row 1 sources and the
 # row 2 drains above them; s1 and s1r over row 1, d2r and d2 over row 2
+# The s1 and d2 straps are 3.2 um of met3 and the replica's 1.1 um, four
+# times the electromigration width for 5 mA and 1.25 mA at 90 C.
 set strap [dict create \
     s1  {-2.35 0.85}   s1r {1.25 2.35} \
     d2  [list [expr {$Y2 - 0.85}] [expr {$Y2 + 2.35}]] \
