@@ -73,11 +73,12 @@ crossings: all
 # long mismatch run of cal_mc at ss_cold
 MISMATCH_SAMPLES := 200
 mismatch: all
-	signoff sim signoff/rumba_front.toml cal_mc -j $(JOBS) --corner ss_cold --samples $(MISMATCH_SAMPLES) | tee $(BUILD)/mismatch.txt
+	signoff sim signoff/rumba_front.toml cal_mc -j $(JOBS) --corner ss_cold --samples $(MISMATCH_SAMPLES) | tee $(BUILD)/mismatch.txt; \
+	status=$$?; \
 	awk -F, '$$1 == "core_current_mismatch" { n++; sum += $$3; squares += $$3 * $$3; if ($$3 > worst) worst = $$3 } \
 	    END { mean = sum / n; printf "samples %d, worst %.3f %%, mean %.3f %%, standard deviation %.3f %%\n", \
 	    n, worst, mean, sqrt((squares - n * mean * mean) / (n - 1)) }' \
-	    $(BUILD)/signoff/rumba_front.sim.cal_mc/spec/values.csv | tee -a $(BUILD)/mismatch.txt
+	    $(BUILD)/signoff/rumba_front.sim.cal_mc/spec/values.csv | tee -a $(BUILD)/mismatch.txt && exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -141,4 +141,25 @@ The core_current_mismatch row of the sign-off runs cal_mc at ss_cold on 40 fixed
 
 which calls ``signoff sim signoff/rumba_front.toml cal_mc --corner ss_cold --samples 200`` and then prints the worst, the mean and the standard deviation of core_error_pct from the run's values.csv. Its whole output is kept in runs/mismatch/make-mismatch.txt.
 
-MISMATCH_RESULT
+Run D on this revision, with lna_core and bias_dac extracted, gave:
+
+.. list-table:: Run D, ``make mismatch``, core_error_pct at ss_cold
+   :header-rows: 1
+
+   * - Samples
+     - Worst
+     - Mean
+     - Standard deviation
+     - Samples over 6 %
+   * - 200
+     - 8.81 % (sample 166)
+     - 1.81 %
+     - 1.42 %
+     - 4 (samples 95, 122, 151 and 166)
+   * - 1 to 40, as the sign-off row
+     - 3.98 % (sample 28)
+     -
+     -
+     - 0
+
+The row of the specification holds on its 40 fixed samples, but the long run does not: 4 of 200 samples, 2 %, exceed 6 %. The figures are magnitudes, whose mean and standard deviation fit a signed error with a standard deviation of about 2.3 %, against the 1.5 % that the calibration budget of the architecture assumes. The replica against the core is most of it, because the ratio bench of lna_core alone reads a standard deviation of 2.26 % over its 40 samples. The budget took 1.4 % for that term. The kit's threshold mismatch grows by about 1.4 times at L = 0.15 um, and M1r runs at gm/Id near 10 rather than 7, and the budget counted neither. At a fixed 1.25 mA in the replica, a lower gm/Id needs a narrower replica, whose larger threshold spread undoes the gain, so neither the layout nor the sizes of this revision can close it. The miss is listed in signoff/pending and in the design review under R3.

@@ -28,7 +28,7 @@ The runs named below are these. Run B is ``make signoff`` on this revision: ``si
      - high
      - The calibration error budget summed to 6.4 to 7.7 % against the 6 % limit.
      - Budget held to 3 sigma plus systematic terms, two searches of opposite polarity, a half unit, gm/Id near 7 and a 50 um replica.
-     - cal_mc at ss_cold, 40 samples, lna_core and bias_dac extracted: worst 3.98 % (run B). ``make mismatch``, 200 samples: MISMATCH_SHORT (run D, Crossings and long mismatch run). The replica against the core alone (ratio bench of signoff/lna_core.toml, 40 samples at ss_cold, extracted): worst 5.76 %, sigma 2.26 % (run B).
+     - cal_mc at ss_cold, 40 samples, lna_core and bias_dac extracted: worst 3.98 % (run B). ``make mismatch``, 200 samples: worst 8.81 %, mean 1.81 %, standard deviation 1.42 %, 4 of 200 samples over 6 %, so the budget does not close beyond the 40 samples of the row (a listed miss in signoff/pending) (run D, Crossings and long mismatch run). The replica against the core alone (ratio bench of signoff/lna_core.toml, 40 samples at ss_cold, extracted): worst 5.76 %, sigma 2.26 % (run B).
    * - R4
      - high
      - A 100 fF pad after Lg moved the designed 50 ohm to about 31 - j143 ohm, so S11 reached -6.5 dB.
