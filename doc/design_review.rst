@@ -63,7 +63,7 @@ The runs named below are these. Run B is ``make signoff`` on this revision: ``si
      - medium
      - The CI budget left out planted faults and the drawn leaves' checks, about 100 CPU-minutes.
      - Faults aimed at single-corner rows, a shorter cmp ramp, the budget restated.
-     - Run B (``make signoff`` on 8 cores, the three configurations with lna_core and bias_dac extracted) took 18.5 minutes and 75 CPU-minutes: bias_dac and lna_core under a minute each, rumba_front 706 s for its rows and 374 s for the fault cout_side. CI_TIMING
+     - Run B (``make signoff`` on 8 cores, the three configurations with lna_core and bias_dac extracted) took 18.5 minutes and 75 CPU-minutes: bias_dac and lna_core under a minute each, rumba_front 706 s for its rows and 374 s for the fault cout_side. The whole of .ci/run on a clean clone of this revision with an empty HOME (installs, ``make test`` and the three sign-off runs) took 21.3 minutes and 89 CPU-minutes on 8 cores, with the same figures as run B. On 2 cores it has not been timed.
    * - R11
      - low
      - The last search bit and the fall of fast came on the same edge, so a current read right after done was off by up to 0.65 %.
