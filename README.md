@@ -76,7 +76,7 @@ The specification states core_current_mismatch on schematic transistors. It is r
 
 Every NF figure includes the gate resistance of the drawn M1 and M2 as kit poly resistors at the level above the drawn core, because the kit's transistor card has none. The .sp analysis passes no flicker noise into its noise figure, so the .noise figure of the input_terms bench is slightly higher. Both points are worked in the document *Input match and noise of the degenerated input*.
 
-The shortest benches were also run at the crossings of the specification's ranges, and cal_mc on 200 mismatch samples. Both records are in the document *Crossings and long mismatch run*.
+The shortest benches were also run at the crossings of the specification's ranges (run C), where every measured row holds, and cal_mc on 200 mismatch samples (run D). Run D finds 4 of 200 samples over the 6 % limit (worst 8.81 %, mean 1.81 %), so the calibration error holds on the row's 40 samples but not beyond them. That miss is listed in signoff/pending. Both records are in the document *Crossings and long mismatch run*.
 
 Two planted faults are rerun by the sign-off, each a patch applied to a copy of the project. In run B both were caught.
 
