@@ -9,9 +9,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlist cosim layout sar-test test signoff crossings mismatch layout-png clean
+.PHONY: all netlist cosim model layout sar-test test signoff crossings mismatch layout-png clean
 
-all: netlist cosim layout
+all: netlist cosim model layout
 
 netlist: $(NETLISTS)
 
@@ -39,6 +39,13 @@ layout-png: layout
 	for cell in $(LAYOUTS); do \
 	    klayout -zz -r layout/render.py -rd gds=$(BUILD)/layout/$$cell/$$cell.gds -rd png=doc/layout/$$cell.png || exit 1; \
 	done
+
+model: $(BUILD)/model/lna_model.osdi
+
+# compile the Verilog-A model for ngspice
+$(BUILD)/model/lna_model.osdi: model/lna_model.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 cosim: $(BUILD)/cosim/sar_cal.vvp
 

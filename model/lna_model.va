@@ -1,0 +1,63 @@
+// lna_model: calibrated rumba-front at one corner
+`include "constants.vams"
+`include "disciplines.vams"
+
+module lna_model(rf_in, rf_out, vss);
+    inout rf_in, rf_out, vss;
+    electrical rf_in, rf_out, vss;
+    electrical gate, inner, source, source_loss, drain, drain_loss;
+
+    // drawn passives
+    parameter real cbot = 60e-15 from [0:inf);
+    parameter real cdc = 9.84e-12 from (0:inf);
+    parameter real rb = 30.2e3 from (0:inf);
+    parameter real rg = 5.75 from (0:inf);
+    parameter real ls = 0.88e-9 from (0:inf);
+    parameter real rls = 1.35 from (0:inf);
+    parameter real ld = 5.0e-9 from (0:inf);
+    parameter real rld = 9.58 from (0:inf);
+
+    // fitted at the corner
+    parameter real cgs = 160e-15 from (0:inf);
+    parameter real cp = 155e-15 from [0:inf);
+    parameter real gm = 50e-3 from (0:inf);
+    parameter real g3 = 0.0;
+    parameter real gamma = 1.4 from [0:inf);
+    parameter real cd = 300e-15 from [0:inf);
+    parameter real gd = 1e-3 from [0:inf);
+    parameter real cout = 0.8e-12 from (0:inf);
+
+    real vgs;
+
+    analog begin
+        vgs = V(inner, source);
+
+        // input: pad side of Cdc, Cdc, gate shunt and Rb
+        I(rf_in, vss) <+ cbot * ddt(V(rf_in, vss));
+        I(rf_in, gate) <+ cdc * ddt(V(rf_in, gate));
+        I(gate, vss) <+ cp * ddt(V(gate, vss));
+        I(gate, vss) <+ V(gate, vss) / rb;
+
+        // series branch: Rg, Cgs, Ls with its loss
+        I(gate, inner) <+ V(gate, inner) / rg;
+        I(inner, source) <+ cgs * ddt(vgs);
+        V(source, source_loss) <+ ls * ddt(I(source, source_loss));
+        I(source_loss, vss) <+ V(source_loss, vss) / rls;
+
+        // channel current with its cubic term
+        I(drain, source) <+ gm * vgs + g3 * vgs * vgs * vgs;
+
+        // output network: Ld with its loss, drain shunt, Cout
+        V(drain, drain_loss) <+ ld * ddt(I(drain, drain_loss));
+        I(drain_loss, vss) <+ V(drain_loss, vss) / rld;
+        I(drain, vss) <+ gd * V(drain, vss) + cd * ddt(V(drain, vss));
+        I(drain, rf_out) <+ cout * ddt(V(drain, rf_out));
+
+        // white noise
+        I(gate, vss) <+ white_noise(4 * `P_K * $temperature / rb, "rb");
+        I(gate, inner) <+ white_noise(4 * `P_K * $temperature / rg, "rg");
+        I(source_loss, vss) <+ white_noise(4 * `P_K * $temperature / rls, "rls");
+        I(drain_loss, vss) <+ white_noise(4 * `P_K * $temperature / rld, "rld");
+        I(drain, source) <+ white_noise(4 * `P_K * $temperature * gamma * gm, "channel");
+    end
+endmodule
