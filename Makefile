@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlist cosim layout sar-test test signoff crossings mismatch layout-png clean
+.PHONY: all netlist cosim layout sar-test test signoff crossings mismatch layout-png flow clean
 
 all: netlist cosim layout
 
@@ -79,6 +79,11 @@ mismatch: all
 	    END { mean = sum / n; printf "samples %d, worst %.3f %%, mean %.3f %%, standard deviation %.3f %%\n", \
 	    n, worst, mean, sqrt((squares - n * mean * mean) / (n - 1)) }' \
 	    $(BUILD)/signoff/rumba_front.sim.cal_mc/spec/values.csv | tee -a $(BUILD)/mismatch.txt && exit $$status
+
+# sar_cal through the stock OpenROAD flow
+flow:
+	flow/sar_cal.sh $(BUILD)/flow
+	python3 benches/flow.py --read $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,3 @@
+# conb_1 padding
+# Keep one site free on either side of every tie cell, since conb_1 beside some cells breaks npc.2.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
