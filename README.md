@@ -70,7 +70,9 @@ Every figure below comes from run B, `make signoff` on this revision: `signoff r
 | nf_tt_stretch (stretch) | at most 3.0 dB | 1.08 dB | | lna_core and bias_dac extracted | met |
 | model_s21 | at most 0.5 dB | | | | not built, pending |
 | sar_bench, sar_reset | 0 | | | | not built, pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | not built, pending |
+| flow_setup_slack | at least 0 ns | 25.55 ns | | routed sar_cal, worst of slow and fast | met |
+| flow_hold_slack | at least 0 ns | 0.092 ns | | routed sar_cal, worst of slow and fast | met |
+| flow_violations | at most 0 | 0 | | routed sar_cal | met |
 
 The specification states core_current_mismatch on schematic transistors. It is run here on the extracted lna_core and bias_dac, which is the harder case, and the same bench on the schematic leaves is one `signoff sim signoff/rumba_front.toml cal_mc --corner ss_cold --schematic` away.
 
@@ -87,6 +89,26 @@ Two planted faults are rerun by the sign-off, each a patch applied to a copy of 
 
 Open items, with their reasons, are listed in signoff/pending, which CI prints.
 
+## Logic flow
+
+sar_cal goes through the stock OpenROAD flow on sky130hd by flow/sar_cal.sh, which runs the flow's Makefile with flow/config.mk on 2 cores and puts all of its output in the folder that you give it. The flow times and repairs the slow corner (ss, 1.60 V, 100 C) and the fast corner (ff, 1.95 V, -40 C) in one run, with the 5 % derate and the constraints of flow/constraint.sdc. The flow bench reads the worst slack of each corner from the flow's own corner report, and the routing DRC and antenna violations from its detailed route metrics.
+
+The flow rows above and the table below come from `signoff sim signoff/rumba_front.toml flow --corner tt` on this revision, not from run B. The whole flow took about 1.5 minutes.
+
+| Figure | slow | fast |
+|---|---|---|
+| Worst setup slack | 25.55 ns | 28.48 ns |
+| Worst hold slack, recovery and removal included | 0.414 ns | 0.092 ns |
+
+| Figure | Value |
+|---|---|
+| Die | 75.06 x 75.06 um |
+| Cells without fill | 226, of which 32 flip-flops and 52 tap cells |
+| DRC errors after detailed routing | 0 |
+| Nets with antenna violations | 0 |
+
+The flow does not time the enable of the comparator clock gate against the clock, because OpenSTA infers no gating check on the nor2b cell that synthesis chooses. The note *Comparator clock as an output* gives the measured margin.
+
 ## Layout
 
 lna_core and bias_dac are drawn by one Magic Tcl script each, with the kit's device generators, and pass DRC (KLayout and Magic), LVS and capacitance extraction in their own configurations of kind analog. The pictures below are generated from the built GDS by layout/render.py (`make layout-png`).
@@ -102,7 +124,7 @@ lna_core and bias_dac are drawn by one Magic Tcl script each, with the kit's dev
 
 ## Commands
 
-You need the tools below on PATH: ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog and vvp), GNU make, Python 3 with the packages in requirements.txt, and the project's sign-off command `signoff`. The kit is read from PDK_ROOT (default /opt/pdk).
+You need the tools below on PATH: ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog and vvp), OpenROAD, Yosys, GNU make, GNU time, Python 3 with the packages in requirements.txt, and the project's sign-off command `signoff`. The kit is read from PDK_ROOT (default /opt/pdk), and the stock OpenROAD flow from FLOW_HOME (default /opt/orfs/flow).
 
 | Command | What it does |
 |---|---|
@@ -112,6 +134,7 @@ You need the tools below on PATH: ngspice, xschem, Magic, Netgen, KLayout, Icaru
 | `make layout-png` | renders the layout pictures in doc/layout/ from the built GDS |
 | `make crossings` | runs cmp, copy, sp and cal at the three crossings of crossings/crossings.toml |
 | `make mismatch` | runs cal_mc at ss_cold on 200 fixed-seed mismatch samples and prints the worst, mean and standard deviation |
+| `make flow` | runs sar_cal through the stock OpenROAD flow into build/flow/ and prints the flow bench's figures |
 
 `signoff` is the project's sign-off tool. The project does not include it, and it is needed to judge the design. Its last line is the verdict. Only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN, which means that every failing item is a listed open item and nothing is signed off.
 
@@ -133,12 +156,13 @@ signoff sim signoff/rumba_front.toml sp --corner tt
 | copy | deck: bias_dac alone into R_ref, DC, then vb held while every code and half is stepped | copy_error_pct (magnitude), dac_lsb_ua, dac_min_step_ua |
 | ratio | deck: lna_core alone, shared gate swept until the replica carries 1.25 mA | error_pct (magnitude of the core current against four times the replica) |
 | input_terms | command: .noise and .sp at the calibrated code | noise factor shares and input match figures; run it with --schematic, because it names the schematic devices |
+| flow | command: sar_cal through the stock OpenROAD flow, no corners | setup_slack_ns and hold_slack_ns (worst of slow and fast), route_violations, and the slack of each corner |
 
 Every bench of the whole IP feeds it through a 50 ohm source, the off-chip Lg with Q = 40, the 100 fF pad, and 1 nH bond wires on both supplies. The calibration clock and enable reach the IP through kit buffers.
 
 ## Packages
 
-The Python packages that the specification names (scikit-rf, numpy and scipy) are all served by PyPI and are installed from requirements.txt, with matplotlib for plots and pytest for the tests.
+The Python packages that the specification names (scikit-rf, numpy and scipy) are all served by PyPI and are installed from requirements.txt, with matplotlib for plots, pytest for the tests and PyYAML for the stock flow's own scripts.
 
 ## Repository
 
@@ -147,6 +171,7 @@ The Python packages that the specification names (scikit-rf, numpy and scipy) ar
 | xschem/ | leaf schematics |
 | spice/ | hand-written SPICE above the leaves |
 | rtl/ | sar_cal and its d_cosim wrapper |
+| flow/ | the OpenROAD flow script of sar_cal, its configuration, constraints and step scripts |
 | benches/ | ngspice decks and the command benches that compose them |
 | analysis/ | S-parameter, noise and two-tone measurement code |
 | tests/ | script tests, their inputs in tests/cases/, the sar_cal testbench and the planted faults |
