@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlist cosim model layout sar-test test signoff crossings mismatch layout-png flow clean
+.PHONY: all netlist cosim model layout sar-test test signoff crossings mismatch layout-png flow plots clean
 
 all: netlist cosim model layout
 
@@ -94,3 +94,7 @@ flow:
 
 clean:
 	rm -rf $(BUILD)
+
+# datasheet plots and table from the last make signoff
+plots:
+	python3 doc/plots.py

@@ -51,6 +51,7 @@ def simulate(folder, name, enable):
     path = deck.compose("benches/cal.sp", folder, f"cal bench, {name}",
                         [(ENVELOPE, fine_envelope()), (ENABLE, enable)])
     text = path.read_text().replace("xcore.xm2.", f"xcore.{core}.").replace("xcore.xm2r.", f"xcore.{replica}.")
+    text = text.replace("wrdata cal_record.txt", f"wrdata {name}_record.txt")
     path.write_text(text)
     path = path.rename(folder / f"{name}.sp")
     return deck.figures(deck.run(path))

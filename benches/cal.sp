@@ -95,6 +95,12 @@ meas tran supply_after avg i(vsupply) from=$&t_from to=$&t_to
 let power = -(core_after + supply_after) * vdd * 1e3
 echo "power_mw = $&power"
 
+* supply current with en low, iref source included
+meas tran supply_idle avg i(vsupply) from=50n to=190n
+meas tran core_idle avg i(vsupply_rf) from=50n to=190n
+let enable_low = -(supply_idle + core_idle) * 1e6
+echo "enable_low_ua = $&enable_low"
+
 * tone gain, 2 x output amplitude over the source EMF
 meas tran out_early rms v(rf_out) from=3.22u to=3.25u
 meas tran out_final rms v(rf_out) from=8.22u to=8.25u
@@ -104,5 +110,8 @@ let tone_error = abs(gain_early - gain_final)
 echo "tone_gain_db = $&gain_final"
 echo "tone_gain_early_db = $&gain_early"
 echo "tone_error_db = $&tone_error"
+
+* calibration record for the datasheet
+wrdata cal_record.txt v(xip.en) v(done) i(vsupply_rf) v(xip.xdut.xana.vb)
 .endc
 .end

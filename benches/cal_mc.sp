@@ -29,8 +29,10 @@ let t_to = t_done + 2.05e-6
 meas tran core_late avg i(vsupply_rf) from=$&t_from to=$&t_to
 let error_early = abs(-core_early / target - 1) * 100
 let error_read = abs(-core_read / target - 1) * 100
+let error_signed = (-core_read / target - 1) * 100
 let error_late = abs(-core_late / target - 1) * 100
 echo "core_error_pct = $&error_read"
+echo "core_error_signed_pct = $&error_signed"
 echo "core_error_0p3us_pct = $&error_early"
 echo "core_error_2us_pct = $&error_late"
 .endc

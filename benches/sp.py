@@ -19,7 +19,8 @@ def control(spreads):
     """Band sweep with noise and a wide sweep, then one pair for each spread."""
     lines = [".control", "set num_threads=1", "op", "print -i(vsupply)",
              "sp lin 168 2.4G 2.4835G 1", "wrs2p band.s2p", "wrdata band_noise.txt NFmin SOpt Rn",
-             "sp dec 200 0.1G 20G 0", "wrs2p wide.s2p"]
+             "sp dec 200 0.1G 20G 0", "wrs2p wide.s2p",
+             "sp lin 57 1.8G 3.2G 1", "wrs2p plot.s2p", "wrdata plot_noise.txt NFmin SOpt Rn"]
     for name, assignments in spreads:
         lines += [f"alterparam {assignment}" for assignment in assignments]
         lines += ["reset", "sp lin 168 2.4G 2.4835G 0", f"wrs2p band_{name}.s2p",
