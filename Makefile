@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlist cosim model layout sar-test test signoff crossings mismatch layout-png flow plots clean
+.PHONY: all netlist cosim model layout sar-test test signoff crossings mismatch layout-png flow plots linearity clean
 
 all: netlist cosim model layout
 
@@ -98,3 +98,7 @@ clean:
 # datasheet plots and table from the last make signoff
 plots:
 	python3 doc/plots.py
+
+# transistor compression sweep at tt, against the model's P1dB
+linearity: all
+	signoff sim records/linearity.toml compression --corner tt | tee $(BUILD)/linearity.txt

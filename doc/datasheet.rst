@@ -1,0 +1,135 @@
+rumba-front datasheet
+=====================
+
+rumba-front is a 2.4 GHz low-noise amplifier for the 2.400 to 2.4835 GHz band of an industrial wireless sensor radio, on SKY130. Its core is an inductively degenerated cascode of nfet_01v8 devices behind an off-chip gate inductor. At every rising edge of en the IP calibrates its own bias current: a 1:4 replica of the core is compared with the chip's 50 uA reference by a StrongARM comparator, and SAR logic sets a 6-bit current DAC with a half unit until the replica carries 1.25 mA. The core then carries 5.0 mA, so gain and input match hold over process, supply and temperature.
+
+Block diagram
+-------------
+
+::
+
+   50 ohm --Lg (off chip, Q 40)--+-- rf_in --Cdc--+--Rb--+-- vb <-- bias_dac <-- iref (50 uA)
+                 pad 100 fF      |                |      |           ^ code[5:0], half
+                                 |            lna_core   |           |
+                                 |   M1/M2 core, M1r/M2r replica --> cal_loads --> strongarm --> cmp
+                                 |   Ls, Ld                             R_L, R_ref, R_D  ^ clk_cmp   |
+                                 |   Cout --> rf_out                                     |           v
+                                 |                                          sar_cal: code, half, swap, fast, done
+   enable_sw: en low clamps the core gate, fast bypasses Rb while the gate settles
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description and levels
+   * - rf_in
+     - input
+     - RF input at the gate side of the pad, after the off-chip Lg (10.1 nH, Q = 40); DC blocked on chip
+   * - rf_out
+     - output
+     - RF output into 50 ohm, DC blocked on chip
+   * - vdd_rf
+     - supply
+     - core drain supply, 1.62 to 1.98 V, carries the 5.0 mA core current
+   * - vdd
+     - supply
+     - bias, replica, DAC, comparator and logic, 1.62 to 1.98 V
+   * - vss
+     - ground
+     - one ground for RF, bias and substrate
+   * - iref
+     - input
+     - 50 uA reference current sunk into the IP from the chip's bias generator
+   * - en
+     - input
+     - enable, active high, CMOS levels of vdd; a rising edge starts a calibration, a low level resets at once
+   * - clk
+     - input
+     - 10 MHz calibration clock, CMOS levels of vdd
+   * - done
+     - output
+     - high once the calibration has finished and the code is frozen
+   * - code[5:0]
+     - output
+     - calibrated DAC code, for test
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supply vdd and vdd_rf
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Reference current iref
+     -
+     - 50 uA
+     -
+   * - Calibration clock
+     -
+     - 10 MHz
+     -
+   * - Source and load impedance
+     -
+     - 50 ohm
+     -
+
+The four corners of every figure below are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -40 C, low).
+
+Start-up and calibration
+------------------------
+
+While en is low, the core gate and vb are clamped to vss, the DAC is off and the logic holds the reset code 100000. en is the asynchronous reset of every flop of sar_cal, and only its release is synchronised. After en rises, one step is taken per clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Phase
+     - Cycles
+     - Action
+   * - Synchronise
+     - 2
+     - the release of en enters the clock domain
+   * - Start-up
+     - 4
+     - fast is high, so Rb is bypassed and the DC block charges at the reset code
+   * - Search A
+     - 6
+     - MSB first, the comparator decides on each falling clk edge
+   * - Search B
+     - 6
+     - the same with swap high, so the comparator offset changes sign
+   * - Hold
+     - 2
+     - the mean of both codes is applied (half = 1 where their sum is odd), fast stays high
+   * - Done
+     - 1
+     - done rises, fast falls, the comparator clock stops and the code is frozen
+
+done rises on the 21st rising clk edge after en, about 2.05 us later at 10 MHz. The amplifier works from the reset code while a calibration runs, so an IP whose calibration never finishes still amplifies.
+
+.. image:: figures/calibration.png
+
+Electrical characteristics
+--------------------------
+
+Each figure is the least, typical and greatest over the four corners, with the corner in parentheses. The source column says where it comes from. Extracted means lna_core and bias_dac are simulated from their drawn layouts (capacitance only), while cal_loads, strongarm and enable_sw are schematic transistors with estimated wire loads. Model means the Verilog-A model lna_model, fitted at each corner to those transistors (the document *The behavioural model lna_model*).
+
+.. include:: figures/electrical.rst
