@@ -47,13 +47,14 @@ $(BUILD)/cosim/sar_cal.vvp: rtl/sar_cal_cosim.sv rtl/sar_cal.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s sar_cal_cosim -o $@ $^
 
-# run the sar_cal testbench
-$(BUILD)/sar/sar_cal_tb.vvp: rtl/sar_cal.sv tests/sar/sar_cal_tb.sv
+# run the sar_cal loop bench and reset test
+$(BUILD)/sar/%.vvp: rtl/sar_cal.sv tests/sar/%.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s sar_cal_tb -o $@ $^
+	iverilog -g2012 -Wall -s $* -o $@ $^
 
-sar-test: $(BUILD)/sar/sar_cal_tb.vvp
-	vvp -n $<
+sar-test: $(BUILD)/sar/sar_cal_tb.vvp $(BUILD)/sar/sar_reset_tb.vvp
+	vvp -n $(BUILD)/sar/sar_cal_tb.vvp | grep -v -E "^  (pass|base)"
+	vvp -n $(BUILD)/sar/sar_reset_tb.vvp
 
 test: all sar-test
 	python3 -m pytest -v tests
