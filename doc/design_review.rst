@@ -53,7 +53,7 @@ The runs named below are these. Run B is ``make signoff`` on this revision: ``si
      - medium
      - An 80 ns en drop reached the analog at once but the logic two cycles later, leaving the code 16 LSB high with done set.
      - en is the asynchronous reset of every sar_cal flop, with a synchronised release.
-     - cal at tt with an 80 ns en drop in search A: done 2.073 us after the last en rise, code 39 as without the drop (run B). The sar_cal testbench in ``make test`` drops en in every phase and resets with the clock stopped. The sar bench of the sign-off: not yet.
+     - cal at tt with an 80 ns en drop in search A: done 2.073 us after the last en rise, code 39 as without the drop (run B). The sar bench of the sign-off drops en for 30 ns and 250 ns after every edge of a calibration, stops the clock high and low with en high, and counts no failure. Its reset test finds no unknown output after en falls, with and without a clock, or after the release.
    * - R9
      - medium
      - At 0.1 GHz both ports are nearly reflective, and an undamped bond-wire resonance can give M2's source a negative resistance.
@@ -68,7 +68,7 @@ The runs named below are these. Run B is ``make signoff`` on this revision: ``si
      - low
      - The last search bit and the fall of fast came on the same edge, so a current read right after done was off by up to 0.65 %.
      - fast stays high for two hold cycles, and cal_mc reads the current 1.5 us after done.
-     - cal_mc prints the core current error at done + 0.3 us and done + 2 us beside the one at done + 1.5 us. The worst sample of run B reads 3.94 %, 3.98 % and 3.98 %. The sar_cal testbench checks the hold cycles.
+     - cal_mc prints the core current error at done + 0.3 us and done + 2 us beside the one at done + 1.5 us. The worst sample of run B reads 3.94 %, 3.98 % and 3.98 %. The sar bench checks two hold cycles of fast after the last decision in every calibration.
    * - R12
      - low
      - With code 32 nominal the DAC spans -32 to +31 units, so the 2 LSB margin leaves -28 % to +27 %.

@@ -69,7 +69,7 @@ Every figure below comes from run B, `make signoff` on this revision: `signoff r
 | iip3_tt (stretch) | at least -10 dBm | -4.68 dBm | | lna_core and bias_dac extracted | met |
 | nf_tt_stretch (stretch) | at most 3.0 dB | 1.08 dB | | lna_core and bias_dac extracted | met |
 | model_s21 | at most 0.5 dB | | | | not built, pending |
-| sar_bench, sar_reset | 0 | | | | not built, pending |
+| sar_bench, sar_reset | 0 | 0 failures, 0 unknown outputs | | sar_cal RTL in Icarus | met in `signoff sim` of the sar bench, not yet in a whole run |
 | flow_setup_slack, flow_hold_slack, flow_violations | | | | | not built, pending |
 
 The specification states core_current_mismatch on schematic transistors. It is run here on the extracted lna_core and bias_dac, which is the harder case, and the same bench on the schematic leaves is one `signoff sim signoff/rumba_front.toml cal_mc --corner ss_cold --schematic` away.
@@ -78,12 +78,13 @@ Every NF figure includes the gate resistance of the drawn M1 and M2 as kit poly 
 
 The shortest benches were also run at the crossings of the specification's ranges (run C), where every measured row holds, and cal_mc on 200 mismatch samples (run D). Run D finds 4 of 200 samples over the 6 % limit (worst 8.81 %, mean 1.81 %), so the calibration error holds on the row's 40 samples but not beyond them. That miss is listed in signoff/pending. Both records are in the document *Crossings and long mismatch run*.
 
-Two planted faults are rerun by the sign-off, each a patch applied to a copy of the project. In run B both were caught.
+Three planted faults are rerun by the sign-off, each a patch applied to a copy of the project. In run B the first two were caught. The third came later and was caught in a run of the faults check alone, where search B ended 1866 checks of the sar bench wrong.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | tests/faults/cout_side.patch | the output capacitor's side entered a decade small | tone_gain_tt in signoff/rumba_front.toml |
 | tests/faults/d1r_bus_on_d1.patch | the replica's d1r bus drawn at the height of the core's d1 bus in the lna_core script | lvs in signoff/lna_core.toml |
+| tests/faults/search_b_sign.patch | search B inverts the comparator's decision a second time | sar_bench in signoff/rumba_front.toml |
 
 Open items, with their reasons, are listed in signoff/pending, which CI prints.
 
@@ -149,7 +150,7 @@ The Python packages that the specification names (scikit-rf, numpy and scipy) ar
 | rtl/ | sar_cal and its d_cosim wrapper |
 | benches/ | ngspice decks and the command benches that compose them |
 | analysis/ | S-parameter, noise and two-tone measurement code |
-| tests/ | script tests, their inputs in tests/cases/, the sar_cal testbench and the planted faults |
+| tests/ | script tests, their inputs in tests/cases/, the sar_cal loop bench and reset test, and the planted faults |
 | layout/ | Magic scripts of the drawn leaves and the picture renderer |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | crossings/ | the configuration that adds the crossing corners, for `make crossings` |
