@@ -63,7 +63,7 @@ The model bench
    * - model_p1db_dbm
      - input 1 dB compression of the model, from a single-tone sweep of -40 to +5 dBm
 
-Because the parameters are fitted to the transistors' own two-port, model_s21 shows that the equations and their compiled form reproduce the circuit at each corner, at a point between the fitted ones. It is not a prediction from device data alone. The model's P1dB is a prediction of the cubic term: a cubic nonlinearity compresses by 1 dB about 9.6 dB below its intercept, while the transistors' drain swing may compress sooner or later. The long record ``make linearity`` compares it with a transistor sweep at tt.
+Because the parameters are fitted to the transistors' own two-port, model_s21 shows that the equations and their compiled form reproduce the circuit at each corner, at a point between the fitted ones. It is not a prediction from device data alone. The model's P1dB is a prediction of the cubic term: a cubic nonlinearity compresses by 1 dB about 9.6 dB below its intercept, while the transistors' drain swing may compress sooner or later. The long record ``make linearity`` compares it with a single-tone sweep of the transistors at tt, ten levels of 70 ns each (runs/model/linearity-tt.txt). The transistors compress by 1 dB at -14.98 dBm available, against -14.86 dBm for the model, so the cubic term fitted to the two-tone figure also places the compression point at tt. The other corners have no transistor sweep.
 
 Model S21 against the transistors (runs/model/corners.txt, lna_core and bias_dac extracted):
 
