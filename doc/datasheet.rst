@@ -133,3 +133,69 @@ Electrical characteristics
 Each figure is the least, typical and greatest over the four corners, with the corner in parentheses. The source column says where it comes from. Extracted means lna_core and bias_dac are simulated from their drawn layouts (capacitance only), while cal_loads, strongarm and enable_sw are schematic transistors with estimated wire loads. Model means the Verilog-A model lna_model, fitted at each corner to those transistors (the document *The behavioural model lna_model*).
 
 .. include:: figures/electrical.rst
+
+Small-signal response
+---------------------
+
+The S-parameters and the noise figure below are taken at the code that the calibration found at each corner, with Lg (Q = 40) and the 100 fF pad ahead of rf_in and 1 nH bond wires on both supplies. The noise figure is referred to 290 K and leaves out flicker noise, which the .sp analysis does not pass. The grey band is 2.400 to 2.4835 GHz.
+
+.. image:: figures/sparameters.png
+
+Linearity
+---------
+
+IIP3 with two tones at 2.440 and 2.460 GHz is @@IIP3_TT@@ dBm at tt on the transistors (iip3 bench, @@RUN@@). At the other corners the table above gives the model's IIP3 and 1 dB compression point, whose cubic term is fitted to a short two-tone run of the transistors at that corner. A single-tone sweep of the transistors at tt compresses by 1 dB at -14.98 dBm, against -14.86 dBm for the model (``make linearity``, recorded in runs/model/linearity-tt.txt).
+
+.. image:: figures/compression.png
+
+Calibration accuracy
+--------------------
+
+The core current after calibration lies within @@MISMATCH_WORST@@ % of its 5.0 mA target on 40 fixed-seed mismatch samples at ss_cold (cal_mc bench, @@RUN@@), against the specification's 6 %. The comparator's input-referred offset has a standard deviation of @@OFFSET@@ mV over 40 samples at tt (cmp bench, schematic strongarm and cal_loads, @@RUN@@), which the two searches of opposite polarity cancel. Beyond the 40 samples of the row the error is not held: 200 samples at ss_cold gave @@LONG_RUN@@ (the document *Crossings and long mismatch run*).
+
+.. image:: figures/mismatch.png
+
+Supply current and enable
+-------------------------
+
+The power after calibration is @@POWER@@ mW at tt and 1.8 V, of which the core draws its 5.0 mA from vdd_rf. With en low, the IP and its reference draw @@EN_LOW@@ uA from the supplies at tt. Nearly all of it is the 50 uA reference current, which the iref input mirror still sinks while the DAC is off. The table above gives it at every corner.
+
+Layout and area
+---------------
+
+lna_core and bias_dac are drawn in Magic with the kit's device generators and pass DRC, LVS against their schematics and capacitance extraction (signoff/lna_core.toml and signoff/bias_dac.toml, @@RUN@@). The rest of the IP is not drawn yet. Its largest parts are the MIM capacitors of the analog top and of cal_loads, whose plates add up to about 0.023 mm2, and sar_cal, which the stock flow places and routes on a 75.06 x 75.06 um die (flow bench, @@RUN@@).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Cell
+     - Size
+     - Contents
+   * - lna_core
+     - 41.5 x 18.5 um
+     - M1 and M2 with the 1:4 replica interdigitated on a common centroid, end dummies, guard ring
+   * - bias_dac
+     - 134.8 x 81.4 um
+     - 5 x 32 PMOS unit array with dummy ring, mirrors, MB and the bit switches
+   * - sar_cal
+     - 75.06 x 75.06 um
+     - stock OpenROAD flow on sky130hd, routed with no violation
+
+.. image:: layout/lna_core.png
+
+.. image:: layout/bias_dac.png
+
+Model
+-----
+
+A Verilog-A model of the calibrated amplifier is built by ``make model`` from model/lna_model.va. Its use, its parameters and its agreement with the transistors are described in the document *The behavioural model lna_model*.
+
+Open items
+----------
+
+The datasheet states what the runs above measured. These points are not covered by them:
+
+- The calibration error on 200 mismatch samples exceeds 6 % in @@LONG_COUNT@@ of them, as stated under Calibration accuracy.
+- The stock flow does not time the enable of the comparator clock gate against the clock (a nor2b cell, on which OpenSTA infers no gating check). Its margin on the routed design was measured once, 0.31 ns at the fast corner.
+- Noise figures come from the .sp analysis without flicker noise, and the calibration transient carries no device noise, since ngspice's devices are silent in transient.

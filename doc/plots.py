@@ -144,11 +144,24 @@ def plot_linearity(spec, run, out):
             time, value = twotone.read_wrdata(folder / f"sweep_{index}.txt")
             output.append(twotone.dbm(twotone.tone_amplitudes(time, value, [2.44e9], 50e-9)[0], 50.0))
         p1db = need(figures(folder / "command.log"), "model_p1db_dbm", folder)
-        axis.plot(SWEEP_DBM, output, color=COLOURS[corner], label=f"{corner}, P1dB {p1db:.1f} dBm")
+
+        # stop short of the level where the cubic term folds over
+        gains = np.array(output) - SWEEP_DBM
+        rising = np.nonzero(np.diff(gains) > 0.05)[0]
+        shown = np.arange(len(SWEEP_DBM)) <= (rising[0] if len(rising) else len(SWEEP_DBM))
+        axis.plot(SWEEP_DBM[shown], np.array(output)[shown], color=COLOURS[corner],
+                  label=f"model {corner}, P1dB {p1db:.1f} dBm")
         axis.plot([p1db], [np.interp(p1db, SWEEP_DBM, output)], "o", color=COLOURS[corner])
+
+    # transistor sweep at tt from its committed record
+    record = (ROOT / "runs/model/linearity-tt.txt").read_text()
+    points = np.array(re.findall(r"compression: ([-0-9.]+) dBm in, gain ([-0-9.]+) dB", record), float)
+    if len(points) < 5:
+        sys.exit("plots: runs/model/linearity-tt.txt holds no transistor sweep")
+    axis.plot(points[:, 0], points[:, 0] + points[:, 1], "x", color="black", label="transistors tt (make linearity)")
     axis.set_xlabel("Available input power at 2.44 GHz (dBm)")
     axis.set_ylabel("Output power (dBm)")
-    axis.set_title("Single-tone compression of lna_model, fitted at each corner")
+    axis.set_title("Single-tone compression at 2.44 GHz")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     stamp(figure, run)
