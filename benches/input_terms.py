@@ -22,6 +22,7 @@ GROUPS = [
     ("source", r"rsource"),
     ("lg_loss", r"r\.xboard\.rlg"),
     ("ls_loss", r"r\.xdut\.xls\."),
+    ("degeneration", r"r\.xdut\.xrdeg\d\."),
     ("rb", r"r\.xdut\.xrb\."),
     ("m1_gate", r"r\.xdut\.xrg1\.|" + M1 + r"(rg|igs|igd|igb)$"),
     ("m1_channel", M1 + r"id$"),

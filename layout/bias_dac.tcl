@@ -232,6 +232,8 @@ proc device {side type w l nf x source drain gate} {
             rect metal1 [expr {$strip - 0.115}] $high [expr {$strip + 0.115}] $pmos_rail
         } elseif {$side eq "n" && $net eq "vss"} {
             rect metal1 [expr {$strip - 0.115}] $nmos_rail [expr {$strip + 0.115}] $low
+        } elseif {$side eq "n" && $net eq "mbs"} {
+            rect metal1 [expr {$strip - 0.115}] [expr {$low - 0.8}] [expr {$strip + 0.115}] $low
         } else {
             via1 $strip $strip_via
             to_track $strip $strip_via $net
@@ -272,8 +274,26 @@ set x [inverter $x det hold]
 set x [device n sky130_fd_pr__nfet_01v8 0.42 0.15 1 $x vss det en_n]
 set x [device n sky130_fd_pr__nfet_01v8 0.42 8 1 $x vss det iref]
 set x [device n sky130_fd_pr__nfet_01v8 1 0.15 1 $x vss vb hold]
-set x [device n sky130_fd_pr__nfet_01v8 5 0.15 1 $x vss vb vb]
-set x [device n sky130_fd_pr__nfet_01v8 5 0.15 1 $x vss vb vb]
+set mbs_left [expr {$x + 0.145}]
+set x [device n sky130_fd_pr__nfet_01v8 5 0.15 1 $x mbs vb vb]
+set x [device n sky130_fd_pr__nfet_01v8 5 0.15 1 $x mbs vb vb]
+
+# MB source resistor
+# The MB source strips drop onto a metal1 bar under MB, and the resistor stands
+# in its own column from that bar to the NMOS rail. Strips 0.44 um apart cannot
+# both take via pads to the channel.
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_generic_po scratch w 0.8 l 5.33 guard 0
+set resistor [instance list celldef scratch]
+select cell scratch
+delete
+set resistor_x [expr {$x + 0.3}]
+set resistor_top [expr {$nmos_pad - 0.275 - 5.0 - 0.3}]
+place $resistor $resistor_x [expr {$resistor_top - 9.63 / 2}]
+set bar_top [expr {$nmos_pad - 0.275 - 5.0 - 0.8 + 0.3}]
+rect metal1 $mbs_left [expr {$bar_top - 0.3}] [expr {$resistor_x + 0.3}] $bar_top
+rect metal1 [expr {$resistor_x - 0.3}] $nmos_rail [expr {$resistor_x + 0.3}] [expr {$resistor_top - 8.5}]
+set x [expr {$resistor_x + 0.9}]
 
 # cascode bias and the two cascodes side by side
 set x [device n sky130_fd_pr__nfet_01v8 1 5 1 $x vss vc vc]

@@ -4,13 +4,29 @@
 + code0 code1 code2 code3 code4 code5 cmp
 
 * source inductor, Q = 10
-.param ls_l = 0.88n
+* Ls is 1.6 nH, not 0.88 nH, because the degeneration below it leaves about
+* 6 ohm and -j5 ohm in the band, which lower the input resistance.
+.param ls_l = 1.6n
 .param ls_w = 10
 .param ls_squares = {2 * 3.14159265 * 2.44e9 * ls_l / 10 / 0.0275}
-Xls s1 vss inductor_q l={ls_l} q=10 fsr=40g w={ls_w}
+Xls s1 sdeg inductor_q l={ls_l} q=10 fsr=40g w={ls_w}
+
+* DC source degeneration, 16 ohm, bypassed by 9.8 pF
+* It divides the replica against core threshold mismatch by 1 + gm Rdeg,
+* about 1.8. The core takes two poly units in parallel and the replica two in
+* series, so the ratio is exactly 4 and tracks over corners and temperature.
+* Keep Rdeg^2 Cdeg near Ls: a larger bypass makes the source capacitive below
+* 1 GHz, where M1 then shows a negative input resistance and S11 exceeds 1.
+XRdeg1 sdeg vss sky130_fd_pr__res_generic_po w=30 l=20
+XRdeg2 sdeg vss sky130_fd_pr__res_generic_po w=30 l=20
+XCdeg sdeg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1
 
 * replica source, same metal with four times the squares of Ls
-Rsr s1r vss sky130_fd_pr__res_generic_m5 w={ls_w} l={4 * ls_w * ls_squares}
+Rsr s1r sdegr sky130_fd_pr__res_generic_m5 w={ls_w} l={4 * ls_w * ls_squares}
+
+* replica degeneration, four times the core's
+XRdegr1 sdegr sdegr_mid sky130_fd_pr__res_generic_po w=30 l=20
+XRdegr2 sdegr_mid vss sky130_fd_pr__res_generic_po w=30 l=20
 
 * input DC block, 9.8 pF
 * The bottom plate sits on the pad side, where its 60 fF adds to the pad.

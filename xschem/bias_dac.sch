@@ -47,6 +47,7 @@ T {to dump} 1870 605 0 0 0.15 0.15 {}
 T {MB at the core current density, 25 uA/um} 2300 200 0 0 0.2 0.2 {}
 T {no capacitor on vb: the DAC drives a diode with no loop, so there is nothing to stabilise} 2300 225 0 0 0.2 0.2 {}
 T {250 uA at code 32} 2340 385 0 0 0.15 0.15 {}
+T {MB source resistor, 20 times the core degeneration, so that vb tracks the replica} 2300 470 0 0 0.2 0.2 {}
 T {vb start-up hold} 2300 -560 0 0 0.3 0.3 {}
 T {vb stays clamped until the array carries current, because pg falling past the array's gate-drain capacitance would pull a floating vb below vss} 2300 -530 0 0 0.2 0.2 {}
 T {detector, one more unit on pg, 2.5 uA once the mirror is on} 2340 -355 0 0 0.15 0.15 {}
@@ -395,7 +396,7 @@ C {lab_pin.sym} 1950 780 2 0 {name=l260 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 340 0 0 {name=MB W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 310 2 0 {name=l261 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 2380 340 0 0 {name=l262 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 2420 370 2 0 {name=l263 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 370 2 0 {name=l263 sig_type=std_logic lab=mbs}
 C {lab_pin.sym} 2420 340 2 0 {name=l264 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=MPDT W=5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -430 2 0 {name=l273 sig_type=std_logic lab=vdd}
@@ -427,3 +428,11 @@ C {lab_pin.sym} 3320 -290 2 0 {name=l293 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 3280 -260 0 0 {name=l294 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 3320 -230 2 0 {name=l295 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3320 -260 2 0 {name=l296 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_generic_po.sym} 2600 340 0 0 {name=RMB
+W=0.8
+L=5.33
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2600 310 2 0 {name=l297 sig_type=std_logic lab=mbs}
+C {lab_pin.sym} 2600 370 2 0 {name=l298 sig_type=std_logic lab=vss}
