@@ -34,7 +34,7 @@ which calls ``signoff sim crossings/crossings.toml cmp copy sp cal --corner ss_c
 Results
 -------
 
-Every row of the specification that these benches measure holds at the three crossings. The least margin is at ff_hot_lv_high, where fast transistors at 85 C and 1.62 V with high resistors leave the cascode the least room, and S21 and the tone gain are lowest.
+Every row of the specification that these benches measure holds at the three crossings. The least margin is at ff_hot_lv_high, where fast transistors at 85 C and 1.62 V with high resistors leave the cascode the least room, and S21 and the tone gain are lowest. K is lowest there too, because the bypassed source degeneration of M1 has its largest Rdeg^2 Cdeg with high resistors and capacitors at 85 C, and the fast transistors have the largest fT. Its 1.22 meets the specification's 1 but not the 1.5 of the architecture's budget.
 
 .. list-table:: Run C, ``make crossings``
    :header-rows: 1
@@ -46,24 +46,24 @@ Every row of the specification that these benches measure holds at the three cro
      - tt_hot_lv
    * - Calibrated code
      -
-     - 34
+     - 32
      - 48
-     - 49
+     - 44
    * - code_margin_lsb (R12)
      - at least 2 LSB
-     - 29
+     - 31
      - 15
-     - 14
+     - 19
    * - Core current error before and after calibration
      - stated
-     - -1.91 %, -0.15 %
-     - -11.84 %, -1.11 %
-     - -13.39 %, -0.64 %
+     - -0.10 %, -0.10 %
+     - -12.49 %, -0.57 %
+     - -10.42 %, -0.42 %
    * - M2 and M2r Vds - Vdsat (R6)
      - 0.15 V or more
      - 0.634 V, 0.663 V
-     - 0.318 V, 0.383 V
-     - 0.409 V, 0.466 V
+     - 0.316 V, 0.383 V
+     - 0.408 V, 0.466 V
    * - Lowest vb from en to done (V1)
      -
      - -0.025 V
@@ -76,39 +76,39 @@ Every row of the specification that these benches measure holds at the three cro
      - 2.053
    * - tone_gain_db
      - at least 11 dB
-     - 19.27
-     - 14.55
-     - 16.35
+     - 17.86
+     - 13.26
+     - 15.08
    * - tone_error_db
      - at most 0.5 dB
-     - 0.00004
+     - 0.0007
+     - 0.0003
      - 0.0004
-     - 0.00002
    * - power_mw
      -
-     - 13.33
-     - 10.82
-     - 10.85
+     - 13.34
+     - 10.87
+     - 10.87
    * - s21_min_db
      - at least 11 dB
-     - 19.09
-     - 14.35
-     - 16.16
+     - 17.71
+     - 13.09
+     - 14.92
    * - s11_max_db
      - at most -7 dB
-     - -14.30
-     - -11.15
-     - -12.41
+     - -17.99
+     - -15.37
+     - -17.09
    * - nf_db
      - at most 4.0 dB
-     - 0.785
-     - 1.437
-     - 1.378
+     - 0.852
+     - 1.559
+     - 1.481
    * - k_min, delta_max
      - above 1, below 1
-     - 2.85, 0.9950
-     - 3.43, 0.9951
-     - 4.11, 0.9953
+     - 3.00, 0.9954
+     - 1.22, 0.9958
+     - 4.39, 0.9958
    * - Comparator offset, plain and swapped (cmp)
      -
      - -0.50 mV, -0.51 mV
@@ -127,7 +127,7 @@ Every row of the specification that these benches measure holds at the three cro
    * - Smallest DAC step, LSB (copy)
      -
      - 1.19 uA, 2.51 uA
-     - 1.20 uA, 2.49 uA
+     - 1.20 uA, 2.48 uA
      - 1.20 uA, 2.48 uA
 
 The smallest DAC step is the half unit, as it must be without mismatch. No block stopped working and no row was missed, so no crossing is kept as a row of the sign-off configuration.
@@ -143,7 +143,7 @@ which calls ``signoff sim signoff/rumba_front.toml cal_mc --corner ss_cold --sam
 
 Run D on this revision, with lna_core and bias_dac extracted, gave:
 
-.. list-table:: Run D, ``make mismatch``, core_error_pct at ss_cold
+.. list-table:: Run D, ``make mismatch JOBS=3``, core_error_pct at ss_cold
    :header-rows: 1
 
    * - Samples
@@ -152,14 +152,14 @@ Run D on this revision, with lna_core and bias_dac extracted, gave:
      - Standard deviation
      - Samples over 6 %
    * - 200
-     - 8.81 % (sample 166)
-     - 1.81 %
-     - 1.42 %
-     - 4 (samples 95, 122, 151 and 166)
+     - 3.60 % (sample 194)
+     - 1.02 %
+     - 0.77 %
+     - 0
    * - 1 to 40, as the sign-off row
-     - 3.98 % (sample 28)
+     - 2.25 % (sample 25)
      -
      -
      - 0
 
-The row of the specification holds on its 40 fixed samples, but the long run does not: 4 of 200 samples, 2 %, exceed 6 %. The figures are magnitudes, whose mean and standard deviation fit a signed error with a standard deviation of about 2.3 %, against the 1.5 % that the calibration budget of the architecture assumes. The replica against the core is most of it, because the ratio bench of lna_core alone reads a standard deviation of 2.26 % over its 40 samples. The budget took 1.4 % for that term. The kit's threshold mismatch grows by about 1.4 times at L = 0.15 um, and M1r runs at gm/Id near 10 rather than 7, and the budget counted neither. At a fixed 1.25 mA in the replica, a lower gm/Id needs a narrower replica, whose larger threshold spread undoes the gain, so neither the layout nor the sizes of this revision can close it. The miss is listed in signoff/pending and in the design review under R3.
+Every one of the 200 samples holds the 6 % limit, and none exceeds 4 %. Before the DC source degeneration of M1 and M1r, the same run found 4 samples over 6 % (worst 8.81 %, mean 1.81 %, standard deviation 1.42 %), because the replica against the core spread by about 2.3 % against the 1.4 % that the calibration budget took for that term. The degeneration divides that term by 1 + gm Rdeg, about 1.8. The note on the calibration error beyond 40 samples and the two attempt records under runs/r3/ give the figures of each step.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through it (R1 to R12), the plan and specification were read once more for S1, and the first milestone was reviewed by reading its netlists and runs (V1 to V6). X1 was found by the sign-off's own sp run on the drawn core. Each finding keeps its identifier. The last column says which test or run covers it and what that run gave.
 
-The runs named below are these. Run B is ``make signoff`` on this revision: ``signoff run`` on signoff/bias_dac.toml, signoff/lna_core.toml and signoff/rumba_front.toml, whose benches simulate lna_core and bias_dac from their extracted layouts at tt, ss_cold, ss_hot and ff_cold. Run C is ``make crossings`` and run D is ``make mismatch``, both recorded in the document Crossings and long mismatch run. Where no test or run covers a finding yet, the row says "not yet" and the finding is an open item in signoff/pending.
+The runs named below are these. Run B is ``make signoff`` on the revision before the DC source degeneration of M1 and M1r (R3): ``signoff run`` on signoff/bias_dac.toml, signoff/lna_core.toml and signoff/rumba_front.toml, whose benches simulate lna_core and bias_dac from their extracted layouts at tt, ss_cold, ss_hot and ff_cold. Run C is ``make crossings`` and run D is ``make mismatch``, both on this revision and recorded in the document Crossings and long mismatch run. Run E reran on this revision, with ``signoff sim``, the benches that the degeneration touches (sp and cal at the four corners, copy, iip3 at tt), and the README lists its figures. Where a row below quotes run B for sp, cal or copy, that figure predates the degeneration. Where no test or run covers a finding yet, the row says "not yet" and the finding is an open item in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +27,8 @@ The runs named below are these. Run B is ``make signoff`` on this revision: ``si
    * - R3
      - high
      - The calibration error budget summed to 6.4 to 7.7 % against the 6 % limit.
-     - Budget held to 3 sigma plus systematic terms, two searches of opposite polarity, a half unit, gm/Id near 7 and a 50 um replica.
-     - cal_mc at ss_cold, 40 samples, lna_core and bias_dac extracted: worst 3.98 % (run B). ``make mismatch``, 200 samples: worst 8.81 %, mean 1.81 %, standard deviation 1.42 %, 4 of 200 samples over 6 %, so the budget does not close beyond the 40 samples of the row (a listed miss in signoff/pending) (run D, Crossings and long mismatch run). The replica against the core alone (ratio bench of signoff/lna_core.toml, 40 samples at ss_cold, extracted): worst 5.76 %, sigma 2.26 % (run B).
+     - Budget held to 3 sigma plus systematic terms, two searches of opposite polarity, a half unit, gm/Id near 7 and a 50 um replica. The replica term came out at about 2.3 % rather than 1.4 %, so M1 and M1r got DC source degeneration of 16 ohm and 64 ohm from one poly unit, bypassed at RF in the core, which divides it by about 1.8.
+     - cal_mc at ss_cold, lna_core and bias_dac extracted, ``make mismatch``, 200 samples: worst 3.60 %, mean 1.02 %, standard deviation 0.77 %, none over 6 %, and samples 1 to 40 of the row reach 2.25 % (run D). Before the degeneration the same run found 4 of 200 samples over 6 % (worst 8.81 %), with the row's 40 samples at 3.98 % (run B). The two attempts are recorded under runs/r3/. The replica against the core alone (ratio bench of signoff/lna_core.toml, 40 samples at ss_cold, extracted): worst 5.76 %, sigma 2.26 % (run B).
    * - R4
      - high
      - A 100 fF pad after Lg moved the designed 50 ohm to about 31 - j143 ohm, so S11 reached -6.5 dB.
@@ -43,12 +43,12 @@ The runs named below are these. Run B is ``make signoff`` on this revision: ``si
      - medium
      - Replica headroom was checked at ss_cold, but the cascode's Vds is least at fast transistors, 85 C and high resistors.
      - Vgs2 - I_rep R_L - Vdsat2 of 0.15 V or more at ss_hot and at that crossing.
-     - cal prints Vds - Vdsat of M2 and M2r after calibration at every corner. Run B: 0.388 V and 0.457 V at ss_hot, 0.474 V and 0.521 V at tt. At the fast, 85 C, 1.62 V, high-resistor crossing: 0.318 V and 0.383 V (run C).
+     - cal prints Vds - Vdsat of M2 and M2r after calibration at every corner. Run B: 0.388 V and 0.457 V at ss_hot, 0.474 V and 0.521 V at tt. Run E: 0.389 V and 0.458 V at ss_hot. At the fast, 85 C, 1.62 V, high-resistor crossing: 0.316 V and 0.383 V (run C).
    * - R7
      - medium
      - A fixed 1 ohm in the Ls model against a kit metal resistor in the replica source drifted by up to 1.8 %.
      - The Ls DC resistance is res_generic_m5, and the replica source resistor is the same metal with four times the squares.
-     - cal with mismatch off at every corner: current_error_after from -0.75 % to -0.12 % (run B), and from -1.11 % to -0.15 % at the crossings (run C).
+     - cal with mismatch off at every corner: current_error_after from -0.75 % to -0.12 % (run B), and from -0.57 % to -0.10 % at the crossings (run C).
    * - R8
      - medium
      - An 80 ns en drop reached the analog at once but the logic two cycles later, leaving the code 16 LSB high with done set.
@@ -73,7 +73,7 @@ The runs named below are these. Run B is ``make signoff`` on this revision: ``si
      - low
      - With code 32 nominal the DAC spans -32 to +31 units, so the 2 LSB margin leaves -28 % to +27 %.
      - Span stated as codes 2 to 61, base set from the measured uncalibrated spread.
-     - code_margin_lsb at every corner: at least 8 LSB (ss_cold, code 55) in run B. At the crossings: at least 14 LSB (tt_hot_lv, code 49) in run C.
+     - code_margin_lsb at every corner: at least 20 LSB (ss_cold, code 43) in run E, 8 LSB (ss_cold, code 55) in run B. At the crossings: at least 15 LSB (ff_hot_lv_high, code 48) in run C.
    * - S1
      - high
      - S21, S11, NF, K and abs(Delta) bind on extracted transistors, but they were judged in a configuration of kind models on the schematic, so extra wiring capacitance at the M1 gate could move S11 out of its limit with CI still green.
@@ -113,6 +113,6 @@ The runs named below are these. Run B is ``make signoff`` on this revision: ``si
      - high
      - The first sp run with the extracted lna_core gave K = -1.95 and abs(Delta) = 1.025 at ss_cold, with S22 above 1 from 10 to 20 GHz. The drawn M2 couples drain and source by 35 fF, which gives d2 a negative conductance above the self-resonance of Ld.
      - A series RC from d2 to ground (96 ohm res_generic_po, 150 fF MIM), which costs about 0.8 dB of S21 in the band.
-     - sp at every corner on the extracted leaves: K at least 1.88 (run B), at least 2.85 at the crossings (run C).
+     - sp at every corner on the extracted leaves: K at least 1.69 (ss_hot, run E), 1.88 in run B. At the crossings K is at least 1.22 (ff_hot_lv_high, run C), because the bypassed source degeneration lowers it below 1 GHz.
 
 S1 comes from a second reading of the plan and the specification, with no simulation behind it.

@@ -18,11 +18,11 @@ rumba-front is a 2.4 GHz low-noise amplifier IP for an industrial wireless senso
 | Block | Source | Contents |
 |---|---|---|
 | lna_core | xschem/lna_core.sch, layout/lna_core.tcl | M1 and cascode M2 (W 200 um, L 0.15 um), replica M1r and M2r at 1:4, dummies |
-| bias_dac | xschem/bias_dac.sch, layout/bias_dac.tcl | iref mirror, 68-unit base, 6-bit binary PMOS array, half unit, MB diode, cascoded iref copy, vb clamp released once the mirror carries current |
+| bias_dac | xschem/bias_dac.sch, layout/bias_dac.tcl | iref mirror, 68-unit base, 6-bit binary PMOS array, half unit, MB diode with its source resistor, cascoded iref copy, vb clamp released once the mirror carries current |
 | cal_loads | xschem/cal_loads.sch | R_L, R_ref = 25 R_L and R_D = R_L / 4 from one res_high_po unit, 2 pF MIM on both comparator inputs |
 | strongarm | xschem/strongarm.sch | input swap, StrongARM latch, SR latch, output buffer |
 | enable_sw | xschem/enable_sw.sch | gate clamp, Rb bypass |
-| rumba_front | spice/rumba_front.spice | analog top with Ls, Ld, Rb, Cdc, Cout, gate resistors of M1 and M2, drain damping, cascode gate feed and damped decoupling |
+| rumba_front | spice/rumba_front.spice | analog top with Ls, Ld, Rb, Cdc, Cout, DC source degeneration of M1 and M1r with its RF bypass, gate resistors of M1 and M2, drain damping, cascode gate feed and damped decoupling |
 | sar_cal | rtl/sar_cal.sv | calibration sequence, two searches of opposite polarity, their mean, hold and done |
 | rumba_front_cal | spice/rumba_front_cal.spice | rumba_front with sar_cal in Icarus through d_cosim, bridges and kit buffers |
 
@@ -45,40 +45,40 @@ The design of the input match and its noise budget are worked by hand in the doc
 
 ## Results
 
-Every figure below comes from run B, `make signoff` on this revision: `signoff run` on signoff/bias_dac.toml, signoff/lna_core.toml and signoff/rumba_front.toml, one after the other on 8 cores (18.5 minutes in all). In signoff/rumba_front.toml every bench simulates lna_core and bias_dac from their extracted layouts (capacitance only), and cal_loads, strongarm and enable_sw from their schematics (cal_loads and strongarm carry estimated wire loads). The Netlist column says which. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
+Run B is `make signoff` on the revision before the DC source degeneration of M1 and M1r: `signoff run` on signoff/bias_dac.toml, signoff/lna_core.toml and signoff/rumba_front.toml, one after the other on 8 cores (18.5 minutes in all). The degeneration changed spice/rumba_front.spice and bias_dac, so every row that they touch was rerun on this revision with `signoff sim` (run E): sp and cal at the four corners, the copy bench of signoff/bias_dac.toml, iip3 at tt, and cal_mc as samples 1 to 40 of run D. `make signoff` has not been run on this revision. The Run column names the run of each figure. In every run the benches simulate lna_core and bias_dac from their extracted layouts (capacitance only), and cal_loads, strongarm and enable_sw from their schematics (cal_loads and strongarm carry estimated wire loads). The Netlist column says which. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
 
-| Row | Specification | tt | Worst corner | Netlist | Status |
-|---|---|---|---|---|---|
-| tone_gain_tt | at least 11 dB | 17.22 dB | | lna_core and bias_dac extracted | met |
-| tone_gain | at least 11 dB | 17.22 dB | 15.72 dB (ss_hot) | lna_core and bias_dac extracted | met |
-| s21_band_min | at least 11 dB | 17.02 dB | 15.54 dB (ss_hot) | lna_core and bias_dac extracted | met |
-| s11_band_max | at most -7 dB | -13.19 dB | -13.19 dB (tt) | lna_core and bias_dac extracted | met |
-| nf_2g44 | at most 4.0 dB | 1.08 dB | 1.46 dB (ss_hot) | lna_core and bias_dac extracted | met |
-| k_min | at least 1 | 3.50 | 1.88 (ff_cold) | lna_core and bias_dac extracted | met |
-| delta_max | at most 1 | 0.9952 | 0.9953 (ss_hot) | lna_core and bias_dac extracted | met |
-| core_current_mismatch | at most 6 % | | 3.98 % (ss_cold, sample 28 of 40) | lna_core and bias_dac extracted | met |
-| cal_done | at most 3 us | 2.053 us | 2.053 us (ss_cold) | lna_core and bias_dac extracted | met |
-| cal_tone_settled | at most 0.5 dB | 0.0004 dB | 0.0004 dB (tt) | lna_core and bias_dac extracted | met |
-| dac_range | at least 2 LSB | 24 LSB | 8 LSB (ss_cold, code 55) | lna_core and bias_dac extracted | met |
-| power_tt | at most 20 mW | 12.06 mW | | lna_core and bias_dac extracted | met |
-| replica_ratio | at most 6 % | | 5.76 % (ss_cold, sample 8 of 40) | lna_core extracted | met |
-| reference_copy | at most 6 % | | 0.76 % (ss_cold, sample 9 of 40) | bias_dac extracted | met |
-| current_error_before | stated | -6.26 % | -18.1 to +20.7 % | lna_core and bias_dac extracted | stated |
-| current_error_after | stated | -0.64 % | -0.75 to -0.12 % | lna_core and bias_dac extracted | stated |
-| comparator_offset | stated | 2.59 mV (sigma of 40) | | schematic (strongarm, cal_loads) | stated |
-| iip3_tt (stretch) | at least -10 dBm | -4.68 dBm | | lna_core and bias_dac extracted | met |
-| nf_tt_stretch (stretch) | at most 3.0 dB | 1.08 dB | | lna_core and bias_dac extracted | met |
-| model_s21 | at most 0.5 dB | | | | not built, pending |
-| sar_bench, sar_reset | 0 | | | | not built, pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | not built, pending |
+| Row | Specification | tt | Worst corner | Netlist | Run | Status |
+|---|---|---|---|---|---|---|
+| tone_gain_tt | at least 11 dB | 15.90 dB |  | lna_core and bias_dac extracted | E | met |
+| tone_gain | at least 11 dB | 15.90 dB | 14.34 dB (ss_hot) | lna_core and bias_dac extracted | E | met |
+| s21_band_min | at least 11 dB | 15.73 dB | 14.19 dB (ss_hot) | lna_core and bias_dac extracted | E | met |
+| s11_band_max | at most -7 dB | -18.52 dB | -16.71 dB (ss_hot) | lna_core and bias_dac extracted | E | met |
+| nf_2g44 | at most 4.0 dB | 1.16 dB | 1.57 dB (ss_hot) | lna_core and bias_dac extracted | E | met |
+| k_min | at least 1 | 3.72 | 1.69 (ss_hot) | lna_core and bias_dac extracted | E | met |
+| delta_max | at most 1 | 0.9957 | 0.9959 (ss_hot) | lna_core and bias_dac extracted | E | met |
+| core_current_mismatch | at most 6 % |  | 2.25 % (ss_cold, sample 25 of 40) | lna_core and bias_dac extracted | D | met |
+| cal_done | at most 3 us | 2.053 us | 2.053 us (ss_cold) | lna_core and bias_dac extracted | E | met |
+| cal_tone_settled | at most 0.5 dB | 0.0001 dB | 0.0002 dB (ff_cold) | lna_core and bias_dac extracted | E | met |
+| dac_range | at least 2 LSB | 25 LSB | 20 LSB (ss_cold, code 43) | lna_core and bias_dac extracted | E | met |
+| power_tt | at most 20 mW | 12.09 mW |  | lna_core and bias_dac extracted | E | met |
+| replica_ratio | at most 6 % |  | 5.76 % (ss_cold, sample 8 of 40) | lna_core extracted | B | met |
+| reference_copy | at most 6 % |  | 0.60 % (ss_cold, sample 38 of 40) | bias_dac extracted | E | met |
+| current_error_before | stated | -5.57 % | -9.85 to +7.02 % | lna_core and bias_dac extracted | E | stated |
+| current_error_after | stated | -0.36 % | -0.74 to -0.18 % | lna_core and bias_dac extracted | E | stated |
+| comparator_offset | stated | 2.59 mV (sigma of 40) |  | schematic (strongarm, cal_loads) | B | stated |
+| iip3_tt (stretch) | at least -10 dBm | -3.85 dBm |  | lna_core and bias_dac extracted | E | met |
+| nf_tt_stretch (stretch) | at most 3.0 dB | 1.16 dB |  | lna_core and bias_dac extracted | E | met |
+| model_s21 | at most 0.5 dB |  |  |  |  | not built, pending |
+| sar_bench, sar_reset | 0 |  |  |  |  | not built, pending |
+| flow_setup_slack, flow_hold_slack, flow_violations |  |  |  |  |  | not built, pending |
 
 The specification states core_current_mismatch on schematic transistors. It is run here on the extracted lna_core and bias_dac, which is the harder case, and the same bench on the schematic leaves is one `signoff sim signoff/rumba_front.toml cal_mc --corner ss_cold --schematic` away.
 
 Every NF figure includes the gate resistance of the drawn M1 and M2 as kit poly resistors at the level above the drawn core, because the kit's transistor card has none. The .sp analysis passes no flicker noise into its noise figure, so the .noise figure of the input_terms bench is slightly higher. Both points are worked in the document *Input match and noise of the degenerated input*.
 
-The shortest benches were also run at the crossings of the specification's ranges (run C), where every measured row holds, and cal_mc on 200 mismatch samples (run D). Run D finds 4 of 200 samples over the 6 % limit (worst 8.81 %, mean 1.81 %), so the calibration error holds on the row's 40 samples but not beyond them. That miss is listed in signoff/pending. Both records are in the document *Crossings and long mismatch run*.
+The shortest benches were also run at the crossings of the specification's ranges (run C), where every measured row holds, and cal_mc on 200 mismatch samples (run D), where every sample holds the 6 % limit (worst 3.60 %, mean 1.02 %). Both were run on this revision, and both records are in the document *Crossings and long mismatch run*. Before the source degeneration, run D found 4 of 200 samples over 6 % (worst 8.81 %), and the note *Calibration error beyond 40 samples* tells how that was closed.
 
-Two planted faults are rerun by the sign-off, each a patch applied to a copy of the project. In run B both were caught.
+Two planted faults are rerun by the sign-off, each a patch applied to a copy of the project. In run B, before the source degeneration, both were caught. They have not been rerun on this revision.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -94,7 +94,7 @@ lna_core and bias_dac are drawn by one Magic Tcl script each, with the kit's dev
 | Cell | Size | Contents |
 |---|---|---|
 | lna_core | 41.5 x 18.5 um (766 um2) | two rows of 5 um fingers, M1 with M1r below and M2 with M2r above in the same columns, replica fingers spread mirror-symmetric through the core fingers on a common centroid, end dummies, p+ guard ring |
-| bias_dac | 134.8 x 81.4 um (10 973 um2) | 5 x 32 PMOS unit array, each weight, the half unit, MPD and the start-up detector point-symmetric about the centre, dummy ring; bit slices, mirrors and MB in a PMOS and an NMOS row below |
+| bias_dac | 136.0 x 81.4 um (11 071 um2) | 5 x 32 PMOS unit array, each weight, the half unit, MPD and the start-up detector point-symmetric about the centre, dummy ring; bit slices, mirrors, MB and its source resistor in a PMOS and an NMOS row below |
 
 ![lna_core layout](doc/layout/lna_core.png)
 
