@@ -14,7 +14,9 @@ FIXED = {
     "cdc": 9.84e-12,
     "rb": 30.2e3,
     "rg": 5.75,
-    "rls": 2 * np.pi * CENTRE * 0.88e-9 / 10,
+    "rls": 2 * np.pi * CENTRE * 1.6e-9 / 10,
+    "rdeg": 16.0,
+    "cdeg": 9.84e-12,
     "ld": 5.0e-9,
     "rld": 2 * np.pi * CENTRE * 5.0e-9 / 8,
 }
@@ -27,7 +29,7 @@ FITTED = {
     "cd": (300e-15, 0.0, 2e-12),
     "gd": (1e-3, 0.0, 0.05),
     "cout": (0.8e-12, 0.1e-12, 5e-12),
-    "ls": (0.88e-9, 0.1e-9, 20e-9),
+    "ls": (1.6e-9, 0.1e-9, 40e-9),
 }
 
 # board ahead of rf_in
@@ -56,10 +58,11 @@ def admittance_matrix(w, values, board=BOARD):
     branch(RF_IN, GATE, 1j * w * p["cdc"])
     branch(GATE, None, 1 / p["rb"] + 1j * w * p["cp"])
 
-    # series branch: Rg, Cgs, Ls with its loss
+    # series branch: Rg, Cgs, Ls with its loss, bypassed degeneration
+    degeneration = p["rdeg"] / (1 + 1j * w * p["rdeg"] * p["cdeg"])
     branch(GATE, INNER, 1 / p["rg"])
     branch(INNER, SOURCE, 1j * w * p["cgs"])
-    branch(SOURCE, None, 1 / (p["rls"] + 1j * w * p["ls"]))
+    branch(SOURCE, None, 1 / (p["rls"] + 1j * w * p["ls"] + degeneration))
 
     # output network: Ld with its loss, drain shunt, Cout
     branch(DRAIN, None, 1 / (p["rld"] + 1j * w * p["ld"]) + p["gd"] + 1j * w * p["cd"])

@@ -216,7 +216,7 @@ def electrical_table(spec, run, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default=str(ROOT / "build/signoff/rumba_front/spec"))
-    parser.add_argument("--run", default="run E")
+    parser.add_argument("--run", default="run F")
     parser.add_argument("--out", default=str(ROOT / "doc/figures"))
     options = parser.parse_args()
     spec, out = Path(options.spec), Path(options.out)

@@ -5,15 +5,17 @@
 module lna_model(rf_in, rf_out, vss);
     inout rf_in, rf_out, vss;
     electrical rf_in, rf_out, vss;
-    electrical gate, inner, source, source_loss, drain, drain_loss;
+    electrical gate, inner, source, source_loss, degeneration, drain, drain_loss;
 
     // drawn passives
     parameter real cbot = 60e-15 from [0:inf);
     parameter real cdc = 9.84e-12 from (0:inf);
     parameter real rb = 30.2e3 from (0:inf);
     parameter real rg = 5.75 from (0:inf);
-    parameter real ls = 0.88e-9 from (0:inf);
-    parameter real rls = 1.35 from (0:inf);
+    parameter real ls = 1.6e-9 from (0:inf);
+    parameter real rls = 2.45 from (0:inf);
+    parameter real rdeg = 16.0 from (0:inf);
+    parameter real cdeg = 9.84e-12 from (0:inf);
     parameter real ld = 5.0e-9 from (0:inf);
     parameter real rld = 9.58 from (0:inf);
 
@@ -38,11 +40,12 @@ module lna_model(rf_in, rf_out, vss);
         I(gate, vss) <+ cp * ddt(V(gate, vss));
         I(gate, vss) <+ V(gate, vss) / rb;
 
-        // series branch: Rg, Cgs, Ls with its loss
+        // series branch: Rg, Cgs, Ls with its loss, bypassed degeneration
         I(gate, inner) <+ V(gate, inner) / rg;
         I(inner, source) <+ cgs * ddt(vgs);
         V(source, source_loss) <+ ls * ddt(I(source, source_loss));
-        I(source_loss, vss) <+ V(source_loss, vss) / rls;
+        I(source_loss, degeneration) <+ V(source_loss, degeneration) / rls;
+        I(degeneration, vss) <+ V(degeneration, vss) / rdeg + cdeg * ddt(V(degeneration, vss));
 
         // channel current with its cubic term
         I(drain, source) <+ gm * vgs + g3 * vgs * vgs * vgs;
@@ -56,7 +59,8 @@ module lna_model(rf_in, rf_out, vss);
         // white noise
         I(gate, vss) <+ white_noise(4 * `P_K * $temperature / rb, "rb");
         I(gate, inner) <+ white_noise(4 * `P_K * $temperature / rg, "rg");
-        I(source_loss, vss) <+ white_noise(4 * `P_K * $temperature / rls, "rls");
+        I(source_loss, degeneration) <+ white_noise(4 * `P_K * $temperature / rls, "rls");
+        I(degeneration, vss) <+ white_noise(4 * `P_K * $temperature / rdeg, "rdeg");
         I(drain_loss, vss) <+ white_noise(4 * `P_K * $temperature / rld, "rld");
         I(drain, source) <+ white_noise(4 * `P_K * $temperature * gamma * gm, "channel");
     end

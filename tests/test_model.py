@@ -21,7 +21,7 @@ def test_zero_gm_blocks_the_signal():
 
 # degenerated input against its series RLC
 def test_input_is_the_series_branch():
-    values = {**NOMINAL, "cbot": 0.0, "cdc": 1e-6, "cp": 0.0, "rb": 1e15}
+    values = {**NOMINAL, "cbot": 0.0, "cdc": 1e-6, "cp": 0.0, "rb": 1e15, "rdeg": 0.0}
     board = {"lg": 1e-18, "lg_q": 40.0, "cpad": 0.0}
     s11 = lna_model.two_port(CENTRE, values, board)[0, 0, 0]
     w = 2 * np.pi * CENTRE[0]
@@ -33,7 +33,7 @@ def test_input_is_the_series_branch():
 
 # gate swing of the matched input
 def test_gate_transfer_of_a_lossless_match():
-    values = {**NOMINAL, "cbot": 0.0, "cdc": 1e-6, "cp": 0.0, "rb": 1e15, "rg": 1e-9, "rls": 1e-9}
+    values = {**NOMINAL, "cbot": 0.0, "cdc": 1e-6, "cp": 0.0, "rb": 1e15, "rg": 1e-9, "rls": 1e-9, "rdeg": 0.0}
     w = 2 * np.pi * CENTRE[0]
     values["cgs"] = values["gm"] * values["ls"] / 50.0
     lg = 1 / (w * w * values["cgs"]) - values["ls"]

@@ -45,47 +45,77 @@ The design of the input match and its noise budget are worked by hand in the doc
 
 ## Results
 
-Run B is `make signoff` on the revision before the DC source degeneration of M1 and M1r: `signoff run` on signoff/bias_dac.toml, signoff/lna_core.toml and signoff/rumba_front.toml, one after the other on 8 cores (18.5 minutes in all). The degeneration changed spice/rumba_front.spice and bias_dac, so every row that they touch was rerun on this revision with `signoff sim` (run E): sp and cal at the four corners, the copy bench of signoff/bias_dac.toml, iip3 at tt, and cal_mc as samples 1 to 40 of run D. `make signoff` has not been run on this revision. The Run column names the run of each figure. In every run the benches simulate lna_core and bias_dac from their extracted layouts (capacitance only), and cal_loads, strongarm and enable_sw from their schematics (cal_loads and strongarm carry estimated wire loads). The Netlist column says which. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
+The datasheet (doc/datasheet.rst) gives every figure over the four corners, with its curves, the start-up sequence, the layout and the area. The table below holds the specification's rows.
 
-| Row | Specification | tt | Worst corner | Netlist | Run | Status |
-|---|---|---|---|---|---|---|
-| tone_gain_tt | at least 11 dB | 15.90 dB |  | lna_core and bias_dac extracted | E | met |
-| tone_gain | at least 11 dB | 15.90 dB | 14.34 dB (ss_hot) | lna_core and bias_dac extracted | E | met |
-| s21_band_min | at least 11 dB | 15.73 dB | 14.19 dB (ss_hot) | lna_core and bias_dac extracted | E | met |
-| s11_band_max | at most -7 dB | -18.52 dB | -16.71 dB (ss_hot) | lna_core and bias_dac extracted | E | met |
-| nf_2g44 | at most 4.0 dB | 1.16 dB | 1.57 dB (ss_hot) | lna_core and bias_dac extracted | E | met |
-| k_min | at least 1 | 3.72 | 1.69 (ss_hot) | lna_core and bias_dac extracted | E | met |
-| delta_max | at most 1 | 0.9957 | 0.9959 (ss_hot) | lna_core and bias_dac extracted | E | met |
-| core_current_mismatch | at most 6 % |  | 2.25 % (ss_cold, sample 25 of 40) | lna_core and bias_dac extracted | D | met |
-| cal_done | at most 3 us | 2.053 us | 2.053 us (ss_cold) | lna_core and bias_dac extracted | E | met |
-| cal_tone_settled | at most 0.5 dB | 0.0001 dB | 0.0002 dB (ff_cold) | lna_core and bias_dac extracted | E | met |
-| dac_range | at least 2 LSB | 25 LSB | 20 LSB (ss_cold, code 43) | lna_core and bias_dac extracted | E | met |
-| power_tt | at most 20 mW | 12.09 mW |  | lna_core and bias_dac extracted | E | met |
-| replica_ratio | at most 6 % |  | 5.76 % (ss_cold, sample 8 of 40) | lna_core extracted | B | met |
-| reference_copy | at most 6 % |  | 0.60 % (ss_cold, sample 38 of 40) | bias_dac extracted | E | met |
-| current_error_before | stated | -5.57 % | -9.85 to +7.02 % | lna_core and bias_dac extracted | E | stated |
-| current_error_after | stated | -0.36 % | -0.74 to -0.18 % | lna_core and bias_dac extracted | E | stated |
-| comparator_offset | stated | 2.59 mV (sigma of 40) |  | schematic (strongarm, cal_loads) | B | stated |
-| iip3_tt (stretch) | at least -10 dBm | -3.85 dBm |  | lna_core and bias_dac extracted | E | met |
-| nf_tt_stretch (stretch) | at most 3.0 dB | 1.16 dB |  | lna_core and bias_dac extracted | E | met |
-| model_s21 | at most 0.5 dB |  |  |  |  | not built, pending |
-| sar_bench, sar_reset | 0 |  |  |  |  | not built, pending |
-| flow_setup_slack, flow_hold_slack, flow_violations |  |  |  |  |  | not built, pending |
+Every figure below comes from run F, `make signoff` on this revision: `signoff run` on signoff/bias_dac.toml, signoff/lna_core.toml and signoff/rumba_front.toml, one after the other on 8 cores (@@RUNE_TIME@@). In signoff/rumba_front.toml every bench simulates lna_core and bias_dac from their extracted layouts (capacitance only), and cal_loads, strongarm and enable_sw from their schematics (cal_loads and strongarm carry estimated wire loads). The Netlist column says which. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
+
+| Row | Specification | tt | Worst corner | Netlist | Status |
+|---|---|---|---|---|---|
+| tone_gain_tt | at least 11 dB | 17.22 dB | | lna_core and bias_dac extracted | met |
+| tone_gain | at least 11 dB | 17.22 dB | 15.72 dB (ss_hot) | lna_core and bias_dac extracted | met |
+| s21_band_min | at least 11 dB | 17.02 dB | 15.54 dB (ss_hot) | lna_core and bias_dac extracted | met |
+| s11_band_max | at most -7 dB | -13.19 dB | -13.19 dB (tt) | lna_core and bias_dac extracted | met |
+| nf_2g44 | at most 4.0 dB | 1.08 dB | 1.46 dB (ss_hot) | lna_core and bias_dac extracted | met |
+| k_min | at least 1 | 3.50 | 1.88 (ff_cold) | lna_core and bias_dac extracted | met |
+| delta_max | at most 1 | 0.9952 | 0.9953 (ss_hot) | lna_core and bias_dac extracted | met |
+| core_current_mismatch | at most 6 % | | 3.98 % (ss_cold, sample 28 of 40) | lna_core and bias_dac extracted | met |
+| cal_done | at most 3 us | 2.053 us | 2.053 us (ss_cold) | lna_core and bias_dac extracted | met |
+| cal_tone_settled | at most 0.5 dB | 0.0004 dB | 0.0004 dB (tt) | lna_core and bias_dac extracted | met |
+| dac_range | at least 2 LSB | 24 LSB | 8 LSB (ss_cold, code 55) | lna_core and bias_dac extracted | met |
+| power_tt | at most 20 mW | 12.06 mW | | lna_core and bias_dac extracted | met |
+| replica_ratio | at most 6 % | | 5.76 % (ss_cold, sample 8 of 40) | lna_core extracted | met |
+| reference_copy | at most 6 % | | 0.76 % (ss_cold, sample 9 of 40) | bias_dac extracted | met |
+| current_error_before | stated | -6.26 % | -18.1 to +20.7 % | lna_core and bias_dac extracted | stated |
+| current_error_after | stated | -0.64 % | -0.75 to -0.12 % | lna_core and bias_dac extracted | stated |
+| comparator_offset | stated | 2.59 mV (sigma of 40) | | schematic (strongarm, cal_loads) | stated |
+| iip3_tt (stretch) | at least -10 dBm | -4.68 dBm | | lna_core and bias_dac extracted | met |
+| nf_tt_stretch (stretch) | at most 3.0 dB | 1.08 dB | | lna_core and bias_dac extracted | met |
+| model_s21 | at most 0.5 dB | 0.006 dB | 0.025 dB (ff_cold) | model against lna_core and bias_dac extracted | met |
+| sar_bench | 0 | 0 failures | | sar_cal RTL in Icarus | met |
+| sar_reset | 0 | 0 unknown outputs | | sar_cal RTL in Icarus | met |
+| flow_setup_slack | at least 0 ns | 25.55 ns | | routed sar_cal, worst of slow and fast | met |
+| flow_hold_slack | at least 0 ns | 0.092 ns | | routed sar_cal, worst of slow and fast | met |
+| flow_violations | at most 0 | 0 | | routed sar_cal | met |
 
 The specification states core_current_mismatch on schematic transistors. It is run here on the extracted lna_core and bias_dac, which is the harder case, and the same bench on the schematic leaves is one `signoff sim signoff/rumba_front.toml cal_mc --corner ss_cold --schematic` away.
 
 Every NF figure includes the gate resistance of the drawn M1 and M2 as kit poly resistors at the level above the drawn core, because the kit's transistor card has none. The .sp analysis passes no flicker noise into its noise figure, so the .noise figure of the input_terms bench is slightly higher. Both points are worked in the document *Input match and noise of the degenerated input*.
 
-The shortest benches were also run at the crossings of the specification's ranges (run C), where every measured row holds, and cal_mc on 200 mismatch samples (run D), where every sample holds the 6 % limit (worst 3.60 %, mean 1.02 %). Both were run on this revision, and both records are in the document *Crossings and long mismatch run*. Before the source degeneration, run D found 4 of 200 samples over 6 % (worst 8.81 %), and the note *Calibration error beyond 40 samples* tells how that was closed.
+The shortest benches were also run at the crossings of the specification's ranges (run C), where every measured row holds, and cal_mc on 200 mismatch samples (run D). Run D finds 4 of 200 samples over the 6 % limit (worst 8.81 %, mean 1.81 %), so the calibration error holds on the row's 40 samples but not beyond them. That miss is listed in signoff/pending with its attempts. Both records are in the document *Crossings and long mismatch run*.
 
-Two planted faults are rerun by the sign-off, each a patch applied to a copy of the project. In run B, before the source degeneration, both were caught. They have not been rerun on this revision.
+Four planted faults are rerun by the sign-off, each a patch applied to a copy of the project. Run F caught all four.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | tests/faults/cout_side.patch | the output capacitor's side entered a decade small | tone_gain_tt in signoff/rumba_front.toml |
+| tests/faults/ls_decade.patch | the source inductor entered a decade large (8.8 nH); the model's S21 follows it to 3.9 dB (runs/model/ls-decade-tt.txt) | tone_gain_tt in signoff/rumba_front.toml |
 | tests/faults/d1r_bus_on_d1.patch | the replica's d1r bus drawn at the height of the core's d1 bus in the lna_core script | lvs in signoff/lna_core.toml |
 
 Open items, with their reasons, are listed in signoff/pending, which CI prints.
+
+## Model
+
+lna_model (model/lna_model.va) is a Verilog-A model of the calibrated amplifier, compiled with OpenVAF by `make model`. The model bench calibrates the transistors at each corner, fits the model to their S-parameters, noise figure and two-tone intercept, runs the compiled model in the same fixture, and prints the S21 error at 2.44 GHz with the model's IIP3 and 1 dB compression point. The document *The behavioural model lna_model* gives its equations, the fit and its limits.
+
+## Logic
+
+sar_cal (rtl/sar_cal.sv) is checked by a self-checking loop bench (tests/sar/sar_cal_tb.sv). It models the replica current against the code with a stated comparator offset, the comparator's sign and the swap, and runs every target code from 2 to 61 with zero, positive and negative offsets, en dropped for 30 and 250 ns after every clock edge of a calibration, and the clock stopped with en high. A reset test (tests/sar/sar_reset_tb.sv) counts unknown outputs after en falls, with and without a clock, and after the synchronised release. The sar bench runs both in Icarus. In run F they reported @@SAR_CASES@@ and @@RESET_SAMPLES@@.
+
+sar_cal goes through the stock OpenROAD flow on sky130hd by flow/sar_cal.sh, which runs the flow's Makefile with flow/config.mk on 2 cores and puts all of its output in the folder that you give it. The flow times and repairs the slow corner (ss, 1.60 V, 100 C) and the fast corner (ff, 1.95 V, -40 C) in one run, with the 5 % derate and the constraints of flow/constraint.sdc. The flow bench reads the worst slack of each corner from the flow's own corner report, and the routing DRC and antenna violations from its detailed route metrics. These figures are from run F.
+
+| Figure | slow | fast |
+|---|---|---|
+| Worst setup slack | @@SETUP_SLOW@@ ns | @@SETUP_FAST@@ ns |
+| Worst hold slack, recovery and removal included | @@HOLD_SLOW@@ ns | @@HOLD_FAST@@ ns |
+
+| Figure | Value |
+|---|---|
+| Die | 75.06 x 75.06 um |
+| Cells without fill | 226, of which 32 flip-flops and 52 tap cells |
+| DRC errors after detailed routing | 0 |
+| Nets with antenna violations | 0 |
+
+The flow does not time the enable of the comparator clock gate against the clock, because OpenSTA infers no gating check on the nor2b cell that synthesis chooses. The note *Comparator clock as an output* gives the margin measured once on the routed design.
 
 ## Layout
 
@@ -102,16 +132,20 @@ lna_core and bias_dac are drawn by one Magic Tcl script each, with the kit's dev
 
 ## Commands
 
-You need the tools below on PATH: ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog and vvp), GNU make, Python 3 with the packages in requirements.txt, and the project's sign-off command `signoff`. The kit is read from PDK_ROOT (default /opt/pdk).
+You need the tools below on PATH: ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog and vvp), OpenVAF, OpenROAD, Yosys, GNU make, GNU time, Python 3 with the packages in requirements.txt, and the project's sign-off command `signoff`. The kit is read from PDK_ROOT (default /opt/pdk), and the stock OpenROAD flow from FLOW_HOME (default /opt/orfs/flow).
 
 | Command | What it does |
 |---|---|
 | `make signoff` | builds the netlists, the layouts and the d_cosim module, then runs the whole sign-off of every configuration in signoff/ |
-| `make test` | builds everything, runs the sar_cal testbench in Icarus and the script tests with pytest |
+| `make test` | builds everything, runs the sar_cal loop bench and reset test in Icarus and the script tests with pytest |
 | `make layout` | draws lna_core and bias_dac in Magic into build/layout/ |
 | `make layout-png` | renders the layout pictures in doc/layout/ from the built GDS |
 | `make crossings` | runs cmp, copy, sp and cal at the three crossings of crossings/crossings.toml |
 | `make mismatch` | runs cal_mc at ss_cold on 200 fixed-seed mismatch samples and prints the worst, mean and standard deviation |
+| `make flow` | runs sar_cal through the stock OpenROAD flow into build/flow/ and prints the flow bench's figures |
+| `make model` | compiles lna_model with OpenVAF into build/model/ |
+| `make plots` | writes the datasheet's plots and electrical table into doc/figures/ from the last `make signoff` |
+| `make linearity` | runs a single-tone compression sweep of the transistors at tt (records/linearity.toml) |
 
 `signoff` is the project's sign-off tool. The project does not include it, and it is needed to judge the design. Its last line is the verdict. Only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN, which means that every failing item is a listed open item and nothing is signed off.
 
@@ -133,6 +167,10 @@ signoff sim signoff/rumba_front.toml sp --corner tt
 | copy | deck: bias_dac alone into R_ref, DC, then vb held while every code and half is stepped | copy_error_pct (magnitude), dac_lsb_ua, dac_min_step_ua |
 | ratio | deck: lna_core alone, shared gate swept until the replica carries 1.25 mA | error_pct (magnitude of the core current against four times the replica) |
 | input_terms | command: .noise and .sp at the calibrated code | noise factor shares and input match figures; run it with --schematic, because it names the schematic devices |
+| model | command: calibration, transistor .sp, noise and two-tone runs at the found code, the fitted lna_model in the same fixture | s21_error_db, the transistor and model S21 and NF at 2.44 GHz, the model's band figures, IIP3 and 1 dB compression point |
+| sar | command: the sar_cal loop bench and reset test in Icarus, no corners | failures, unknown_outputs |
+| flow | command: sar_cal through the stock OpenROAD flow, no corners | setup_slack_ns and hold_slack_ns (worst of slow and fast), route_violations, and the slack of each corner |
+| compression | command, in records/linearity.toml: calibration, then ten single-tone levels at the found code | p1db_dbm |
 
 Every bench of the whole IP feeds it through a 50 ohm source, the off-chip Lg with Q = 40, the 100 fF pad, and 1 nH bond wires on both supplies. The calibration clock and enable reach the IP through kit buffers.
 
@@ -147,11 +185,14 @@ The Python packages that the specification names (scikit-rf, numpy and scipy) ar
 | xschem/ | leaf schematics |
 | spice/ | hand-written SPICE above the leaves |
 | rtl/ | sar_cal and its d_cosim wrapper |
+| model/ | the Verilog-A model lna_model |
+| flow/ | the OpenROAD flow script of sar_cal, its configuration, constraints and step scripts |
 | benches/ | ngspice decks and the command benches that compose them |
-| analysis/ | S-parameter, noise and two-tone measurement code |
-| tests/ | script tests, their inputs in tests/cases/, the sar_cal testbench and the planted faults |
+| analysis/ | S-parameter, noise and two-tone measurement code, and the model's equations and fit |
+| tests/ | script tests, their inputs in tests/cases/, the sar_cal loop bench and reset test, and the planted faults |
 | layout/ | Magic scripts of the drawn leaves and the picture renderer |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | crossings/ | the configuration that adds the crossing corners, for `make crossings` |
+| records/ | the configuration of long records outside CI, for `make linearity` |
 | runs/ | records of runs outside CI |
-| doc/ | input match calculation, crossings record, design review table, design notes and layout pictures |
+| doc/ | datasheet with its plots and their generator, input match calculation, model description, crossings record, design review table, design notes and layout pictures |
