@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it (R1 to R12), the plan and specification were read once more for S1, and the first milestone was reviewed by reading its netlists and runs (V1 to V6). X1 was found by the sign-off's own sp run on the drawn core. Each finding keeps its identifier. The last column says which test or run covers it and what that run gave.
+The plan was reviewed before design work by working concrete cases through it (R1 to R12), the plan and specification were read once more for S1, and the first milestone was reviewed by reading its netlists and runs (V1 to V6). X1 was found by the sign-off's own sp run on the drawn core, and X2 by the stock flow of sar_cal. Each finding keeps its identifier. The last column says which test or run covers it and what that run gave.
 
-The runs named below are these. Run B is ``make signoff`` on the revision before the DC source degeneration of M1 and M1r (R3): ``signoff run`` on signoff/bias_dac.toml, signoff/lna_core.toml and signoff/rumba_front.toml, whose benches simulate lna_core and bias_dac from their extracted layouts at tt, ss_cold, ss_hot and ff_cold. Run C is ``make crossings`` and run D is ``make mismatch``, both on this revision and recorded in the document Crossings and long mismatch run. Run E reran on this revision, with ``signoff sim``, the benches that the degeneration touches (sp and cal at the four corners, copy, iip3 at tt), and the README lists its figures. Where a row below quotes run B for sp, cal or copy, that figure predates the degeneration. Where no test or run covers a finding yet, the row says "not yet" and the finding is an open item in signoff/pending.
+The runs named below are these. Run F is ``make signoff`` on this revision: ``signoff run`` on signoff/bias_dac.toml, signoff/lna_core.toml and signoff/rumba_front.toml, whose benches simulate lna_core and bias_dac from their extracted layouts at tt, ss_cold, ss_hot and ff_cold. Run C is ``make crossings`` and run D is ``make mismatch``, both on this revision and recorded in the document Crossings and long mismatch run. Run B is ``make signoff`` on the revision before the DC source degeneration of M1 and M1r (R3), quoted only where a row compares the two. Where no test or run covers a finding yet, the row says "not yet".
 
 .. list-table::
    :header-rows: 1
@@ -114,5 +114,10 @@ The runs named below are these. Run B is ``make signoff`` on the revision before
      - The first sp run with the extracted lna_core gave K = -1.95 and abs(Delta) = 1.025 at ss_cold, with S22 above 1 from 10 to 20 GHz. The drawn M2 couples drain and source by 35 fF, which gives d2 a negative conductance above the self-resonance of Ld.
      - A series RC from d2 to ground (96 ohm res_generic_po, 150 fF MIM), which costs about 0.8 dB of S21 in the band.
      - sp at every corner on the extracted leaves: K at least 1.69 (ss_hot, run E), 1.88 in run B. At the crossings K is at least 1.22 (ff_hot_lv_high, run C), because the bypassed source degeneration lowers it below 1 GHz.
+   * - X2
+     - low
+     - The stock flow maps clk_cmp = ~clk & cmp_enable to a nor2b cell, on which OpenSTA infers no clock-gating check, so no timing check guards the enable against a clock edge and a late cmp_enable could clip or add a comparator clock pulse.
+     - None in this revision. The margin was measured once on the routed design: cmp_enable settles 0.31 ns after the clock edge at the fast corner and 0.94 ns at the slow corner, inside the half period in which the gate is closed (note Comparator clock as an output).
+     - Not yet by a timing check. The sar bench checks that every comparator clock pulse lies in the low phase of clk, on the RTL.
 
 S1 comes from a second reading of the plan and the specification, with no simulation behind it.

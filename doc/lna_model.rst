@@ -6,13 +6,13 @@ lna_model is a Verilog-A model of the calibrated rumba-front between rf_in, rf_o
 Equations
 ---------
 
-The input node rf_in carries the bottom plate of Cdc (cbot). Cdc passes the signal to the gate node, which has the shunt Cp (Cgb, Cgd with its Miller gain, wires and switches) and the bias resistor Rb to ground. The series branch runs through Rg to the inner gate, through Cgs to the source, and through Ls with its loss R_Ls to ground. The channel current
+The input node rf_in carries the bottom plate of Cdc (cbot). Cdc passes the signal to the gate node, which has the shunt Cp (Cgb, Cgd with its Miller gain, wires and switches) and the bias resistor Rb to ground. The series branch runs through Rg to the inner gate, through Cgs to the source, and through Ls with its loss R_Ls and the DC degeneration Rdeg, bypassed by Cdeg, to ground. The channel current
 
 .. math::
 
    i_d = g_m v_{gs} + g_3 v_{gs}^3
 
-flows from the drain to the source, so the source current is that of Cgs plus i_d, and the input has the real part gm Ls / Cgs of the series-resonant design. The drain node has Ld with its loss R_Ld to ground, a shunt gd and Cd (the cascode's output, M2's drain capacitance and the drain damping), and the series Cout to rf_out. The noise sources are the thermal noise of Rb, Rg, R_Ls and R_Ld, and the channel noise 4kT gamma gm between drain and source.
+flows from the drain to the source, so the source current is that of Cgs plus i_d, and the input has the real part gm Ls / Cgs of the series-resonant design. The drain node has Ld with its loss R_Ld to ground, a shunt gd and Cd (the cascode's output, M2's drain capacitance and the drain damping), and the series Cout to rf_out. The noise sources are the thermal noise of Rb, Rg, R_Ls, Rdeg and R_Ld, and the channel noise 4kT gamma gm between drain and source.
 
 .. list-table::
    :header-rows: 1
@@ -24,9 +24,12 @@ flows from the drain to the source, so the source current is that of Cgs plus i_
    * - cbot, cdc, rb, rg
      - 60 fF, 9.84 pF, 30.2 kohm, 5.75 ohm
      - drawn values of rumba_front
-   * - rls, ld, rld
-     - 1.35 ohm, 5.0 nH, 9.58 ohm
-     - Ls with Q = 10, Ld and its Q = 8 at 2.44 GHz
+   * - rls, rdeg, cdeg
+     - 2.45 ohm, 16 ohm, 9.84 pF
+     - loss of the 1.6 nH Ls with Q = 10 at 2.44 GHz, the source degeneration and its bypass
+   * - ld, rld
+     - 5.0 nH, 9.58 ohm
+     - Ld and its loss for Q = 8 at 2.44 GHz
    * - cgs, cp, gm, ls, cd, gd, cout
      - fitted
      - S11, S21 and S22 of the transistors, 2.15 to 2.75 GHz
@@ -37,7 +40,7 @@ flows from the drain to the source, so the source current is that of Cgs plus i_
      - fitted
      - IIP3 of the transistors, tones at 2.440 and 2.460 GHz
 
-ls is fitted rather than taken from the drawn 0.88 nH, because the source lead of the drawn core and the feedback through Cgd act as about 0.25 nH more at every corner.
+ls is fitted rather than taken from the drawn 1.6 nH, because the source lead of the drawn core and the feedback through Cgd add to it. The fit gives about 1.7 to 2.1 nH over the corners.
 
 The model bench
 ---------------
