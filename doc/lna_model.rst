@@ -12,7 +12,13 @@ The input node rf_in carries the bottom plate of Cdc (cbot). Cdc passes the sign
 
    i_d = g_m v_{gs} + g_3 v_{gs}^3
 
-flows from the drain to the source, so the source current is that of Cgs plus i_d, and the input has the real part gm Ls / Cgs of the series-resonant design. The drain node has Ld with its loss R_Ld to ground, a shunt gd and Cd (the cascode's output, M2's drain capacitance and the drain damping), and the series Cout to rf_out. The noise sources are the thermal noise of Rb, Rg, R_Ls, Rdeg and R_Ld, and the channel noise 4kT gamma gm between drain and source.
+flows from the drain to the source. The model carries it as
+
+.. math::
+
+   i_d = g_m V_{lim} \tanh\left(\frac{v_{gs}}{V_{lim}}\right), \qquad V_{lim}^2 = -\frac{g_m}{3 g_3}
+
+whose series begins with exactly the cubic above, while it saturates instead of folding over at large v_gs. The source current is that of Cgs plus i_d, and the input has the real part gm Ls / Cgs of the series-resonant design. The drain node has Ld with its loss R_Ld to ground, a shunt gd and Cd (the cascode's output, M2's drain capacitance and the drain damping), and the series Cout to rf_out. The noise sources are the thermal noise of Rb, Rg, R_Ls, Rdeg and R_Ld, and the channel noise 4kT gamma gm between drain and source.
 
 .. list-table::
    :header-rows: 1
@@ -64,9 +70,9 @@ The model bench
    * - transistor_iip3_dbm, model_iip3_dbm
      - IIP3 of the short two-tone runs (equal within 0.05 dB by the fit of g3)
    * - model_p1db_dbm
-     - input 1 dB compression of the model, from a single-tone sweep of -40 to +5 dBm
+     - input 1 dB compression of the model, from a single-tone sweep of -40 to +5 dBm in 1 dB steps
 
-Because the parameters are fitted to the transistors' own two-port, model_s21 shows that the equations and their compiled form reproduce the circuit at each corner, at a point between the fitted ones. It is not a prediction from device data alone. The model's P1dB is a prediction of the cubic term: a cubic nonlinearity compresses by 1 dB about 9.6 dB below its intercept, while the transistors' drain swing may compress sooner or later. The long record ``make linearity`` compares it with a single-tone sweep of the transistors at tt, ten levels of 70 ns each (runs/model/linearity-tt.txt). The transistors compress by 1 dB at -14.98 dBm available, against -14.86 dBm for the model, so the cubic term fitted to the two-tone figure also places the compression point at tt. The other corners have no transistor sweep.
+Because the parameters are fitted to the transistors' own two-port, model_s21 shows that the equations and their compiled form reproduce the circuit at each corner, at a point between the fitted ones. It is not a prediction from device data alone. The model's P1dB is a prediction of the tanh that carries the cubic term, while the transistors' drain swing may compress sooner or later. The long record ``make linearity`` compares it with a single-tone sweep of the transistors at tt, ten levels of 70 ns each (runs/model/linearity-tt.txt). The transistors compress by 1 dB at -14.98 dBm available, against -14.86 dBm for the model, so the cubic term fitted to the two-tone figure also places the compression point at tt. The other corners have no transistor sweep.
 
 Model S21 against the transistors (runs/model/corners.txt, lna_core and bias_dac extracted):
 
@@ -113,6 +119,6 @@ Model S21 against the transistors (runs/model/corners.txt, lna_core and bias_dac
 Limits of the model
 -------------------
 
-The model holds one calibrated operating point. It has no supply, bias or enable pins, no start-up, and no dependence on temperature other than that of its noise sources, so a corner needs its own fit. The cubic term is a polynomial: above about 1 dB of compression its gain turns and rises again, and the bench refuses such a sweep. Cgd of M1 and the reverse path are left out, so the model's S12 is zero and its K is not that of the circuit. The stability rows are judged on the transistors alone.
+The model holds one calibrated operating point. It has no supply, bias or enable pins, no start-up, and no dependence on temperature other than that of its noise sources, so a corner needs its own fit. Beyond its intercept the tanh is a guess of the shape of compression, which only the tt sweep of the transistors checks. Cgd of M1 and the reverse path are left out, so the model's S12 is zero and its K is not that of the circuit. The stability rows are judged on the transistors alone.
 
 With the source inductor entered a decade large (the planted fault tests/faults/ls_decade.patch), the fitted model followed the circuit at tt (runs/model/ls-decade-tt.txt): S21 fell from 17.3 to 3.9 dB in both, the error stayed at 0.007 dB, and the fitted ls rose to 12.6 nH. The gain of the faulty model rose again before 1 dB of compression, so that run gave no P1dB and the bench exited with an error.

@@ -29,10 +29,15 @@ module lna_model(rf_in, rf_out, vss);
     parameter real gd = 1e-3 from [0:inf);
     parameter real cout = 0.8e-12 from (0:inf);
 
-    real vgs;
+    real vgs, vlimit;
 
     analog begin
         vgs = V(inner, source);
+
+        // limit voltage whose tanh has the cubic term g3
+        // A bare polynomial folds over before 1 dB of compression once Ls feeds
+        // it back, so the cubic term is carried by a tanh of the same slope.
+        vlimit = (g3 < 0) ? sqrt(-gm / (3 * g3)) : 1e3;
 
         // input: pad side of Cdc, Cdc, gate shunt and Rb
         I(rf_in, vss) <+ cbot * ddt(V(rf_in, vss));
@@ -47,8 +52,8 @@ module lna_model(rf_in, rf_out, vss);
         I(source_loss, degeneration) <+ V(source_loss, degeneration) / rls;
         I(degeneration, vss) <+ V(degeneration, vss) / rdeg + cdeg * ddt(V(degeneration, vss));
 
-        // channel current with its cubic term
-        I(drain, source) <+ gm * vgs + g3 * vgs * vgs * vgs;
+        // channel current, gm vgs + g3 vgs^3 for small vgs
+        I(drain, source) <+ gm * vlimit * tanh(vgs / vlimit);
 
         // output network: Ld with its loss, drain shunt, Cout
         V(drain, drain_loss) <+ ld * ddt(I(drain, drain_loss));
