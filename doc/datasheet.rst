@@ -144,26 +144,26 @@ The S-parameters and the noise figure below are taken at the code that the calib
 Linearity
 ---------
 
-IIP3 with two tones at 2.440 and 2.460 GHz is @@IIP3_TT@@ dBm at tt on the transistors (iip3 bench, @@RUN@@). At the other corners the table above gives the model's IIP3 and 1 dB compression point, whose cubic term is fitted to a short two-tone run of the transistors at that corner. A single-tone sweep of the transistors at tt compresses by 1 dB at -14.98 dBm, against -14.86 dBm for the model (``make linearity``, recorded in runs/model/linearity-tt.txt).
+IIP3 with two tones at 2.440 and 2.460 GHz is -3.85 dBm at tt on the transistors (iip3 bench, run F). At the other corners the table above gives the model's IIP3 and 1 dB compression point, whose cubic term is fitted to a short two-tone run of the transistors at that corner. A single-tone sweep of the transistors at tt compresses by 1 dB at -14.10 dBm, against -13.50 dBm for the model (``make linearity``, recorded in runs/model/linearity-tt.txt), so the model's compression points are about 0.6 dB optimistic where the sweep checks them.
 
 .. image:: figures/compression.png
 
 Calibration accuracy
 --------------------
 
-The core current after calibration lies within @@MISMATCH_WORST@@ % of its 5.0 mA target on 40 fixed-seed mismatch samples at ss_cold (cal_mc bench, @@RUN@@), against the specification's 6 %. The comparator's input-referred offset has a standard deviation of @@OFFSET@@ mV over 40 samples at tt (cmp bench, schematic strongarm and cal_loads, @@RUN@@), which the two searches of opposite polarity cancel. A longer run of 200 samples at ss_cold stays within 3.60 % (mean magnitude 1.02 %, run D in the document *Crossings and long mismatch run*).
+The core current after calibration lies within 2.25 % of its 5.0 mA target on 40 fixed-seed mismatch samples at ss_cold (cal_mc bench, run F), against the specification's 6 %. The comparator's input-referred offset has a standard deviation of 2.59 mV over 40 samples at tt (cmp bench, schematic strongarm and cal_loads, run F), which the two searches of opposite polarity cancel. A longer run of 200 samples at ss_cold stays within 3.60 % (mean magnitude 1.02 %, run D in the document *Crossings and long mismatch run*).
 
 .. image:: figures/mismatch.png
 
 Supply current and enable
 -------------------------
 
-The power after calibration is @@POWER@@ mW at tt and 1.8 V, of which the core draws its 5.0 mA from vdd_rf. With en low, the IP and its reference draw @@EN_LOW@@ uA from the supplies at tt. Nearly all of it is the 50 uA reference current, which the iref input mirror still sinks while the DAC is off. The table above gives it at every corner.
+The power after calibration is 12.09 mW at tt and 1.8 V, of which the core draws its 5.0 mA from vdd_rf. With en low, the IP and its reference draw 50.1 uA from the supplies at tt. Nearly all of it is the 50 uA reference current, which the iref input mirror still sinks while the DAC is off. The table above gives it at every corner.
 
 Layout and area
 ---------------
 
-lna_core and bias_dac are drawn in Magic with the kit's device generators and pass DRC, LVS against their schematics and capacitance extraction (signoff/lna_core.toml and signoff/bias_dac.toml, @@RUN@@). The rest of the IP is not drawn yet. Its largest parts are the MIM capacitors of the analog top and of cal_loads, whose plates add up to about 0.023 mm2, and sar_cal, which the stock flow places and routes on a 75.06 x 75.06 um die (flow bench, @@RUN@@).
+lna_core and bias_dac are drawn in Magic with the kit's device generators and pass DRC, LVS against their schematics and capacitance extraction (signoff/lna_core.toml and signoff/bias_dac.toml, run F). The rest of the IP is not drawn yet. Its largest parts are the MIM capacitors of the analog top and of cal_loads, whose plates add up to about 0.023 mm2, and sar_cal, which the stock flow places and routes on a 75.06 x 75.06 um die (flow bench, run F).
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,7 @@ lna_core and bias_dac are drawn in Magic with the kit's device generators and pa
      - 41.5 x 18.5 um
      - M1 and M2 with the 1:4 replica interdigitated on a common centroid, end dummies, guard ring
    * - bias_dac
-     - 134.8 x 81.4 um
+     - 136.0 x 81.4 um
      - 5 x 32 PMOS unit array with dummy ring, mirrors, MB and the bit switches
    * - sar_cal
      - 75.06 x 75.06 um

@@ -18,92 +18,92 @@ The runs named below are these. Run F is ``make signoff`` on this revision: ``si
      - high
      - Comparator inputs driven from 400 ohm and 10 kohm with no capacitance are kicked by the latch, so every decision leans the same way by several LSB.
      - Equal 2 pF MIM capacitors from both comparator inputs to vdd in cal_loads.
-     - cmp bench through cal_loads at their real currents: offset sigma 2.59 mV over 40 samples at tt (run B). cal with mismatch off at every corner: current_error_after from -0.75 % to -0.12 % (run B), within 1 LSB (about 0.8 % of the core target).
+     - cmp bench through cal_loads at their real currents: offset sigma 2.59 mV over 40 samples at tt (run F). cal with mismatch off at every corner: current_error_after from -0.74 % to -0.18 % (run F), within 1 LSB (about 0.8 % of the core target).
    * - R2
      - high
      - The replica drain sat 0.5 V below the core drain, so the replica cascode's drain shift made the replica read low by up to 6 % at ss_cold.
      - Core drain fed through R_D = R_L / 4 from the same unit, so both cascodes see the same drain voltage.
-     - cal prints the core current and the M1 and M1r drain voltages at every corner. At ss_cold (run B) the core carries 4.963 mA against 5.0 mA and the drains sit at 0.626 V and 0.628 V. At tt they sit at 0.852 V and 0.855 V.
+     - cal prints the core current and the M1 and M1r drain voltages at every corner. At ss_cold (run F) the core carries 4.991 mA against 5.0 mA and the drains sit at 0.625 V and 0.627 V. At tt they sit at 0.852 V and 0.855 V.
    * - R3
      - high
      - The calibration error budget summed to 6.4 to 7.7 % against the 6 % limit.
      - Budget held to 3 sigma plus systematic terms, two searches of opposite polarity, a half unit, gm/Id near 7 and a 50 um replica. The replica term came out at about 2.3 % rather than 1.4 %, so M1 and M1r got DC source degeneration of 16 ohm and 64 ohm from one poly unit, bypassed at RF in the core, which divides it by about 1.8.
-     - cal_mc at ss_cold, lna_core and bias_dac extracted, ``make mismatch``, 200 samples: worst 3.60 %, mean 1.02 %, standard deviation 0.77 %, none over 6 %, and samples 1 to 40 of the row reach 2.25 % (run D). Before the degeneration the same run found 4 of 200 samples over 6 % (worst 8.81 %), with the row's 40 samples at 3.98 % (run B). The two attempts are recorded under runs/r3/. The replica against the core alone (ratio bench of signoff/lna_core.toml, 40 samples at ss_cold, extracted): worst 5.76 %, sigma 2.26 % (run B).
+     - cal_mc at ss_cold, 40 samples, lna_core and bias_dac extracted: worst 2.25 % (run F). ``make mismatch``, 200 samples: worst 3.60 %, mean 1.02 %, standard deviation 0.77 %, none over 6 % (run D). Before the degeneration the same run found 4 of 200 samples over 6 % (worst 8.81 %), with the row's 40 samples at 3.98 % (run B). The two attempts are recorded under runs/r3/ and in the notes Mismatch attempt 1 and Mismatch attempt 2. The replica against the core alone, without degeneration (ratio bench of signoff/lna_core.toml, 40 samples at ss_cold, extracted): worst 5.76 %, sigma 2.23 % (run F).
    * - R4
      - high
      - A 100 fF pad after Lg moved the designed 50 ohm to about 31 - j143 ohm, so S11 reached -6.5 dB.
      - The pad is part of the input design, ahead of the series resonance, and the Cdc bottom plate is counted on the pad side.
-     - sp at every corner with 100 fF: S11 band maximum -13.19 dB at worst (run B). sp at tt with 80 fF and 120 fF: -17.04 dB and -10.66 dB (run B). Script test of an L-section's S11 against its hand value (tests/test_rf.py).
+     - sp at every corner with 100 fF: S11 band maximum -16.71 dB at worst (ss_hot, run F). sp at tt with 80 fF and 120 fF: -17.23 dB and -14.34 dB (run F). Script test of an L-section's S11 against its hand value (tests/test_rf.py).
    * - R5
      - medium
      - The iref copy's drain sat at vdd - 0.5 V against 0.7 V on its diode, an uncalibrated error of 1.5 to 6 %.
      - Cascoded copy (wide-swing cascode in bias_dac).
-     - copy bench of signoff/bias_dac.toml, bias_dac extracted into its R_ref load, 40 samples at ss_cold: worst magnitude 0.76 % (run B). Without mismatch at the crossings: 0.026 % to 0.037 % (run C).
+     - copy bench of signoff/bias_dac.toml, bias_dac extracted into its R_ref load, 40 samples at ss_cold: worst magnitude 0.60 % (run F). Without mismatch at the crossings: 0.026 % to 0.037 % (run C).
    * - R6
      - medium
      - Replica headroom was checked at ss_cold, but the cascode's Vds is least at fast transistors, 85 C and high resistors.
      - Vgs2 - I_rep R_L - Vdsat2 of 0.15 V or more at ss_hot and at that crossing.
-     - cal prints Vds - Vdsat of M2 and M2r after calibration at every corner. Run B: 0.388 V and 0.457 V at ss_hot, 0.474 V and 0.521 V at tt. Run E: 0.389 V and 0.458 V at ss_hot. At the fast, 85 C, 1.62 V, high-resistor crossing: 0.316 V and 0.383 V (run C).
+     - cal prints Vds - Vdsat of M2 and M2r after calibration at every corner. Run F: 0.389 V and 0.458 V at ss_hot, 0.473 V and 0.520 V at tt. At the fast, 85 C, 1.62 V, high-resistor crossing: 0.316 V and 0.383 V (run C).
    * - R7
      - medium
      - A fixed 1 ohm in the Ls model against a kit metal resistor in the replica source drifted by up to 1.8 %.
      - The Ls DC resistance is res_generic_m5, and the replica source resistor is the same metal with four times the squares.
-     - cal with mismatch off at every corner: current_error_after from -0.75 % to -0.12 % (run B), and from -0.57 % to -0.10 % at the crossings (run C).
+     - cal with mismatch off at every corner: current_error_after from -0.74 % to -0.18 % (run F), and from -0.57 % to -0.10 % at the crossings (run C). The source degeneration of R3 follows the same rule, with two poly units in parallel in the core and the same two in series in the replica.
    * - R8
      - medium
      - An 80 ns en drop reached the analog at once but the logic two cycles later, leaving the code 16 LSB high with done set.
      - en is the asynchronous reset of every sar_cal flop, with a synchronised release.
-     - cal at tt with an 80 ns en drop in search A: done 2.073 us after the last en rise, code 39 as without the drop (run B). The sar bench of the sign-off drops en for 30 ns and 250 ns after every edge of a calibration, stops the clock high and low with en high, and counts no failure. Its reset test finds no unknown output after en falls, with and without a clock, or after the release.
+     - cal at tt with an 80 ns en drop in search A: done 2.073 us after the last en rise, code 38 as without the drop (run F). The sar bench drops en for 30 ns and 250 ns after every edge of a calibration, stops the clock high and low with en high, and counts no failure in 304 cases (run F). Its reset test finds no unknown output after en falls, with and without a clock, or after the release (run F).
    * - R9
      - medium
      - At 0.1 GHz both ports are nearly reflective, and an undamped bond-wire resonance can give M2's source a negative resistance.
      - Low-frequency loss, damped decoupling, R_D on the drain feed, cascode gate behind 1 kohm with its own MIM. On the drawn core also a 96 ohm and 150 fF shunt at d2 (see X1).
-     - sp sweeps 0.1 to 20 GHz at 200 points a decade and prints mu beside K. Run B: K at least 1.88 (ff_cold), abs(Delta) at most 0.9953, mu at least 1.0007. Bond wires of 0.5 and 2 nH at tt leave K at 3.50 and 3.50.
+     - sp sweeps 0.1 to 20 GHz at 200 points a decade and prints mu beside K. Run F: K at least 1.69 (ss_hot), abs(Delta) at most 0.9959, mu at least 1.0007. Bond wires of 0.5 and 2 nH at tt leave K at 3.73 and 3.72 (run F).
    * - R10
      - medium
      - The CI budget left out planted faults and the drawn leaves' checks, about 100 CPU-minutes.
      - Faults aimed at single-corner rows, a shorter cmp ramp, the budget restated.
-     - Run B (``make signoff`` on 8 cores, the three configurations with lna_core and bias_dac extracted) took 18.5 minutes and 75 CPU-minutes: bias_dac and lna_core under a minute each, rumba_front 706 s for its rows and 374 s for the fault cout_side. The whole of .ci/run on a clean clone of this revision with an empty HOME (installs, ``make test`` and the three sign-off runs) took 21.3 minutes and 89 CPU-minutes on 8 cores, with the same figures as run B. On 2 cores it has not been timed.
+     - Run F (.ci/run on a clean clone of this revision with an empty HOME: installs, ``make test`` and the three sign-off runs, with the model, sar and flow benches and four faults) took @@CI_TIME@@ on 8 cores. A ``make signoff`` of the revision before the model's tanh took 27.4 minutes and 135 CPU-minutes while a compression record and a model run shared the machine: rumba_front 1067 s for its rows and 527 s for its three faults. On 2 cores it has not been timed.
    * - R11
      - low
      - The last search bit and the fall of fast came on the same edge, so a current read right after done was off by up to 0.65 %.
      - fast stays high for two hold cycles, and cal_mc reads the current 1.5 us after done.
-     - cal_mc prints the core current error at done + 0.3 us and done + 2 us beside the one at done + 1.5 us. The worst sample of run B reads 3.94 %, 3.98 % and 3.98 %. The sar bench checks two hold cycles of fast after the last decision in every calibration.
+     - cal_mc prints the core current error at done + 0.3 us and done + 2 us beside the one at done + 1.5 us. The worst sample of run F reads 2.19 %, 2.25 % and 2.26 %. The sar bench checks two hold cycles of fast after the last decision in every calibration (run F).
    * - R12
      - low
      - With code 32 nominal the DAC spans -32 to +31 units, so the 2 LSB margin leaves -28 % to +27 %.
      - Span stated as codes 2 to 61, base set from the measured uncalibrated spread.
-     - code_margin_lsb at every corner: at least 20 LSB (ss_cold, code 43) in run E, 8 LSB (ss_cold, code 55) in run B. At the crossings: at least 15 LSB (ff_hot_lv_high, code 48) in run C.
+     - code_margin_lsb at every corner: at least 20 LSB (ss_cold, code 43) in run F. At the crossings: at least 15 LSB (ff_hot_lv_high, code 48) in run C.
    * - S1
      - high
      - S21, S11, NF, K and abs(Delta) bind on extracted transistors, but they were judged in a configuration of kind models on the schematic, so extra wiring capacitance at the M1 gate could move S11 out of its limit with CI still green.
      - signoff/rumba_front.toml gives lna_core and bias_dac their layout keys, so sp, cal, cal_mc, cmp and iip3 simulate their extraction, and every binding RF row is judged on it.
-     - Run B, lna_core and bias_dac extracted: S21 at least 15.54 dB, S11 at most -13.19 dB, NF at most 1.46 dB, K at least 1.88, abs(Delta) at most 0.9953. The first such run found the instability of X1.
+     - Run F, lna_core and bias_dac extracted: S21 at least 14.19 dB, S11 at most -16.71 dB, NF at most 1.57 dB, K at least 1.69, abs(Delta) at most 0.9959. The first such run found the instability of X1.
    * - V1
      - medium
      - vb fell to -0.37 V about 68 ns after en rose at tt: pg fell through the PMOS array's gate-drain capacitance while vb floated, the clamp already released and MB still off, so the n+ diffusions on vb were forward biased beside the RF core.
      - The vb clamp moved into bias_dac and is released only once a detector unit on pg carries more than a sink mirrored from iref, so vb is held until the mirror carries current.
-     - cal prints the lowest vb between en and done at every corner. Run B: -0.022 V at tt, -0.030 V at ss_cold, -0.025 V at ss_hot, -0.020 V at ff_cold, -0.020 V after the 80 ns en drop. Run C: -0.019 V to -0.025 V at the crossings.
+     - cal prints the lowest vb between en and done at every corner. Run F: -0.022 V at tt, -0.030 V at ss_cold, -0.025 V at ss_hot, -0.020 V at ff_cold, -0.019 V after the 80 ns en drop. Run C: -0.019 V to -0.025 V at the crossings.
    * - V2
      - low
      - The dac_bridge drove the kit buffers to 1.8 V at every corner, 0.18 V above their rail at 1.62 V, and the adc_bridge switched at a fixed 0.9 V.
      - Both bridge models take their levels from the corner's vdd.
-     - cal and cal_mc at ss_cold and ff_cold (run B) run with the bridges at 1.62 V and 1.98 V.
+     - cal and cal_mc at ss_cold and ff_cold (run F) run with the bridges at 1.62 V and 1.98 V.
    * - V3
      - medium
      - The DAC units carried m = 68, 32, 16, 8, 4 and 2, and copies made with m share one mismatch draw, so cal_mc never saw the DAC's steps vary.
      - One instance per drawn unit in the schematic, the same devices in the layout.
-     - copy bench of signoff/bias_dac.toml, bias_dac extracted, 40 samples at ss_cold: smallest step over all codes and halves 0.18 uA against a 1.2 uA half step, so the DAC is monotonic in every sample (run B). cal_mc with the per-unit draw: worst 3.98 % (run B).
+     - copy bench of signoff/bias_dac.toml, bias_dac extracted, 40 samples at ss_cold: smallest step over all codes and halves 0.55 uA against a 1.2 uA half step, so the DAC is monotonic in every sample (run F). cal_mc with the per-unit draw: worst 2.25 % (run F).
    * - V4
      - medium
      - The kit card has rgatemod = 0 and extraction is capacitance only, so no NF figure carried M1's gate resistance.
      - A kit poly resistor (res_generic_po, 5.75 ohm) in series with the gate of M1 and of M2 in rumba_front, sized from the drawn fingers contacted at both ends and their 80 poly contacts. The noise terms that the card carries and leaves out are listed in Input match and noise of the degenerated input, section The drawn core.
-     - sp at every corner on the extracted leaves with the resistors in place: NF at most 1.46 dB (run B). input_terms at tt: gate resistance share 0.046 of F - 1.
+     - sp at every corner on the extracted leaves with the resistors in place: NF at most 1.57 dB (run F). input_terms at tt on the schematic: gate resistance share 0.046 of F - 1.
    * - V5
      - low
      - iip3_tt read -10.20 dBm against -10 dBm with no attempt recorded.
      - Attempt 1: Ld from 5.7 to 5.0 nH and Cout from 0.62 to 0.80 pF, which lower the drain load from about 200 to 140 ohm (note IIP3 attempt 1: drain load, record in runs/iip3/). Attempts 2 and 3 were not needed.
-     - iip3 at tt: -6.09 dBm on the schematic after attempt 1, -4.68 dBm with lna_core and bias_dac extracted (run B).
+     - iip3 at tt: -6.09 dBm on the schematic after attempt 1, -3.85 dBm with lna_core and bias_dac extracted and the source degeneration (run F).
    * - V6
      - high
      - From a clone under a directory with capital letters, cal and sp never saw done: ngspice lowers the case of the d_cosim path, Icarus cannot open the module, and the run goes on with the logic missing.
@@ -113,7 +113,7 @@ The runs named below are these. Run F is ``make signoff`` on this revision: ``si
      - high
      - The first sp run with the extracted lna_core gave K = -1.95 and abs(Delta) = 1.025 at ss_cold, with S22 above 1 from 10 to 20 GHz. The drawn M2 couples drain and source by 35 fF, which gives d2 a negative conductance above the self-resonance of Ld.
      - A series RC from d2 to ground (96 ohm res_generic_po, 150 fF MIM), which costs about 0.8 dB of S21 in the band.
-     - sp at every corner on the extracted leaves: K at least 1.69 (ss_hot, run E), 1.88 in run B. At the crossings K is at least 1.22 (ff_hot_lv_high, run C), because the bypassed source degeneration lowers it below 1 GHz.
+     - sp at every corner on the extracted leaves: K at least 1.69 (ss_hot, run F). At the crossings K is at least 1.22 (ff_hot_lv_high, run C), because the bypassed source degeneration lowers it below 1 GHz.
    * - X2
      - low
      - The stock flow maps clk_cmp = ~clk & cmp_enable to a nor2b cell, on which OpenSTA infers no clock-gating check, so no timing check guards the enable against a clock edge and a late cmp_enable could clip or add a comparator clock pulse.

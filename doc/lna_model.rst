@@ -72,9 +72,9 @@ The model bench
    * - model_p1db_dbm
      - input 1 dB compression of the model, from a single-tone sweep of -40 to +5 dBm in 1 dB steps
 
-Because the parameters are fitted to the transistors' own two-port, model_s21 shows that the equations and their compiled form reproduce the circuit at each corner, at a point between the fitted ones. It is not a prediction from device data alone. The model's P1dB is a prediction of the tanh that carries the cubic term, while the transistors' drain swing may compress sooner or later. The long record ``make linearity`` compares it with a single-tone sweep of the transistors at tt, ten levels of 70 ns each (runs/model/linearity-tt.txt). The transistors compress by 1 dB at -14.98 dBm available, against -14.86 dBm for the model, so the cubic term fitted to the two-tone figure also places the compression point at tt. The other corners have no transistor sweep.
+Because the parameters are fitted to the transistors' own two-port, model_s21 shows that the equations and their compiled form reproduce the circuit at each corner, at a point between the fitted ones. It is not a prediction from device data alone. The model's P1dB is a prediction of the tanh that carries the cubic term, while the transistors' drain swing may compress sooner or later. The long record ``make linearity`` compares it with a single-tone sweep of the transistors at tt, ten levels of 70 ns each (runs/model/linearity-tt.txt). The transistors compress by 1 dB at -14.10 dBm available, against -13.50 dBm for the model, so the model's compression point is 0.6 dB optimistic at tt. The other corners have no transistor sweep.
 
-Model S21 against the transistors (runs/model/corners.txt, lna_core and bias_dac extracted):
+Model S21 against the transistors (run F, lna_core and bias_dac extracted; the same figures are in runs/model/corners.txt):
 
 .. list-table::
    :header-rows: 1
@@ -88,37 +88,37 @@ Model S21 against the transistors (runs/model/corners.txt, lna_core and bias_dac
      - Model IIP3
      - Model P1dB
    * - tt
-     - 39
-     - 17.29 dB
-     - 17.30 dB
-     - 0.006 dB
-     - -4.65 dBm
-     - -14.86 dBm
+     - 38
+     - 15.97 dB
+     - 15.98 dB
+     - 0.009 dB
+     - -3.85 dBm
+     - -13.50 dBm
    * - ss_cold
-     - 55
-     - 17.46 dB
-     - 17.47 dB
-     - 0.006 dB
-     - -4.81 dBm
-     - -15.06 dBm
+     - 43
+     - 16.00 dB
+     - 16.01 dB
+     - 0.012 dB
+     - -4.09 dBm
+     - -13.79 dBm
    * - ss_hot
-     - 52
-     - 15.80 dB
-     - 15.79 dB
-     - 0.010 dB
-     - -5.31 dBm
-     - -15.48 dBm
+     - 42
+     - 14.41 dB
+     - 14.41 dB
+     - 0.005 dB
+     - -4.58 dBm
+     - -14.21 dBm
    * - ff_cold
-     - 11
-     - 19.30 dB
-     - 19.32 dB
+     - 24
+     - 17.88 dB
+     - 17.91 dB
      - 0.025 dB
-     - -6.00 dBm
-     - -15.96 dBm
+     - -4.39 dBm
+     - -13.95 dBm
 
 Limits of the model
 -------------------
 
 The model holds one calibrated operating point. It has no supply, bias or enable pins, no start-up, and no dependence on temperature other than that of its noise sources, so a corner needs its own fit. Beyond its intercept the tanh is a guess of the shape of compression, which only the tt sweep of the transistors checks. Cgd of M1 and the reverse path are left out, so the model's S12 is zero and its K is not that of the circuit. The stability rows are judged on the transistors alone.
 
-With the source inductor entered a decade large (the planted fault tests/faults/ls_decade.patch), the fitted model followed the circuit at tt (runs/model/ls-decade-tt.txt): S21 fell from 17.3 to 3.9 dB in both, the error stayed at 0.007 dB, and the fitted ls rose to 12.6 nH. The gain of the faulty model rose again before 1 dB of compression, so that run gave no P1dB and the bench exited with an error.
+With the source inductor entered a decade large (the planted fault tests/faults/ls_decade.patch), the fitted model followed the circuit at tt (runs/model/ls-decade-tt.txt): S21 at 2.44 GHz fell from 15.97 dB to -1.03 dB on the transistors and to -1.07 dB in the model, and the fitted ls rose to 24.5 nH. That run used the bare cubic term, whose sweep did not reach 1 dB of compression, so it gave no P1dB and the bench exited with an error.

@@ -47,48 +47,50 @@ The design of the input match and its noise budget are worked by hand in the doc
 
 The datasheet (doc/datasheet.rst) gives every figure over the four corners, with its curves, the start-up sequence, the layout and the area. The table below holds the specification's rows.
 
-Every figure below comes from run F, `make signoff` on this revision: `signoff run` on signoff/bias_dac.toml, signoff/lna_core.toml and signoff/rumba_front.toml, one after the other on 8 cores (@@RUNE_TIME@@). In signoff/rumba_front.toml every bench simulates lna_core and bias_dac from their extracted layouts (capacitance only), and cal_loads, strongarm and enable_sw from their schematics (cal_loads and strongarm carry estimated wire loads). The Netlist column says which. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
+Every figure below comes from run F, the whole of .ci/run on a clean clone of this revision with an empty HOME: `make test`, then `signoff run` on signoff/bias_dac.toml, signoff/lna_core.toml and signoff/rumba_front.toml, one after the other on 8 cores (@@RUNF_TIME@@). In signoff/rumba_front.toml every bench simulates lna_core and bias_dac from their extracted layouts (capacitance only), and cal_loads, strongarm and enable_sw from their schematics (cal_loads and strongarm carry estimated wire loads). The Netlist column says which. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
 
 | Row | Specification | tt | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| tone_gain_tt | at least 11 dB | 17.22 dB | | lna_core and bias_dac extracted | met |
-| tone_gain | at least 11 dB | 17.22 dB | 15.72 dB (ss_hot) | lna_core and bias_dac extracted | met |
-| s21_band_min | at least 11 dB | 17.02 dB | 15.54 dB (ss_hot) | lna_core and bias_dac extracted | met |
-| s11_band_max | at most -7 dB | -13.19 dB | -13.19 dB (tt) | lna_core and bias_dac extracted | met |
-| nf_2g44 | at most 4.0 dB | 1.08 dB | 1.46 dB (ss_hot) | lna_core and bias_dac extracted | met |
-| k_min | at least 1 | 3.50 | 1.88 (ff_cold) | lna_core and bias_dac extracted | met |
-| delta_max | at most 1 | 0.9952 | 0.9953 (ss_hot) | lna_core and bias_dac extracted | met |
-| core_current_mismatch | at most 6 % | | 3.98 % (ss_cold, sample 28 of 40) | lna_core and bias_dac extracted | met |
+| tone_gain_tt | at least 11 dB | 15.90 dB | | lna_core and bias_dac extracted | met |
+| tone_gain | at least 11 dB | 15.90 dB | 14.34 dB (ss_hot) | lna_core and bias_dac extracted | met |
+| s21_band_min | at least 11 dB | 15.73 dB | 14.19 dB (ss_hot) | lna_core and bias_dac extracted | met |
+| s11_band_max | at most -7 dB | -18.52 dB | -16.71 dB (ss_hot) | lna_core and bias_dac extracted | met |
+| nf_2g44 | at most 4.0 dB | 1.16 dB | 1.57 dB (ss_hot) | lna_core and bias_dac extracted | met |
+| k_min | at least 1 | 3.72 | 1.69 (ss_hot) | lna_core and bias_dac extracted | met |
+| delta_max | at most 1 | 0.9957 | 0.9959 (ss_hot) | lna_core and bias_dac extracted | met |
+| core_current_mismatch | at most 6 % | | 2.25 % (ss_cold, sample 25 of 40) | lna_core and bias_dac extracted | met |
 | cal_done | at most 3 us | 2.053 us | 2.053 us (ss_cold) | lna_core and bias_dac extracted | met |
-| cal_tone_settled | at most 0.5 dB | 0.0004 dB | 0.0004 dB (tt) | lna_core and bias_dac extracted | met |
-| dac_range | at least 2 LSB | 24 LSB | 8 LSB (ss_cold, code 55) | lna_core and bias_dac extracted | met |
-| power_tt | at most 20 mW | 12.06 mW | | lna_core and bias_dac extracted | met |
+| cal_tone_settled | at most 0.5 dB | 0.0001 dB | 0.0002 dB (ff_cold) | lna_core and bias_dac extracted | met |
+| dac_range | at least 2 LSB | 25 LSB | 20 LSB (ss_cold, code 43) | lna_core and bias_dac extracted | met |
+| power_tt | at most 20 mW | 12.09 mW | | lna_core and bias_dac extracted | met |
 | replica_ratio | at most 6 % | | 5.76 % (ss_cold, sample 8 of 40) | lna_core extracted | met |
-| reference_copy | at most 6 % | | 0.76 % (ss_cold, sample 9 of 40) | bias_dac extracted | met |
-| current_error_before | stated | -6.26 % | -18.1 to +20.7 % | lna_core and bias_dac extracted | stated |
-| current_error_after | stated | -0.64 % | -0.75 to -0.12 % | lna_core and bias_dac extracted | stated |
+| reference_copy | at most 6 % | | 0.60 % (ss_cold, sample 38 of 40) | bias_dac extracted | met |
+| current_error_before | stated | -5.57 % | -9.85 to +7.02 % | lna_core and bias_dac extracted | stated |
+| current_error_after | stated | -0.36 % | -0.74 to -0.18 % | lna_core and bias_dac extracted | stated |
 | comparator_offset | stated | 2.59 mV (sigma of 40) | | schematic (strongarm, cal_loads) | stated |
-| iip3_tt (stretch) | at least -10 dBm | -4.68 dBm | | lna_core and bias_dac extracted | met |
-| nf_tt_stretch (stretch) | at most 3.0 dB | 1.08 dB | | lna_core and bias_dac extracted | met |
-| model_s21 | at most 0.5 dB | 0.006 dB | 0.025 dB (ff_cold) | model against lna_core and bias_dac extracted | met |
+| iip3_tt (stretch) | at least -10 dBm | -3.85 dBm | | lna_core and bias_dac extracted | met |
+| nf_tt_stretch (stretch) | at most 3.0 dB | 1.16 dB | | lna_core and bias_dac extracted | met |
+| model_s21 | at most 0.5 dB | 0.009 dB | 0.025 dB (ff_cold) | model against lna_core and bias_dac extracted | met |
 | sar_bench | 0 | 0 failures | | sar_cal RTL in Icarus | met |
 | sar_reset | 0 | 0 unknown outputs | | sar_cal RTL in Icarus | met |
 | flow_setup_slack | at least 0 ns | 25.55 ns | | routed sar_cal, worst of slow and fast | met |
 | flow_hold_slack | at least 0 ns | 0.092 ns | | routed sar_cal, worst of slow and fast | met |
 | flow_violations | at most 0 | 0 | | routed sar_cal | met |
 
+replica_ratio is the lna_core alone at equal gate voltage, without the source degeneration of the analog top, so it shows the bare replica against core mismatch that the degeneration divides by about 1.8 in the calibrated IP.
+
 The specification states core_current_mismatch on schematic transistors. It is run here on the extracted lna_core and bias_dac, which is the harder case, and the same bench on the schematic leaves is one `signoff sim signoff/rumba_front.toml cal_mc --corner ss_cold --schematic` away.
 
 Every NF figure includes the gate resistance of the drawn M1 and M2 as kit poly resistors at the level above the drawn core, because the kit's transistor card has none. The .sp analysis passes no flicker noise into its noise figure, so the .noise figure of the input_terms bench is slightly higher. Both points are worked in the document *Input match and noise of the degenerated input*.
 
-The shortest benches were also run at the crossings of the specification's ranges (run C), where every measured row holds, and cal_mc on 200 mismatch samples (run D). Run D finds 4 of 200 samples over the 6 % limit (worst 8.81 %, mean 1.81 %), so the calibration error holds on the row's 40 samples but not beyond them. That miss is listed in signoff/pending with its attempts. Both records are in the document *Crossings and long mismatch run*.
+The shortest benches were also run at the crossings of the specification's ranges (run C), where every measured row holds, and cal_mc on 200 mismatch samples (run D). Run D holds every one of 200 samples within the 6 % limit (worst 3.60 %, mean 1.02 %). Before the DC source degeneration of M1 and M1r it found 4 of 200 samples over 6 % (worst 8.81 %). The two design attempts are recorded under runs/r3/, and the note *Calibration error beyond 40 samples* tells how it was closed. Both records are in the document *Crossings and long mismatch run*.
 
 Four planted faults are rerun by the sign-off, each a patch applied to a copy of the project. Run F caught all four.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | tests/faults/cout_side.patch | the output capacitor's side entered a decade small | tone_gain_tt in signoff/rumba_front.toml |
-| tests/faults/ls_decade.patch | the source inductor entered a decade large (8.8 nH); the model's S21 follows it to 3.9 dB (runs/model/ls-decade-tt.txt) | tone_gain_tt in signoff/rumba_front.toml |
+| tests/faults/ls_decade.patch | the source inductor entered a decade large (16 nH); the model's S21 at 2.44 GHz follows the transistors' from 15.97 to -1.07 dB against -1.03 dB (runs/model/ls-decade-tt.txt) | tone_gain_tt in signoff/rumba_front.toml |
 | tests/faults/d1r_bus_on_d1.patch | the replica's d1r bus drawn at the height of the core's d1 bus in the lna_core script | lvs in signoff/lna_core.toml |
 
 Open items, with their reasons, are listed in signoff/pending, which CI prints.
@@ -99,14 +101,14 @@ lna_model (model/lna_model.va) is a Verilog-A model of the calibrated amplifier,
 
 ## Logic
 
-sar_cal (rtl/sar_cal.sv) is checked by a self-checking loop bench (tests/sar/sar_cal_tb.sv). It models the replica current against the code with a stated comparator offset, the comparator's sign and the swap, and runs every target code from 2 to 61 with zero, positive and negative offsets, en dropped for 30 and 250 ns after every clock edge of a calibration, and the clock stopped with en high. A reset test (tests/sar/sar_reset_tb.sv) counts unknown outputs after en falls, with and without a clock, and after the synchronised release. The sar bench runs both in Icarus. In run F they reported @@SAR_CASES@@ and @@RESET_SAMPLES@@.
+sar_cal (rtl/sar_cal.sv) is checked by a self-checking loop bench (tests/sar/sar_cal_tb.sv). It models the replica current against the code with a stated comparator offset, the comparator's sign and the swap, and runs every target code from 2 to 61 with zero, positive and negative offsets, en dropped for 30 and 250 ns after every clock edge of a calibration, and the clock stopped with en high. A reset test (tests/sar/sar_reset_tb.sv) counts unknown outputs after en falls, with and without a clock, and after the synchronised release. The sar bench runs both in Icarus. In run F the loop bench ran 304 cases with 50 050 checks and no failure, and the reset test found no unknown output in 244 samples.
 
 sar_cal goes through the stock OpenROAD flow on sky130hd by flow/sar_cal.sh, which runs the flow's Makefile with flow/config.mk on 2 cores and puts all of its output in the folder that you give it. The flow times and repairs the slow corner (ss, 1.60 V, 100 C) and the fast corner (ff, 1.95 V, -40 C) in one run, with the 5 % derate and the constraints of flow/constraint.sdc. The flow bench reads the worst slack of each corner from the flow's own corner report, and the routing DRC and antenna violations from its detailed route metrics. These figures are from run F.
 
 | Figure | slow | fast |
 |---|---|---|
-| Worst setup slack | @@SETUP_SLOW@@ ns | @@SETUP_FAST@@ ns |
-| Worst hold slack, recovery and removal included | @@HOLD_SLOW@@ ns | @@HOLD_FAST@@ ns |
+| Worst setup slack | 25.55 ns | 28.48 ns |
+| Worst hold slack, recovery and removal included | 0.414 ns | 0.092 ns |
 
 | Figure | Value |
 |---|---|
