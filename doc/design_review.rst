@@ -63,7 +63,7 @@ The runs named below are these. Run F is ``make signoff`` on this revision: ``si
      - medium
      - The CI budget left out planted faults and the drawn leaves' checks, about 100 CPU-minutes.
      - Faults aimed at single-corner rows, a shorter cmp ramp, the budget restated.
-     - Run F (.ci/run on a clean clone of this revision with an empty HOME: installs, ``make test`` and the three sign-off runs, with the model, sar and flow benches and four faults) took @@CI_TIME@@ on 8 cores. A ``make signoff`` of the revision before the model's tanh took 27.4 minutes and 135 CPU-minutes while a compression record and a model run shared the machine: rumba_front 1067 s for its rows and 527 s for its three faults. On 2 cores it has not been timed.
+     - Run F (.ci/run on a clean clone of this revision with an empty HOME: installs, ``make test`` and the three sign-off runs, with the model, sar and flow benches and four faults) took 28.6 minutes and 146 CPU-minutes on 8 cores, with every configuration at SIGNOFF PASS. A ``make signoff`` of the revision before the model's tanh took 27.4 minutes and 135 CPU-minutes while a compression record and a model run shared the machine: rumba_front 1067 s for its rows and 527 s for its three faults. On 2 cores it has not been timed.
    * - R11
      - low
      - The last search bit and the fall of fast came on the same edge, so a current read right after done was off by up to 0.65 %.

@@ -47,7 +47,7 @@ The design of the input match and its noise budget are worked by hand in the doc
 
 The datasheet (doc/datasheet.rst) gives every figure over the four corners, with its curves, the start-up sequence, the layout and the area. The table below holds the specification's rows.
 
-Every figure below comes from run F, the whole of .ci/run on a clean clone of this revision with an empty HOME: `make test`, then `signoff run` on signoff/bias_dac.toml, signoff/lna_core.toml and signoff/rumba_front.toml, one after the other on 8 cores (@@RUNF_TIME@@). In signoff/rumba_front.toml every bench simulates lna_core and bias_dac from their extracted layouts (capacitance only), and cal_loads, strongarm and enable_sw from their schematics (cal_loads and strongarm carry estimated wire loads). The Netlist column says which. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
+Every figure below comes from run F, the whole of .ci/run on a clean clone of this revision with an empty HOME: `make test`, then `signoff run` on signoff/bias_dac.toml, signoff/lna_core.toml and signoff/rumba_front.toml, one after the other on 8 cores (28.6 minutes and 146 CPU-minutes in all, of which the rumba_front rows took 1129 s and its three faults 507 s). In signoff/rumba_front.toml every bench simulates lna_core and bias_dac from their extracted layouts (capacitance only), and cal_loads, strongarm and enable_sw from their schematics (cal_loads and strongarm carry estimated wire loads). The Netlist column says which. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
 
 | Row | Specification | tt | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
