@@ -93,7 +93,7 @@ Four planted faults are rerun by the sign-off, each a patch applied to a copy of
 | tests/faults/ls_decade.patch | the source inductor entered a decade large (16 nH); the model's S21 at 2.44 GHz follows the transistors' from 15.97 to -1.07 dB against -1.03 dB (runs/model/ls-decade-tt.txt) | tone_gain_tt in signoff/rumba_front.toml |
 | tests/faults/d1r_bus_on_d1.patch | the replica's d1r bus drawn at the height of the core's d1 bus in the lna_core script | lvs in signoff/lna_core.toml |
 
-Open items, with their reasons, are listed in signoff/pending, which CI prints.
+Open items would be listed with their reasons in signoff/pending, which CI prints. It is empty on this revision, and run F gave SIGNOFF PASS for all three configurations. The points that no run covers are listed at the end of the datasheet.
 
 ## Model
 
