@@ -123,7 +123,7 @@ While en is low, the core gate and vb are clamped to vss, the DAC is off and the
      - 1
      - done rises, fast falls, the comparator clock stops and the code is frozen
 
-done rises on the 21st rising clk edge after en, about 2.05 us later at 10 MHz. The amplifier works from the reset code while a calibration runs, so an IP whose calibration never finishes still amplifies.
+done rises on the 21st rising clk edge after en, 2.053 us later at 10 MHz at every corner (cal bench, extracted, run F). The amplifier works from the reset code while a calibration runs, so an IP whose calibration never finishes still amplifies.
 
 .. image:: figures/calibration.png
 

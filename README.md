@@ -121,7 +121,7 @@ The flow does not time the enable of the comparator clock gate against the clock
 
 ## Layout
 
-lna_core and bias_dac are drawn by one Magic Tcl script each, with the kit's device generators, and pass DRC (KLayout and Magic), LVS and capacitance extraction in their own configurations of kind analog. The pictures below are generated from the built GDS by layout/render.py (`make layout-png`).
+lna_core and bias_dac are drawn by one Magic Tcl script each, with the kit's device generators, and pass DRC (KLayout and Magic), LVS and capacitance extraction in their own configurations of kind analog (run F, which also reports the areas below). The pictures below are generated from the built GDS by layout/render.py (`make layout-png`).
 
 | Cell | Size | Contents |
 |---|---|---|
