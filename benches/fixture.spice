@@ -14,8 +14,10 @@ R1 n1 inside 0.2
 .ends
 
 * reference current from the chip's bias generator, 100 Mohm output resistance
+* Its output stage needs about 50 mV to its supply, so the current falls to
+* zero when the IP parks the pin at vdd.
 .subckt reference_current supply out
-I1 supply out 50u
+B1 supply out i = 50u * tanh(max(v(supply) - v(out), 0) / 50m)
 R1 supply out 100meg
 .ends
 
@@ -23,14 +25,16 @@ R1 supply out 100meg
 * Core and bias supplies are separate sources, so a bench reads the core
 * current from the first alone.
 .subckt ip_on_board rf_drive rf_out supply_rf supply en_drive clk_drive done
-+ code0 code1 code2 code3 code4 code5 lbond=1n cpad=100f
++ code0 code1 code2 code3 code4 code5 low_gain_drive lbond=1n cpad=100f
 Xbond_rf supply_rf vdd_rf bond_wire l={lbond}
 Xbond supply vdd_ip bond_wire l={lbond}
-Xiref supply iref reference_current
+Viref supply iref_supply 0
+Xiref iref_supply iref reference_current
 Xclk clk_drive 0 0 supply supply clk sky130_fd_sc_hd__buf_2
 Xen en_drive 0 0 supply supply en sky130_fd_sc_hd__buf_2
+Xlow low_gain_drive 0 0 supply supply low_gain sky130_fd_sc_hd__buf_2
 Rsource rf_drive port 50
 Xboard port rf_in 0 board_input cpad={cpad}
 Rload rf_out 0 50
-Xdut rf_in rf_out vdd_rf vdd_ip 0 iref en clk done code0 code1 code2 code3 code4 code5 rumba_front_cal
+Xdut rf_in rf_out vdd_rf vdd_ip 0 iref en clk done code0 code1 code2 code3 code4 code5 low_gain rumba_front_cal
 .ends

@@ -1,10 +1,10 @@
 ratio bench: lna_core core current against four times the replica current
 
-* lna_core alone at equal bias: one gate source on g1 and g1r, both sources
-* on vss, cascode gate at vdd, both drains 0.3 V under vdd (the load drop),
-* each through its own zero-volt ammeter
-* ports: d2 g1 s1 d2r g1r s1r vcas vss
-xdut d2 gate 0 d2r gate 0 vcas 0 lna_core
+* lna_core alone at equal bias in high gain: one gate source on g1 and g1r,
+* both sources on vss, M2a, M2b and M2r gates at vdd, M3 off, both drains
+* 0.3 V under vdd (the load drop), each through its own zero-volt ammeter
+* ports: d2 g1 s1 d2r g1r s1r vcas vcb vc3 d3 vss
+xdut d2 gate 0 d2r gate 0 vcas vcas 0 drain 0 lna_core
 vgate gate 0 0.6
 vcas vcas 0 {vdd}
 vdrain drain 0 {vdd - 0.3}

@@ -53,3 +53,24 @@ C {lab_pin.sym} 420 -30 2 0 {name=l29 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 380 0 0 0 {name=l30 sig_type=std_logic lab=fast_n}
 C {lab_pin.sym} 420 30 2 0 {name=l31 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 420 0 2 0 {name=l32 sig_type=std_logic lab=vdd}
+C {iopin.sym} -600 -120 0 0 {name=p7 lab=iref}
+C {iopin.sym} -600 -80 0 0 {name=p8 lab=iref_dac}
+T {iref switch} 700 -560 0 0 0.3 0.3 {}
+T {en low opens the reference path and holds the iref pin at vdd, so a current source feeding it carries no current} 700 -530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MIRN W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -430 2 0 {name=l200 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 780 -400 0 0 {name=l201 sig_type=std_logic lab=en}
+C {lab_pin.sym} 820 -370 2 0 {name=l202 sig_type=std_logic lab=iref_dac}
+C {lab_pin.sym} 820 -400 2 0 {name=l203 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -400 0 0 {name=MIRP W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -430 2 0 {name=l204 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 980 -400 0 0 {name=l205 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 1020 -370 2 0 {name=l206 sig_type=std_logic lab=iref_dac}
+C {lab_pin.sym} 1020 -400 2 0 {name=l207 sig_type=std_logic lab=vdd}
+T {transmission gate: the low-Vt PMOS conducts where the NMOS body effect leaves little drive at 1.62 V} 700 -330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MIRK W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -430 2 0 {name=l208 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 -400 0 0 {name=l209 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1220 -370 2 0 {name=l210 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1220 -400 2 0 {name=l211 sig_type=std_logic lab=vdd}
+T {park at vdd while en is low} 1160 -330 0 0 0.15 0.15 {}
