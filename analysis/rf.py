@@ -116,6 +116,18 @@ def s_db(network, row, column):
         return 20.0 * np.log10(np.abs(network.s[:, row, column]))
 
 
+def gain_at(network, frequency):
+    """S21 in dB, interpolated at one frequency inside the sweep."""
+    if not network.f[0] <= frequency <= network.f[-1]:
+        raise MeasurementError(f"{frequency / 1e9:g} GHz lies outside the sweep")
+    return float(interp1d(network.f, s_db(network, 1, 0))(frequency))
+
+
+def gain_step_db(high, low, frequency):
+    """High-gain S21 less low-gain S21 at one frequency."""
+    return gain_at(high, frequency) - gain_at(low, frequency)
+
+
 def stability_extremes(network):
     """Smallest K and mu and largest |Delta| over the sweep."""
     return (float(np.min(rollett_k(network))), float(np.max(np.abs(determinant(network)))),

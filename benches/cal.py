@@ -6,32 +6,17 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import deck  # noqa: E402
 
 ENVELOPE = "Venvelope envelope 0 pwl(0 0 3.2u 0 3.201u 1 3.25u 1 3.251u 0 8.2u 0 8.201u 1 8.25u 1 8.251u 0)"
 ENABLE = "Ven en_drive 0 pwl(0 0 200n 0 201n {vdd})"
-GLITCH = "Ven en_drive 0 pwl(0 0 200n 0 201n {vdd} 1.0u {vdd} 1.001u 0 1.08u 0 1.081u {vdd})"
 BURSTS = ((3.201e-6, 3.25e-6), (8.201e-6, 8.25e-6))
 
 
-def fine_envelope():
-    """The tone envelope with a corner every 20 ps inside each burst."""
-    points = ["0 0"]
-    for start, stop in BURSTS:
-        points.append(f"{start - 1e-9:.4e} 0")
-        points += [f"{time:.5e} 1" for time in np.arange(start, stop + 1e-13, 20e-12)]
-        points.append(f"{stop + 1e-9:.4e} 0")
-    lines = ["Venvelope envelope 0 pwl("]
-    lines += ["+ " + " ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
-    return "\n".join(lines) + "\n+ )"
-
-
 def cascodes():
-    """Instance names of M2 and M2r in lna_core as the netlist holds it, schematic or extracted."""
+    """Instance names of M2a and M2r in lna_core as the netlist holds it, schematic or extracted."""
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text().replace("\n+", " ")
     block = re.search(r"(?ims)^\.subckt\s+lna_core\s.*?^\.ends", text)
     if not block:
@@ -49,7 +34,7 @@ def cascodes():
 def simulate(folder, name, enable):
     core, replica = cascodes()
     path = deck.compose("benches/cal.sp", folder, f"cal bench, {name}",
-                        [(ENVELOPE, fine_envelope()), (ENABLE, enable)])
+                        [(ENVELOPE, deck.envelope(BURSTS, 20e-12)), (ENABLE, enable)])
     text = path.read_text().replace("xcore.xm2.", f"xcore.{core}.").replace("xcore.xm2r.", f"xcore.{replica}.")
     text = text.replace("wrdata cal_record.txt", f"wrdata {name}_record.txt")
     path.write_text(text)
@@ -62,12 +47,6 @@ def main():
     print("cal: calibration and tone bursts", flush=True)
     for name, value in simulate(folder, "cal", ENABLE).items():
         print(f"{name} = {value:.6g}")
-
-    # en drop of 80 ns in search A, at the typical corner
-    if os.environ.get("SIGNOFF_CORNER") == "tt":
-        print("cal: 80 ns enable drop in search A", flush=True)
-        for name, value in simulate(folder, "cal_glitch", GLITCH).items():
-            print(f"glitch_{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

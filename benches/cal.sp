@@ -16,10 +16,11 @@ Brf rf_drive 0 v = 0.02 * v(envelope) * sin(2 * 3.14159265 * 2.44e9 * time)
 .control
 set num_threads=1
 save v(supply) v(xip.en) v(done) v(rf_out) i(vsupply_rf) i(vsupply) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
-+ v(xip.xdut.half) v(xip.xdut.xana.vb) v(xip.xdut.xana.xcore.d1) v(xip.xdut.xana.xcore.d1r) v(xip.xdut.xana.rep) v(xip.xdut.xana.ref)
++ v(xip.xdut.half) v(xip.xdut.xana.vb) v(xip.xdut.xana.xcore.d1) v(xip.xdut.xana.xcore.d1r)
 + @m.xip.xdut.xana.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xip.xdut.xana.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xip.xdut.xana.xcore.xm2r.msky130_fd_pr__nfet_01v8[vds] @m.xip.xdut.xana.xcore.xm2r.msky130_fd_pr__nfet_01v8[vdsat]
-tran 0.5n 8.26u
++ @r.xip.xdut.xana.xrdegr1.rsky130_fd_pr__res_generic_po[i] i(v.xip.viref) v(xip.iref)
+tran 0.5n 8.26u 0 10n
 meas tran vdd_level find v(supply) at=10n
 let vdd = vdd_level
 let vth = vdd / 2
@@ -72,34 +73,48 @@ echo "core_after_ma = $&core_after_ma"
 echo "error_before_pct = $&error_before"
 echo "error_after_pct = $&error_after"
 
-* drain voltages of core and replica after calibration
+* drain voltages of the core after calibration and of the replica in the hold phase
+* The replica sleeps once done rises, so it is read just before.
+let t_hold_from = t_done - 0.15e-6
+let t_hold_to = t_done - 0.05e-6
 meas tran vd1 avg v(xip.xdut.xana.xcore.d1) from=$&t_from to=$&t_to
-meas tran vd1r avg v(xip.xdut.xana.xcore.d1r) from=$&t_from to=$&t_to
-meas tran vrep avg v(xip.xdut.xana.rep) from=$&t_from to=$&t_to
-meas tran vref avg v(xip.xdut.xana.ref) from=$&t_from to=$&t_to
+meas tran vd1r avg v(xip.xdut.xana.xcore.d1r) from=$&t_hold_from to=$&t_hold_to
 echo "m1_drain_v = $&vd1"
 echo "m1r_drain_v = $&vd1r"
 
-* cascode headroom, Vds - Vdsat of M2 and M2r
+* cascode headroom, Vds - Vdsat of M2a and M2r
 meas tran m2_vds avg @m.xip.xdut.xana.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] from=$&t_from to=$&t_to
 meas tran m2_vdsat avg @m.xip.xdut.xana.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat] from=$&t_from to=$&t_to
-meas tran m2r_vds avg @m.xip.xdut.xana.xcore.xm2r.msky130_fd_pr__nfet_01v8[vds] from=$&t_from to=$&t_to
-meas tran m2r_vdsat avg @m.xip.xdut.xana.xcore.xm2r.msky130_fd_pr__nfet_01v8[vdsat] from=$&t_from to=$&t_to
+meas tran m2r_vds avg @m.xip.xdut.xana.xcore.xm2r.msky130_fd_pr__nfet_01v8[vds] from=$&t_hold_from to=$&t_hold_to
+meas tran m2r_vdsat avg @m.xip.xdut.xana.xcore.xm2r.msky130_fd_pr__nfet_01v8[vdsat] from=$&t_hold_from to=$&t_hold_to
 let m2_headroom = m2_vds - m2_vdsat
 let m2r_headroom = m2r_vds - m2r_vdsat
 echo "m2_headroom_v = $&m2_headroom"
 echo "m2r_headroom_v = $&m2r_headroom"
 
-* power after calibration
+* power after calibration, the reference current included
 meas tran supply_after avg i(vsupply) from=$&t_from to=$&t_to
 let power = -(core_after + supply_after) * vdd * 1e3
 echo "power_mw = $&power"
 
-* supply current with en low, iref source included
+* replica current in the hold phase and asleep after done
+meas tran replica_hold avg @r.xip.xdut.xana.xrdegr1.rsky130_fd_pr__res_generic_po[i] from=$&t_hold_from to=$&t_hold_to
+meas tran replica_after avg @r.xip.xdut.xana.xrdegr1.rsky130_fd_pr__res_generic_po[i] from=$&t_from to=$&t_to
+let replica_hold_ma = abs(replica_hold) * 1e3
+let replica_sleep_ua = abs(replica_after) * 1e6
+echo "replica_hold_ma = $&replica_hold_ma"
+echo "replica_sleep_ua = $&replica_sleep_ua"
+
+* current with en low, from the supplies and from the reference apart
 meas tran supply_idle avg i(vsupply) from=50n to=190n
 meas tran core_idle avg i(vsupply_rf) from=50n to=190n
-let enable_low = -(supply_idle + core_idle) * 1e6
+meas tran iref_idle avg i(v.xip.viref) from=50n to=190n
+meas tran iref_idle_v avg v(xip.iref) from=50n to=190n
+let iref_low = iref_idle * 1e6
+let enable_low = -(supply_idle + core_idle) * 1e6 - iref_low
 echo "enable_low_ua = $&enable_low"
+echo "iref_low_ua = $&iref_low"
+echo "iref_low_v = $&iref_idle_v"
 
 * tone gain, 2 x output amplitude over the source EMF
 meas tran out_early rms v(rf_out) from=3.22u to=3.25u

@@ -11,7 +11,7 @@ Vrf rf_drive 0 0
 .control
 set num_threads=1
 save v(supply) v(xip.en) v(done) i(vsupply_rf)
-tran 0.5n 4.5u
+tran 0.5n 4.5u 0 10n
 meas tran vdd_level find v(supply) at=10n
 let vth = vdd_level / 2
 meas tran t_done when v(done)=vth rise=1

@@ -11,7 +11,7 @@ Vrf rf_drive 0 0
 .control
 set num_threads=1
 save v(supply) v(xip.en) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(xip.xdut.half)
-tran 0.5n 2.8u
+tran 0.5n 2.8u 0 10n
 meas tran vdd_level find v(supply) at=10n
 let vth = vdd_level / 2
 meas tran t_en when v(xip.en)=vth rise=1

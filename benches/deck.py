@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
@@ -98,3 +100,15 @@ def figures(text, prefix=""):
     """Lines printed as 'name = number'."""
     pattern = rf"^{re.escape(prefix)}(\w+) = ([-+0-9.eE]+)\s*$"
     return {name: float(value) for name, value in re.findall(pattern, text, re.M)}
+
+
+def envelope(bursts, step):
+    """A tone envelope source, one inside each burst, with a corner every step to bound the time step there."""
+    points = ["0 0"]
+    for start, stop in bursts:
+        points.append(f"{start - 1e-9:.4e} 0")
+        points += [f"{time:.5e} 1" for time in np.arange(start, stop + 1e-13, step)]
+        points.append(f"{stop + 1e-9:.4e} 0")
+    lines = ["Venvelope envelope 0 pwl("]
+    lines += ["+ " + " ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
+    return "\n".join(lines) + "\n+ )"

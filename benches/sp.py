@@ -16,7 +16,7 @@ HELD = ".param code0=0 code1=0 code2=0 code3=0 code4=0 code5=1 half=0"
 
 
 def control(spreads):
-    """Band sweep with noise and a wide sweep, then one pair for each spread."""
+    """Band sweep with noise and a wide sweep, one pair for each spread, then the low-gain mode."""
     lines = [".control", "set num_threads=1", "op", "print -i(vsupply)",
              "sp lin 168 2.4G 2.4835G 1", "wrs2p band.s2p", "wrdata band_noise.txt NFmin SOpt Rn",
              "sp dec 200 0.1G 20G 0", "wrs2p wide.s2p",
@@ -25,6 +25,12 @@ def control(spreads):
         lines += [f"alterparam {assignment}" for assignment in assignments]
         lines += ["reset", "sp lin 168 2.4G 2.4835G 0", f"wrs2p band_{name}.s2p",
                   "sp dec 200 0.1G 20G 0", f"wrs2p wide_{name}.s2p"]
+
+    # low gain on the board's own bond wires and pad
+    lines += ["alterparam lbond=1n", "alterparam cpad=100f", "alterparam low_gain=1", "reset",
+              "sp lin 168 2.4G 2.4835G 1", "wrs2p band_low.s2p", "wrdata band_low_noise.txt NFmin SOpt Rn",
+              "sp dec 200 0.1G 20G 0", "wrs2p wide_low.s2p",
+              "sp lin 57 1.8G 3.2G 0", "wrs2p plot_low.s2p"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -52,6 +58,13 @@ def small_signal(folder, code, half, temp_k, spreads):
     for name, _ in spreads:
         report(rf.read_touchstone(folder / f"band_{name}.s2p"), rf.read_touchstone(folder / f"wide_{name}.s2p"),
                f"_{name}")
+
+    print("sp: low-gain mode", flush=True)
+    low = rf.read_touchstone(folder / "band_low.s2p")
+    rf.attach_noise(low, rf.read_noise_table(folder / "band_low_noise.txt"), temp_k)
+    report(low, rf.read_touchstone(folder / "wide_low.s2p"), "_low")
+    print(f"nf_db_low = {rf.noise_figure_db(low, CENTRE):.3f}")
+    print(f"gain_step_db = {rf.gain_step_db(band, low, CENTRE):.3f}")
 
 
 def main():

@@ -124,3 +124,21 @@ def test_garbled_noise_table_fails(tmp_path):
     (tmp_path / "noise.txt").write_text("2e9 1.0 0.0\n2.1e9 1.0\n")
     with pytest.raises(rf.MeasurementError):
         rf.read_noise_table(tmp_path / "noise.txt")
+
+
+# gain step between two attenuators of known loss
+def two_port(loss_db):
+    frequency = skrf.Frequency(2.3, 2.6, 7, "GHz")
+    s = np.zeros((7, 2, 2), dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = 10 ** (-loss_db / 20)
+    return skrf.Network(frequency=frequency, s=s)
+
+
+def test_gain_step_of_two_attenuators():
+    assert rf.gain_step_db(two_port(6.0), two_port(20.0), 2.44e9) == pytest.approx(14.0, abs=1e-9)
+    assert rf.gain_step_db(two_port(20.0), two_port(6.0), 2.44e9) == pytest.approx(-14.0, abs=1e-9)
+
+
+def test_gain_step_outside_the_sweep_fails():
+    with pytest.raises(rf.MeasurementError):
+        rf.gain_step_db(two_port(6.0), two_port(20.0), 3.0e9)
