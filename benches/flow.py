@@ -37,7 +37,7 @@ def read_number(text, what):
 
 
 def corner_slack(path):
-    """Setup and hold slack of each corner, from the flow's corner report."""
+    """Setup and hold slack of each corner, from a corner report of the flow."""
     if not path.is_file():
         raise ReportError(f"{path} is missing")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
@@ -64,6 +64,12 @@ def corner_slack(path):
 def worst_slack(slacks):
     """Worst setup and worst hold slack over the corners."""
     return min(setup for setup, _ in slacks.values()), min(hold for _, hold in slacks.values())
+
+
+def gating_slack(slacks):
+    """Slack of the comparator clock gate at each corner (the worse of its setup and hold), and the worst of them."""
+    by_corner = {corner: min(setup, hold) for corner, (setup, hold) in slacks.items()}
+    return by_corner, min(by_corner.values())
 
 
 def read_metrics(path, keys):
@@ -121,12 +127,16 @@ def report(folder):
     logs = folder / "logs" / DESIGN
 
     slacks = corner_slack(reports / "6_corner_slack.rpt")
+    gating = corner_slack(reports / "6_gating_slack.rpt")
     drc, antenna = route_violations(logs / "5_2_route.json")
     design = read_metrics(logs / "6_report.json", (CELLS_KEY, DIE_KEY))
 
     for corner in CORNERS:
         setup, hold = slacks[corner]
         print(f"flow: corner {corner}, setup slack {setup:.4f} ns, hold slack {hold:.4f} ns")
+    for corner in CORNERS:
+        setup, hold = gating[corner]
+        print(f"flow: corner {corner}, comparator clock gate setup slack {setup:.4f} ns, hold slack {hold:.4f} ns")
     print(f"flow: {drc} DRC errors after detailed routing, {antenna} nets with antenna violations")
     print(f"flow: {int(design[CELLS_KEY])} cells without fill, die area {design[DIE_KEY]:.0f} um2")
 
@@ -136,7 +146,12 @@ def report(folder):
         print(f"hold_slack_{corner}_ns = {slacks[corner][1]:.4f}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
-    print(f"route_violations = {drc + antenna}", flush=True)
+    print(f"route_violations = {drc + antenna}")
+
+    gate, worst = gating_slack(gating)
+    for corner in CORNERS:
+        print(f"gating_slack_{corner}_ns = {gate[corner]:.4f}")
+    print(f"gating_slack_ns = {worst:.4f}", flush=True)
 
 
 def main():

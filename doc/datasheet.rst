@@ -196,7 +196,6 @@ Open items
 
 The datasheet states what the runs above measured. These points are not covered by them:
 
-- The stock flow does not time the enable of the comparator clock gate against the clock (a nor2b cell, on which OpenSTA infers no gating check). Its margin on the routed design was measured once, 0.31 ns at the fast corner.
 - Only lna_core and bias_dac are drawn. The other leaves, the analog top and sar_cal's routed block are not assembled into one layout, so the IP's area is not measured.
 - At the crossing of fast transistors, 85 C, 1.62 V and high passives, K falls to 1.22 below 1 GHz (run C, document *Crossings and long mismatch run*). It stays above the specification's 1.
 - Noise figures come from the .sp analysis without flicker noise, and the calibration transient carries no device noise, since ngspice's devices are silent in transient.

@@ -117,7 +117,7 @@ The runs named below are these. Run F is ``make signoff`` on this revision: ``si
    * - X2
      - low
      - The stock flow maps clk_cmp = ~clk & cmp_enable to a nor2b cell, on which OpenSTA infers no clock-gating check, so no timing check guards the enable against a clock edge and a late cmp_enable could clip or add a comparator clock pulse.
-     - None in this revision. The margin was measured once on the routed design: cmp_enable settles 0.31 ns after the clock edge at the fast corner and 0.94 ns at the slow corner, inside the half period in which the gate is closed (note Comparator clock as an output).
-     - Not yet by a timing check. The sar bench checks that every comparator clock pulse lies in the low phase of clk, on the RTL.
+     - Data checks in the flow's constraints on the gate that drives clk_cmp, setup against the falling clk edge and hold against the rising edge (note Comparator clock as an output).
+     - flow bench, row flow_gating_slack: hold slack 0.269 ns at the fast corner and 0.889 ns at the slow corner, setup slack at least 48.55 ns (``signoff sim signoff/rumba_front.toml flow`` on this revision). The sar bench checks that every comparator clock pulse lies in the low phase of clk, on the RTL.
 
 S1 comes from a second reading of the plan and the specification, with no simulation behind it.

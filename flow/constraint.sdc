@@ -14,6 +14,20 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # its falling edge arrives with the registers' own clock edge and fails hold.
 create_generated_clock -name clk_cmp -source [get_ports clk] -divide_by 1 -invert [get_ports clk_cmp]
 
+# comparator clock gate
+# OpenSTA infers a clock gating check only where the gated clock reaches a register, and clk_cmp leaves through
+# its port. Data checks hold cmp_enable still while the gate is open instead, with setup against the edge of clk
+# that opens it and hold against the edge that closes it.
+source [file join $::env(SAR_CAL_FLOW_DIR) comparator_gate.tcl]
+lassign [comparator_gate::find] gate_clock gate_enable opening closing
+set_data_check -${opening}_from $gate_clock -to $gate_enable -setup 0.0
+set_data_check -${closing}_from $gate_clock -to $gate_enable -hold 0.0
+
+# OpenSTA times a data check on one edge, with setup against the last opening edge before the launch and hold
+# a period before the launch. Move setup to the next opening edge and hold to the launch edge itself.
+set_multicycle_path -setup 1 -through $gate_enable
+set_multicycle_path -hold -1 -through $gate_enable
+
 # drivers and loads
 set_load 0.01 [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk cmp en}]

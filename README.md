@@ -117,7 +117,12 @@ sar_cal goes through the stock OpenROAD flow on sky130hd by flow/sar_cal.sh, whi
 | DRC errors after detailed routing | 0 |
 | Nets with antenna violations | 0 |
 
-The flow does not time the enable of the comparator clock gate against the clock, because OpenSTA infers no gating check on the nor2b cell that synthesis chooses. The note *Comparator clock as an output* gives the margin measured once on the routed design.
+The flow also times the enable of the comparator clock gate against the clock. OpenSTA infers no gating check on the nor2b cell that synthesis chooses, because clk_cmp reaches no register, so the constraints find the gate that drives clk_cmp and place two data checks on it. cmp_enable must settle before the falling clk edge opens the gate, and it must not change before the rising edge closes it. The flow bench reads their slack from a second corner report and prints the worse of the two checks at each corner and over both corners (gating_slack_ns, at least 0 ns in signoff/rumba_front.toml). The note *Comparator clock as an output* describes the checks. These figures are from `signoff sim signoff/rumba_front.toml flow` on this revision, which also repeated the run F figures above.
+
+| Check at the gate | slow | fast |
+|---|---|---|
+| Setup of cmp_enable, against the falling clk edge | 48.55 ns | 49.38 ns |
+| Hold of cmp_enable, against the rising clk edge | 0.889 ns | 0.269 ns |
 
 ## Layout
 
@@ -171,7 +176,7 @@ signoff sim signoff/rumba_front.toml sp --corner tt
 | input_terms | command: .noise and .sp at the calibrated code | noise factor shares and input match figures; run it with --schematic, because it names the schematic devices |
 | model | command: calibration, transistor .sp, noise and two-tone runs at the found code, the fitted lna_model in the same fixture | s21_error_db, the transistor and model S21 and NF at 2.44 GHz, the model's band figures, IIP3 and 1 dB compression point |
 | sar | command: the sar_cal loop bench and reset test in Icarus, no corners | failures, unknown_outputs |
-| flow | command: sar_cal through the stock OpenROAD flow, no corners | setup_slack_ns and hold_slack_ns (worst of slow and fast), route_violations, and the slack of each corner |
+| flow | command: sar_cal through the stock OpenROAD flow, no corners | setup_slack_ns and hold_slack_ns (worst of slow and fast), route_violations, gating_slack_ns (comparator clock gate, worst of slow and fast), and the slack of each corner |
 | compression | command, in records/linearity.toml: calibration, then ten single-tone levels at the found code | p1db_dbm |
 
 Every bench of the whole IP feeds it through a 50 ohm source, the off-chip Lg with Q = 40, the 100 fF pad, and 1 nH bond wires on both supplies. The calibration clock and enable reach the IP through kit buffers.
