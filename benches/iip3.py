@@ -16,19 +16,20 @@ HELD = ".param code0=0 code1=0 code2=0 code3=0 code4=0 code5=1 half=0"
 TONE_DBM = -25.0
 TWO_TONES = "tran 2p 120n 20n 2p\nlinearize v(rf_out)\nwrdata iip3_out.txt v(rf_out)"
 
-# one tone stepped in level every 25 ns, read over the last 10 ns of each step
-LEVELS_DBM = np.array([-30.0, -24.0, -20.0, -18.0, -16.0, -14.0, -12.0, -10.0, -8.0, -6.0, -4.0, -2.0])
-STEP = 25e-9
-READ = 10e-9
+# The low-gain products lie about 53 dB under the tones, which a 4 ps step still resolves.
+LOW_TWO_TONES = "tran 4p 90n 40n 4p\nlinearize v(rf_out)\nwrdata iip3_low_out.txt v(rf_out)"
+
+# one tone stepped in level every 20 ns, read over the last 8 ns of each step
+LEVELS_DBM = np.array([-30.0, -20.0, -16.0, -14.0, -12.0, -10.0, -8.0, -6.0])
+STEP = 20e-9
+READ = 8e-9
 
 
 def two_tones(folder, held):
     """Two-tone records in high and low gain, one deck."""
     print("iip3: two-tone transients in both modes", flush=True)
     path = deck.compose("benches/iip3.sp", folder, "iip3 bench at a held code",
-                        [held, (TWO_TONES, "tran 2p 120n 20n 2p\nlinearize v(rf_out)\nwrdata iip3_out.txt v(rf_out)\n"
-                                "alterparam low_gain=1\nreset\ntran 2p 120n 20n 2p\nlinearize v(rf_out)\n"
-                                "wrdata iip3_low_out.txt v(rf_out)")])
+                        [held, (TWO_TONES, TWO_TONES + "\nalterparam low_gain=1\nreset\n" + LOW_TWO_TONES)])
     deck.run(path)
     results = {}
     for name, record in (("", "iip3_out.txt"), ("_low", "iip3_low_out.txt")):
@@ -51,8 +52,8 @@ def compression(folder, held):
     """Input 1 dB compression point in high and low gain."""
     print(f"iip3: compression staircase of {len(LEVELS_DBM)} levels in both modes", flush=True)
     stop = len(LEVELS_DBM) * STEP
-    control = (f"tran 10p {stop:.4e} 0 10p\nwrdata staircase_out.txt v(rf_out)\n"
-               f"alterparam low_gain=1\nreset\ntran 10p {stop:.4e} 0 10p\nwrdata staircase_low_out.txt v(rf_out)")
+    control = (f"tran 20p {stop:.4e} 0 20p\nwrdata staircase_out.txt v(rf_out)\n"
+               f"alterparam low_gain=1\nreset\ntran 20p {stop:.4e} 0 20p\nwrdata staircase_low_out.txt v(rf_out)")
     path = deck.compose("benches/iip3.sp", folder, "compression staircase at a held code",
                         [held, ("Vtone1 t1 0 sin(0 {tone} 2.44g)",
                                 staircase() + "\nBtone1 t1 0 v = v(envelope) * sin(2 * 3.14159265 * 2.44e9 * time)"),

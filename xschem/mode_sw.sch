@@ -152,3 +152,12 @@ C {lab_pin.sym} 680 300 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 330 2 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 300 2 0 {name=l74 sig_type=std_logic lab=vss}
 T {four times MSR at the same Vgs, so the core and replica source networks stay at 1:4} 740 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 -260 0 0 {name=RBL
+L=108
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 800 -290 2 0 {name=l300 sig_type=std_logic lab=nsh}
+C {lab_pin.sym} 800 -230 2 0 {name=l301 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 -260 0 0 {name=l302 sig_type=std_logic lab=vss}
+T {100 kohm bleed: holds the shunt node at vss in high gain, so closing the switch leaves the gate bias alone} 840 -330 0 0 0.15 0.15 {}
