@@ -11,7 +11,7 @@ T {replica M1r and M2r at 1:4} 660 -340 0 0 0.3 0.3 {}
 T {W = 50 um in 10 fingers of 5 um, same finger as the core for the common-centroid array} 660 -300 0 0 0.2 0.2 {}
 T {50 um keeps the replica Vth term near 1.4 % at 3 sigma budget} 660 -270 0 0 0.2 0.2 {}
 T {end dummies, all terminals vss} 1260 -340 0 0 0.3 0.3 {}
-T {one 5 um finger at each end of each row of the array: MD1 the left pair, MD2 the right pair} 1260 -300 0 0 0.2 0.2 {}
+T {one 5 um finger at each end of rows 1 and 2: MD1 the left pair, MD2 the right pair} 1260 -300 0 0 0.2 0.2 {}
 T {input device: 200 um for 5 mA at gm/Id near 10} 300 120 0 0 0.2 0.2 {}
 T {cascode, on in both modes: 8 of the 40 fingers, so steering the rest away takes 14 dB} 300 -80 0 0 0.2 0.2 {}
 T {replica input: 50 um, 1:4 of M1} 900 120 0 0 0.2 0.2 {}
@@ -71,3 +71,9 @@ C {lab_pin.sym} 220 250 2 0 {name=l29 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 180 280 0 0 {name=l30 sig_type=std_logic lab=vc3}
 C {lab_pin.sym} 220 310 2 0 {name=l31 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 220 280 2 0 {name=l32 sig_type=std_logic lab=vss}
+T {row 3 dummies: its end fingers and the columns without M3} 1400 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 280 0 0 {name=MD3 W=100 L=0.15 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 250 2 0 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 280 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 310 2 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 280 2 0 {name=l36 sig_type=std_logic lab=vss}

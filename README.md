@@ -121,11 +121,11 @@ The flow does not time the enable of the comparator clock gate against the clock
 
 ## Layout
 
-lna_core and bias_dac are drawn by one Magic Tcl script each, with the kit's device generators, and pass DRC (KLayout and Magic), LVS and capacitance extraction in their own configurations of kind analog (run F, which also reports the areas below). The pictures below are generated from the built GDS by layout/render.py (`make layout-png`).
+lna_core and bias_dac are drawn by one Magic Tcl script each, with the kit's device generators, and pass DRC (KLayout and Magic), LVS and capacitance extraction in their own configurations of kind analog (run F, which also reports the bias_dac area below). The lna_core area comes from `signoff run signoff/lna_core.toml` on this revision, which draws the split cascode and the steering cascode. The pictures below are generated from the built GDS by layout/render.py (`make layout-png`).
 
 | Cell | Size | Contents |
 |---|---|---|
-| lna_core | 41.5 x 18.5 um (766 um2) | two rows of 5 um fingers, M1 with M1r below and M2 with M2r above in the same columns, replica fingers spread mirror-symmetric through the core fingers on a common centroid, end dummies, p+ guard ring |
+| lna_core | 41.5 x 25.9 um (1073 um2) | three rows of 5 um fingers in the same columns, M1 with M1r in the middle, M2a, M2b and M2r above, M3 and dummies below, replica fingers spread mirror-symmetric through the core fingers on a common centroid, end dummies, p+ guard ring |
 | bias_dac | 136.0 x 81.4 um (11 071 um2) | 5 x 32 PMOS unit array, each weight, the half unit, MPD and the start-up detector point-symmetric about the centre, dummy ring; bit slices, mirrors, MB and its source resistor in a PMOS and an NMOS row below |
 
 ![lna_core layout](doc/layout/lna_core.png)
