@@ -1,9 +1,8 @@
 * Calibration drive for the transient benches
 
-* supplies and controls, enable at 0.2 us
+* supplies and controls
 Vsupply_rf supply_rf 0 {vdd}
 Vsupply supply 0 {vdd}
-Vclk clk_drive 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 
 Vlow low_gain_drive 0 0
 

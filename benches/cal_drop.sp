@@ -5,6 +5,7 @@
 .include "$ROOT/benches/fixture.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "$ROOT/benches/cal_drive.spice"
+Vclk clk_drive 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 Ven en_drive 0 pwl(0 0 200n 0 201n {vdd} 1.0u {vdd} 1.001u 0 1.08u 0 1.081u {vdd})
 Vrf rf_drive 0 0
 

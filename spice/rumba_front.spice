@@ -66,7 +66,8 @@ XRcas vdd vcas vss sky130_fd_pr__res_high_po w=0.69 l=1.8
 XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1
 
 * drain inductor, Q = 8
-Xld core_feed d2 inductor_q l=5.0n q=8 fsr=14g w=6
+* 4.6 nH with the 0.65 pF Cout centres S22 on the band with the drawn d2.
+Xld core_feed d2 inductor_q l=4.6n q=8 fsr=14g w=6
 
 * drain damping above the band, 96 ohm and 150 fF
 * The drawn M2 couples its drain to its source by 35 fF, which gives d2 a
@@ -75,10 +76,10 @@ Xld core_feed d2 inductor_q l=5.0n q=8 fsr=14g w=6
 XRst d2 damp sky130_fd_pr__res_generic_po w=1 l=2.1
 XCst damp vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 mf=1
 
-* output series capacitor, 0.80 pF
-* Ld and Cout present about 140 ohm at the drain. The drain swing, not the
+* output series capacitor, 0.65 pF
+* Ld and Cout present about 160 ohm at the drain. The drain swing, not the
 * gate, limits IIP3, so a higher drain resistance would cost linearity.
-XCout d2 rf_out sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1
+XCout d2 rf_out sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mf=1
 
 * calibration loads, comparator and bias
 Xloads vdd vdd_rf rep ref core_feed vss cal_loads
