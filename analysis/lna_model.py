@@ -9,6 +9,7 @@ Z0 = 50.0
 CENTRE = 2.44e9
 
 # drawn passives, as in rumba_front
+# rsh is RSH with the on-resistance of MSH at tt; at other corners the share takes up its change.
 FIXED = {
     "cbot": 60e-15,
     "cdc": 9.84e-12,
@@ -19,7 +20,12 @@ FIXED = {
     "cdeg": 9.84e-12,
     "ld": 5.0e-9,
     "rld": 2 * np.pi * CENTRE * 5.0e-9 / 8,
+    "csh": 2.07e-12,
+    "rsh": 306.0 + 126.0,
 }
+
+# high gain unless a bench selects the low-gain mode
+MODE = {"low_gain": 0, "share": 1.0}
 
 # fitted parameters with their starting values and bounds
 FITTED = {
@@ -41,7 +47,7 @@ PORT, RF_IN, GATE, INNER, SOURCE, DRAIN, RF_OUT = range(7)
 
 def admittance_matrix(w, values, board=BOARD):
     """Node admittances of the board and the model at one frequency."""
-    p = {**FIXED, **values}
+    p = {**FIXED, **MODE, **values}
     rlg = 2 * np.pi * CENTRE * board["lg"] / board["lg_q"]
     y = np.zeros((7, 7), complex)
 
@@ -58,6 +64,10 @@ def admittance_matrix(w, values, board=BOARD):
     branch(RF_IN, GATE, 1j * w * p["cdc"])
     branch(GATE, None, 1 / p["rb"] + 1j * w * p["cp"])
 
+    # switched gate shunt, Csh in series with Rsh and the switch
+    if p["low_gain"]:
+        branch(GATE, None, 1j * w * p["csh"] / (1 + 1j * w * p["csh"] * p["rsh"]))
+
     # series branch: Rg, Cgs, Ls with its loss, bypassed degeneration
     degeneration = p["rdeg"] / (1 + 1j * w * p["rdeg"] * p["cdeg"])
     branch(GATE, INNER, 1 / p["rg"])
@@ -68,8 +78,10 @@ def admittance_matrix(w, values, board=BOARD):
     branch(DRAIN, None, 1 / (p["rld"] + 1j * w * p["ld"]) + p["gd"] + 1j * w * p["cd"])
     branch(DRAIN, RF_OUT, 1j * w * p["cout"])
 
-    # channel current from drain to source
-    for node, sign in ((DRAIN, 1), (SOURCE, -1)):
+    # channel current into the source, its share from the drain
+    # In low gain the rest comes from the steering drain, an AC ground.
+    share = p["share"] if p["low_gain"] else 1.0
+    for node, sign in ((DRAIN, share), (SOURCE, -1.0)):
         y[node, INNER] += sign * p["gm"]
         y[node, SOURCE] -= sign * p["gm"]
     return y
@@ -120,3 +132,25 @@ def fit(frequency, measured):
     if not result.success:
         raise MeasurementError(f"model fit did not converge: {result.message}")
     return dict(zip(names, result.x * start)), result
+
+
+def fit_share(frequency, measured, values):
+    """Fit the low-gain share of the channel current to measured S21."""
+    if measured.shape != (len(frequency), 2, 2) or not np.all(np.isfinite(measured)):
+        raise MeasurementError("the low-gain two-port to fit is not a finite 2 x 2 sweep")
+    bounds = (0.01, 1.0)
+
+    # weigh S21 by its own size, as in the high-gain fit
+    def residual(x):
+        s = two_port(frequency, {**values, "low_gain": 1, "share": x[0]})
+        error = (s[:, 1, 0] - measured[:, 1, 0]) / np.abs(measured[:, 1, 0])
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, [0.5], bounds=bounds)
+    if not result.success:
+        raise MeasurementError(f"share fit did not converge: {result.message}")
+
+    # a share held at its bound means the mode is not one of steering
+    if np.any(result.active_mask != 0):
+        raise MeasurementError(f"the fitted share {result.x[0]:.4g} lies on its bound {bounds}")
+    return float(result.x[0]), result

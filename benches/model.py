@@ -26,6 +26,10 @@ IIP3_TOLERANCE_DB = 0.05
 FIT_SWEEP = "sp lin 25 2.15G 2.75G 0"
 CENTRE_SWEEP = "sp lin 3 2.43G 2.45G 1"
 
+# low gain at the same code, after the high-gain runs
+LOW_GAIN_RUNS = ["alterparam low_gain=1", "reset", "op", FIT_SWEEP, "wrs2p fit_low.s2p",
+                 CENTRE_SWEEP, "wrs2p centre_low.s2p", "wrdata centre_low_noise.txt NFmin SOpt Rn"]
+
 
 def available_amplitude(dbm):
     """Peak EMF of a 50 ohm source that has the given power available."""
@@ -33,20 +37,23 @@ def available_amplitude(dbm):
 
 
 def transistor_runs(folder, code, half):
-    """Small-signal, noise and two-tone runs at the calibrated code."""
+    """Small-signal and noise runs in both modes and a two-tone run at the calibrated code."""
     bits = " ".join(f"code{i}={(code >> i) & 1}" for i in range(6))
     held = (HELD, f".param {bits} half={half}")
     temp_k = rf.kelvin(os.environ["SIGNOFF_TEMP"])
 
-    print("model: transistor small-signal and noise runs", flush=True)
+    print("model: transistor small-signal and noise runs in high and low gain", flush=True)
     path = deck.compose("benches/sp_small.sp", folder, "model bench, transistors at a held code", [held])
-    path.write_text(path.read_text() + "\n".join([
-        ".control", "set num_threads=1", "op", FIT_SWEEP, "wrs2p fit.s2p",
-        CENTRE_SWEEP, "wrs2p centre.s2p", "wrdata centre_noise.txt NFmin SOpt Rn", ".endc", ".end"]) + "\n")
+    path.write_text(path.read_text() + "\n".join(
+        [".control", "set num_threads=1", "op", FIT_SWEEP, "wrs2p fit.s2p",
+         CENTRE_SWEEP, "wrs2p centre.s2p", "wrdata centre_noise.txt NFmin SOpt Rn"]
+        + LOW_GAIN_RUNS + [".endc", ".end"]) + "\n")
     deck.run(path)
-    fit_network = rf.read_touchstone(folder / "fit.s2p")
-    centre = rf.read_touchstone(folder / "centre.s2p")
-    rf.attach_noise(centre, rf.read_noise_table(folder / "centre_noise.txt"), temp_k)
+    networks = {}
+    for suffix in ("", "_low"):
+        centre = rf.read_touchstone(folder / f"centre{suffix}.s2p")
+        rf.attach_noise(centre, rf.read_noise_table(folder / f"centre{suffix}_noise.txt"), temp_k)
+        networks[suffix] = (rf.read_touchstone(folder / f"fit{suffix}.s2p"), centre)
 
     print("model: transistor two-tone run", flush=True)
     path = deck.compose("benches/iip3.sp", folder, "model bench, transistor two tones at a held code",
@@ -54,7 +61,7 @@ def transistor_runs(folder, code, half):
     deck.run(path)
     time, value = twotone.read_wrdata(folder / "iip3_out.txt")
     iip3, _ = twotone.iip3_dbm(time, value, 2.44e9, 2.46e9, TONE_DBM, WINDOW)
-    return fit_network, centre, iip3
+    return networks, iip3
 
 
 def model_deck(folder, name, parameters, control):
@@ -149,7 +156,8 @@ def main():
     print(f"sp_code = {code + half / 2:.1f}")
 
     try:
-        fit_network, centre, iip3 = transistor_runs(folder, code, half)
+        networks, iip3 = transistor_runs(folder, code, half)
+        fit_network, centre = networks[""]
 
         # fit the small-signal parameters
         print("model: fitting the small-signal parameters", flush=True)
@@ -177,6 +185,15 @@ def main():
         # run the fitted model
         model_centre, model_band = model_small_signal(folder, parameters, "fitted")
         small_signal_figures(centre, model_centre, model_band)
+
+        # fit the low-gain share with the high-gain parameters held
+        fit_low, centre_low = networks["_low"]
+        share, result = lna_model.fit_share(fit_low.f, fit_low.s, parameters)
+        print(f"model: fitted low-gain share {share:.4g}, cost {result.cost:.3g}", flush=True)
+        low_parameters = {**parameters, "low_gain": 1, "share": share}
+        model_centre_low, _ = model_small_signal(folder, low_parameters, "fitted_low")
+        low_gain_figures(centre_low, model_centre_low, share)
+
         model_iip3 = model_two_tone(folder, parameters, "two_tone")
         print(f"transistor_iip3_dbm = {iip3:.3f}")
         print(f"model_iip3_dbm = {model_iip3:.3f}", flush=True)
@@ -187,14 +204,18 @@ def main():
         deck.fail(f"model: {error}")
 
 
+def centre_db(network, row, column):
+    """One S-parameter in dB at the 2.44 GHz point of a centre sweep."""
+    index = int(np.argmin(abs(network.f - CENTRE)))
+    if abs(network.f[index] - CENTRE) > 1.0:
+        deck.fail("model: the centre sweep has no point at 2.44 GHz")
+    return float(rf.s_db(network, row, column)[index])
+
+
 def small_signal_figures(centre, model_centre, model_band):
     """S21 agreement at the centre, noise and the model's band figures."""
-    index = int(np.argmin(abs(centre.f - CENTRE)))
-    model_index = int(np.argmin(abs(model_centre.f - CENTRE)))
-    if abs(centre.f[index] - CENTRE) > 1.0 or abs(model_centre.f[model_index] - CENTRE) > 1.0:
-        deck.fail("model: the centre sweep has no point at 2.44 GHz")
-    transistor_s21 = rf.s_db(centre, 1, 0)[index]
-    model_s21 = rf.s_db(model_centre, 1, 0)[model_index]
+    transistor_s21 = centre_db(centre, 1, 0)
+    model_s21 = centre_db(model_centre, 1, 0)
 
     print(f"s21_error_db = {abs(model_s21 - transistor_s21):.4f}")
     print(f"transistor_s21_db = {transistor_s21:.3f}")
@@ -203,6 +224,21 @@ def small_signal_figures(centre, model_centre, model_band):
     print(f"model_nf_db = {rf.noise_figure_db(model_centre, CENTRE):.3f}")
     print(f"model_s21_min_db = {rf.band_min(model_band.f, rf.s_db(model_band, 1, 0), *BAND):.3f}")
     print(f"model_s11_max_db = {rf.band_max(model_band.f, rf.s_db(model_band, 0, 0), *BAND):.3f}", flush=True)
+
+
+def low_gain_figures(centre, model_centre, share):
+    """Low-gain S21 agreement at the centre, with S11 and NF beside it."""
+    transistor_s21 = centre_db(centre, 1, 0)
+    model_s21 = centre_db(model_centre, 1, 0)
+
+    print(f"s21_error_db_low = {abs(model_s21 - transistor_s21):.4f}")
+    print(f"low_gain_share = {share:.4f}")
+    print(f"transistor_s21_db_low = {transistor_s21:.3f}")
+    print(f"model_s21_db_low = {model_s21:.3f}")
+    print(f"transistor_s11_db_low = {centre_db(centre, 0, 0):.3f}")
+    print(f"model_s11_db_low = {centre_db(model_centre, 0, 0):.3f}")
+    print(f"transistor_nf_db_low = {rf.noise_figure_db(centre, CENTRE):.3f}")
+    print(f"model_nf_db_low = {rf.noise_figure_db(model_centre, CENTRE):.3f}", flush=True)
 
 
 if __name__ == "__main__":

@@ -97,7 +97,7 @@ Open items would be listed with their reasons in signoff/pending, which CI print
 
 ## Model
 
-lna_model (model/lna_model.va) is a Verilog-A model of the calibrated amplifier, compiled with OpenVAF by `make model`. The model bench calibrates the transistors at each corner, fits the model to their S-parameters, noise figure and two-tone intercept, runs the compiled model in the same fixture, and prints the S21 error at 2.44 GHz with the model's IIP3 and 1 dB compression point. The document *The behavioural model lna_model* gives its equations, the fit and its limits.
+lna_model (model/lna_model.va) is a Verilog-A model of the calibrated amplifier, compiled with OpenVAF by `make model`. The model bench calibrates the transistors at each corner, fits the model to their S-parameters, noise figure and two-tone intercept, runs the compiled model in the same fixture, and prints the S21 error at 2.44 GHz with the model's IIP3 and 1 dB compression point. The same bench fits the low-gain share of the model to the transistors in low gain at the same code and prints the low-gain S21 error beside the high-gain one. The document *The behavioural model lna_model* gives its equations, the fit and its limits.
 
 ## Logic
 
@@ -169,7 +169,7 @@ signoff sim signoff/rumba_front.toml sp --corner tt
 | copy | deck: bias_dac alone into R_ref, DC, then vb held while every code and half is stepped | copy_error_pct (magnitude), dac_lsb_ua, dac_min_step_ua |
 | ratio | deck: lna_core alone, shared gate swept until the replica carries 1.25 mA | error_pct (magnitude of the core current against four times the replica) |
 | input_terms | command: .noise and .sp at the calibrated code | noise factor shares and input match figures; run it with --schematic, because it names the schematic devices |
-| model | command: calibration, transistor .sp, noise and two-tone runs at the found code, the fitted lna_model in the same fixture | s21_error_db, the transistor and model S21 and NF at 2.44 GHz, the model's band figures, IIP3 and 1 dB compression point |
+| model | command: calibration, transistor .sp, noise and two-tone runs at the found code, .sp and noise again in low gain, the fitted lna_model in the same fixture in both modes | s21_error_db and s21_error_db_low, the transistor and model S21 and NF at 2.44 GHz in both modes, the fitted low-gain share, the model's band figures, IIP3 and 1 dB compression point |
 | sar | command: the sar_cal loop bench and reset test in Icarus, no corners | failures, unknown_outputs |
 | flow | command: sar_cal through the stock OpenROAD flow, no corners | setup_slack_ns and hold_slack_ns (worst of slow and fast), route_violations, and the slack of each corner |
 | compression | command, in records/linearity.toml: calibration, then ten single-tone levels at the found code | p1db_dbm |
