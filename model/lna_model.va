@@ -16,8 +16,8 @@ module lna_model(rf_in, rf_out, vss);
     parameter real rls = 2.45 from (0:inf);
     parameter real rdeg = 16.0 from (0:inf);
     parameter real cdeg = 9.84e-12 from (0:inf);
-    parameter real ld = 5.0e-9 from (0:inf);
-    parameter real rld = 9.58 from (0:inf);
+    parameter real ld = 4.6e-9 from (0:inf);
+    parameter real rld = 8.82 from (0:inf);
 
     // gate shunt, rsh holding RSH and the switch's on-resistance at tt
     parameter real csh = 2.07e-12 from (0:inf);
@@ -35,7 +35,7 @@ module lna_model(rf_in, rf_out, vss);
     parameter real gamma = 1.4 from [0:inf);
     parameter real cd = 300e-15 from [0:inf);
     parameter real gd = 1e-3 from [0:inf);
-    parameter real cout = 0.8e-12 from (0:inf);
+    parameter real cout = 0.65e-12 from (0:inf);
 
     real vgs, vlimit, id, reach;
 
