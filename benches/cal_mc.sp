@@ -5,7 +5,12 @@
 .include "$ROOT/benches/fixture.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "$ROOT/benches/cal_drive.spice"
-Vclk clk_drive 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+
+* 10 MHz clock, stopped 0.25 us after done
+* The clock has nothing left to do once done is high, and its edges would
+* hold the time step short up to the last current read. The cal bench reads
+* the same current with the clock running.
+Vclk clk_drive 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 25)
 Ven en_drive 0 pwl(0 0 200n 0 201n {vdd})
 Vrf rf_drive 0 0
 

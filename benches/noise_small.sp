@@ -3,6 +3,10 @@
 .include "$ROOT/spice/rumba_front.spice"
 .include "$ROOT/benches/fixture.spice"
 .include "$ROOT/benches/held_code.spice"
+
+* mode, high gain unless a bench alters low_gain
+.param low_gain=0
+Vlow low_gain 0 {low_gain * vdd}
 .param lbond=1n cpad=100f
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=1 half=0
 

@@ -7,12 +7,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from analysis import rf  # noqa: E402
+from analysis import mode, rf, twotone  # noqa: E402
 from benches import calibrate, deck  # noqa: E402
 
 BAND = (2.400e9, 2.4835e9)
 CENTRE = 2.44e9
 HELD = ".param code0=0 code1=0 code2=0 code3=0 code4=0 code5=1 half=0"
+
+# mode settling: -30 dBm available, read over 145 ns after each edge, final gain over its last 20 ns
+TONE_EMF = 0.02
+SETTLE_WINDOW = 145e-9
+FINAL_SPAN = 20e-9
 
 
 def control(spreads):
@@ -43,11 +48,9 @@ def report(band, wide, suffix=""):
     print(f"mu_min{suffix} = {mu_min:.4f}")
 
 
-def small_signal(folder, code, half, temp_k, spreads):
-    print(f"sp: small-signal runs at code {code}, half {half}", flush=True)
-    bits = " ".join(f"code{i}={(code >> i) & 1}" for i in range(6))
-    path = deck.compose("benches/sp_small.sp", folder, "sp bench at a held code",
-                        [(HELD, f".param {bits} half={half}")])
+def small_signal(folder, held, temp_k, spreads):
+    print(f"sp: small-signal runs at {held[1][7:]}", flush=True)
+    path = deck.compose("benches/sp_small.sp", folder, "sp bench at a held code", [held])
     path.write_text(path.read_text() + control(spreads))
     deck.run(path)
 
@@ -67,6 +70,26 @@ def small_signal(folder, code, half, temp_k, spreads):
     print(f"gain_step_db = {rf.gain_step_db(band, low, CENTRE):.3f}")
 
 
+def mode_settling(folder, held):
+    """Tone gain settling after low_gain rises and falls at the held code."""
+    print("sp: tone with two changes of low_gain", flush=True)
+    path = deck.compose("benches/mode_tone.sp", folder, "mode settling at a held code", [held])
+    found = deck.figures(deck.run(path))
+    if "edge_low_s" not in found or "edge_high_s" not in found:
+        deck.fail(f"sp: no low_gain edges in {path.with_suffix('.log')}")
+    time, value = twotone.read_wrdata(folder / "mode_tone.txt")
+    settled = {}
+    for name in ("low", "high"):
+        edge = found[f"edge_{name}_s"]
+        centres, gain = mode.gain_envelope(time, value, CENTRE, TONE_EMF, edge - 30e-9, edge + SETTLE_WINDOW)
+        settled[name] = mode.settle_time(centres, gain, edge, FINAL_SPAN)
+        print(f"sp: into {name} gain, {settled[name][1]:.2f} dB after {settled[name][0] * 1e9:.1f} ns", flush=True)
+    print(f"settle_low_ns = {settled['low'][0] * 1e9:.2f}")
+    print(f"settle_high_ns = {settled['high'][0] * 1e9:.2f}")
+    print(f"mode_settle_ns = {max(settled['low'][0], settled['high'][0]) * 1e9:.2f}")
+    print(f"tone_step_db = {settled['high'][1] - settled['low'][1]:.3f}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     code, half = calibrate.run(folder)
@@ -77,8 +100,11 @@ def main():
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         spreads = [("bond0p5", ["lbond=0.5n"]), ("bond2", ["lbond=2n"]),
                    ("pad80", ["lbond=1n", "cpad=80f"]), ("pad120", ["cpad=120f"])]
+    bits = " ".join(f"code{i}={(code >> i) & 1}" for i in range(6))
+    held = (HELD, f".param {bits} half={half}")
     try:
-        small_signal(folder, code, half, rf.kelvin(os.environ["SIGNOFF_TEMP"]), spreads)
+        small_signal(folder, held, rf.kelvin(os.environ["SIGNOFF_TEMP"]), spreads)
+        mode_settling(folder, held)
     except rf.MeasurementError as error:
         deck.fail(f"sp: {error}")
 
