@@ -15,7 +15,7 @@ from benches import calibrate, deck  # noqa: E402
 CENTRE = 2.44e9
 HELD = ".param code0=0 code1=0 code2=0 code3=0 code4=0 code5=1 half=0"
 
-# Noise sources by group, first match wins. M1 and M2 are BSIM4 instances, whose
+# Noise sources by group, first match wins. M1 and the cascodes are BSIM4 instances, whose
 # sources are id (channel), 1overf, rd and rs, rg, the body network rb* and the gate currents.
 M1 = r"m\.xdut\.xcore\.xm1\.[^.]+\."
 GROUPS = [
@@ -29,13 +29,15 @@ GROUPS = [
     ("m1_flicker", M1 + r"1overf$"),
     ("m1_source_drain", M1 + r"(rs|rd)$"),
     ("m1_body", M1 + r"rb\w+$"),
-    ("m2_cascode", r"m\.xdut\.xcore\.xm2\.|r\.xdut\.xrg2\."),
-    ("output_side", r"r\.(xdut\.xld\.|xdut\.xloads\.xrd\d+\.|xdut\.rfeed|xbond_rf\.)"),
+    ("m2_cascode", r"m\.xdut\.xcore\.xm(2a|2b|3)\.|r\.xdut\.xrg(2|2b|3)\."),
+    ("mode_switches", r"[rm]\.xdut\.xmode\."),
+    ("output_side", r"r\.(xdut\.xld\.|xdut\.xloads\.xrd\d+\.|xdut\.xrd3\.|xdut\.rfeed|xbond_rf\.)"),
 ]
 REQUIRED = ("source", "lg_loss", "ls_loss", "rb", "m1_gate", "m1_channel", "m2_cascode")
 
 # operating point of the core for the hand calculation
-DEVICES = {"m1": "m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8", "m2": "m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8"}
+DEVICES = {"m1": "m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8", "m2a": "m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8",
+           "m2b": "m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8"}
 QUANTITIES = ("gm", "gmbs", "gds", "id", "vdseff", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbs", "capbd")
 
 

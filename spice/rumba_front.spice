@@ -51,8 +51,9 @@ XRg3 g3 vc3 sky130_fd_pr__res_generic_po w=8 l=1.2
 Xcore d2 g1 s1 rep vb s1r g2 g2b g3 d3 vss lna_core
 
 * steering drain, its own 9.8 pF beside M3 and 10 ohm to core_feed
-* Lw3 is the drawn d3 feed: about 60 um of 3 um met3 from the strap to the
-* MIM, which a capacitance-only extraction leaves out.
+* Lw3 is the d3 feed that a capacitance-only extraction leaves out: the
+* drawn strap (35.9 um of 3.2 um met3, about 16 pH as the current enters
+* along it) and about 40 um of route from the core to the MIM.
 .param lw3 = 60p
 Lw3 d3 d3_feed {lw3}
 XCd3 d3_feed vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1

@@ -2,27 +2,31 @@
 
 rumba-front is a 2.4 GHz low-noise amplifier IP for an industrial wireless sensor radio on SKY130. Its core is an inductively degenerated cascode of nfet_01v8 devices with an off-chip gate inductor. The bias current of the core is calibrated at start-up: a 1:4 replica of the core is compared with the chip's 50 uA reference current by a StrongARM comparator, and SAR logic sets a 6-bit current DAC until the replica carries its target. The core then carries four times that target, so gain and input match hold from 1.62 to 1.98 V and from -40 to 85 C.
 
+Once the calibration is done, the replica sleeps, and the input low_gain selects a low-gain mode for strong blockers. It takes about 4 dB ahead of M1 with a switched shunt at the gate and about 14 dB in the cascode, where a steering cascode carries four fifths of the signal current away from the output.
+
 ## Block diagram
 
 ```
  50 ohm --Lg (off chip, Q 40)--+-- rf_in --Cdc--+--Rb--+-- vb <-- bias_dac <-- iref (50 uA)
                pad 100 fF      |                |      |           ^ code[5:0], half
-                               |            lna_core   |           |
-                               |   M1/M2 core, M1r/M2r replica --> cal_loads --> strongarm --> cmp
-                               |   Ls, Ld (lumped, stated Q)       R_L, R_ref, R_D    ^ clk_cmp    |
-                               |   Cout --> rf_out                                    |            v
+                               |     mode_sw    lna_core   |           |
+                               |   gate shunt   M1, M2a/M2b/M3, M1r/M2r --> cal_loads --> strongarm --> cmp
+                               |   cascode gate switches, sleep switches     R_L, R_ref, R_D  ^ clk_cmp  |
+                               |   Ls, Ld (lumped, stated Q), Cout --> rf_out                 |          v
                                |                                            sar_cal: code, half, swap, fast, done
- enable_sw: en low clamps the core gate, fast bypasses Rb while the gate settles; bias_dac holds vb until its mirror is on
+ enable_sw: en low clamps the core gate and opens iref, fast bypasses Rb while the gate settles; bias_dac holds vb until its mirror is on
+ low_gain and done --> mode_sw: low gain only while done is high; the replica sleeps while done is high
 ```
 
 | Block | Source | Contents |
 |---|---|---|
-| lna_core | xschem/lna_core.sch, layout/lna_core.tcl | M1 and cascode M2 (W 200 um, L 0.15 um), replica M1r and M2r at 1:4, dummies |
+| lna_core | xschem/lna_core.sch, layout/lna_core.tcl | M1 (W 200 um, L 0.15 um), cascode M2a (40 um, both modes) and M2b (160 um, high gain), steering cascode M3 (160 um, low gain), replica M1r and M2r at 1:4, dummies |
 | bias_dac | xschem/bias_dac.sch, layout/bias_dac.tcl | iref mirror, 68-unit base, 6-bit binary PMOS array, half unit, MB diode with its source resistor, cascoded iref copy, vb clamp released once the mirror carries current |
 | cal_loads | xschem/cal_loads.sch | R_L, R_ref = 25 R_L and R_D = R_L / 4 from one res_high_po unit, 2 pF MIM on both comparator inputs |
 | strongarm | xschem/strongarm.sch | input swap, StrongARM latch, SR latch, output buffer |
-| enable_sw | xschem/enable_sw.sch | gate clamp, Rb bypass |
-| rumba_front | spice/rumba_front.spice | analog top with Ls, Ld, Rb, Cdc, Cout, DC source degeneration of M1 and M1r with its RF bypass, gate resistors of M1 and M2, drain damping, cascode gate feed and damped decoupling |
+| enable_sw | xschem/enable_sw.sch | gate clamp, Rb bypass, iref switch that parks the pin at vdd while en is low |
+| mode_sw | xschem/mode_sw.sch | low-gain select from low_gain and done, switched gate shunt (2 pF MIM, 290 ohm poly, NMOS switch, 100 kohm bleed), M2b and M3 gate switches with their own resistors and MIMs, replica sleep switch and the matched core switch |
+| rumba_front | spice/rumba_front.spice | analog top with Ls, Ld, Rb, Cdc, Cout, DC source degeneration of M1 and M1r with its RF bypass, gate resistors of M1 and the cascodes, drain damping, the steering drain with its own MIM, 10 ohm to the core feed and the drawn feed inductance, cascode gate feed and damped decoupling |
 | sar_cal | rtl/sar_cal.sv | calibration sequence, two searches of opposite polarity, their mean, hold and done |
 | rumba_front_cal | spice/rumba_front_cal.spice | rumba_front with sar_cal in Icarus through d_cosim, bridges and kit buffers |
 
@@ -37,9 +41,10 @@ The design of the input match and its noise budget are worked by hand in the doc
 | vdd_rf | supply | core drain supply through Ld |
 | vdd | supply | bias, replica, DAC, comparator and logic, 1.62 to 1.98 V |
 | vss | ground | |
-| iref | input | 50 uA reference current, sunk into the IP |
+| iref | input | 50 uA reference current, sunk into the IP while en is high; with en low the pin is parked at vdd and carries no current |
 | en | input | enable, active high; a rising edge starts a calibration |
 | clk | input | 10 MHz calibration clock |
+| low_gain | input | high selects the low-gain mode once done is high; CMOS levels of vdd, may change at any time |
 | done | output | calibration finished, code frozen |
 | code[5:0] | output | calibrated DAC code, for test |
 
