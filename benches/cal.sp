@@ -5,7 +5,11 @@
 .include "$ROOT/benches/fixture.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "$ROOT/benches/cal_drive.spice"
-Vclk clk_drive 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+
+* 10 MHz clock, stopped at 4 us, after the current read 1.5 us after done
+* The clock has nothing left to do once done is high, and its edges would
+* hold the time step short until the final burst at 8.2 us.
+Vclk clk_drive 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 40)
 Ven en_drive 0 pwl(0 0 200n 0 201n {vdd})
 
 * tone bursts 3 us and 8 us after enable, -30 dBm available

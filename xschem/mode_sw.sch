@@ -68,7 +68,7 @@ C {lab_pin.sym} 600 -230 2 0 {name=l28 sig_type=std_logic lab=nsw}
 T {290 ohm of poly, the corner-stable part of the shunt} 640 -270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -120 0 0 {name=MSH W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -150 2 0 {name=l29 sig_type=std_logic lab=nsw}
-C {lab_pin.sym} 580 -120 0 0 {name=l30 sig_type=std_logic lab=lg}
+C {lab_pin.sym} 580 -120 0 0 {name=l30 sig_type=std_logic lab=sh}
 C {lab_pin.sym} 620 -90 2 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -120 2 0 {name=l32 sig_type=std_logic lab=vss}
 T {W = 5 um: about 170 ohm on, and only a few fF off behind 2 pF in high gain} 640 -80 0 0 0.15 0.15 {}
@@ -161,3 +161,36 @@ C {lab_pin.sym} 800 -290 2 0 {name=l300 sig_type=std_logic lab=nsh}
 C {lab_pin.sym} 800 -230 2 0 {name=l301 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 -260 0 0 {name=l302 sig_type=std_logic lab=vss}
 T {100 kohm bleed: holds the shunt node at vss in high gain, so closing the switch leaves the gate bias alone} 840 -330 0 0 0.15 0.15 {}
+T {shunt select} -300 560 0 0 0.3 0.3 {}
+T {the shunt switch is also closed while done is low, so the shunt node stays at vss through every gate transient before done} -300 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 700 0 0 {name=MLIP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 670 2 0 {name=l400 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -220 700 0 0 {name=l401 sig_type=std_logic lab=low_gain}
+C {lab_pin.sym} -180 730 2 0 {name=l402 sig_type=std_logic lab=lgi}
+C {lab_pin.sym} -180 700 2 0 {name=l403 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -200 840 0 0 {name=MLIN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 810 2 0 {name=l404 sig_type=std_logic lab=lgi}
+C {lab_pin.sym} -220 840 0 0 {name=l405 sig_type=std_logic lab=low_gain}
+C {lab_pin.sym} -180 870 2 0 {name=l406 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -180 840 2 0 {name=l407 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 700 0 0 {name=MSAP1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 670 2 0 {name=l408 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 700 0 0 {name=l409 sig_type=std_logic lab=done}
+C {lab_pin.sym} 120 730 2 0 {name=l410 sig_type=std_logic lab=sh}
+C {lab_pin.sym} 120 700 2 0 {name=l411 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 700 0 0 {name=MSAP2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 670 2 0 {name=l412 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 700 0 0 {name=l413 sig_type=std_logic lab=lgi}
+C {lab_pin.sym} 320 730 2 0 {name=l414 sig_type=std_logic lab=sh}
+C {lab_pin.sym} 320 700 2 0 {name=l415 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 840 0 0 {name=MSAN1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 810 2 0 {name=l416 sig_type=std_logic lab=sh}
+C {lab_pin.sym} 80 840 0 0 {name=l417 sig_type=std_logic lab=done}
+C {lab_pin.sym} 120 870 2 0 {name=l418 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 120 840 2 0 {name=l419 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 960 0 0 {name=MSAN2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 930 2 0 {name=l420 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 80 960 0 0 {name=l421 sig_type=std_logic lab=lgi}
+C {lab_pin.sym} 120 990 2 0 {name=l422 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 960 2 0 {name=l423 sig_type=std_logic lab=vss}
+T {sh = NAND(done, not low_gain): minimum devices, they drive only MSH} -300 1040 0 0 0.15 0.15 {}
