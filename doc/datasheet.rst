@@ -1,7 +1,7 @@
 rumba-front datasheet
 =====================
 
-rumba-front is a 2.4 GHz low-noise amplifier for the 2.400 to 2.4835 GHz band of an industrial wireless sensor radio, on SKY130. Its core is an inductively degenerated cascode of nfet_01v8 devices behind an off-chip gate inductor. At every rising edge of en the IP calibrates its own bias current: a 1:4 replica of the core is compared with the chip's 50 uA reference by a StrongARM comparator, and SAR logic sets a 6-bit current DAC with a half unit until the replica carries 1.25 mA. The core then carries 5.0 mA, so gain and input match hold over process, supply and temperature.
+rumba-front is a 2.4 GHz low-noise amplifier for the 2.400 to 2.4835 GHz band of an industrial wireless sensor radio, on SKY130. Its core is an inductively degenerated cascode of nfet_01v8 devices behind an off-chip gate inductor. At every rising edge of en the IP calibrates its own bias current: a 1:4 replica of the core is compared with the chip's 50 uA reference by a StrongARM comparator, and SAR logic sets a 6-bit current DAC with a half unit until the replica carries 1.25 mA. The core then carries 5.0 mA, so gain and input match hold over process, supply and temperature. Once the calibration is done, the replica is put to sleep, and a low-gain mode can be selected for strong blockers.
 
 Block diagram
 -------------
@@ -11,11 +11,12 @@ Block diagram
    50 ohm --Lg (off chip, Q 40)--+-- rf_in --Cdc--+--Rb--+-- vb <-- bias_dac <-- iref (50 uA)
                  pad 100 fF      |                |      |           ^ code[5:0], half
                                  |            lna_core   |           |
-                                 |   M1/M2 core, M1r/M2r replica --> cal_loads --> strongarm --> cmp
-                                 |   Ls, Ld                             R_L, R_ref, R_D  ^ clk_cmp   |
-                                 |   Cout --> rf_out                                     |           v
-                                 |                                          sar_cal: code, half, swap, fast, done
-   enable_sw: en low clamps the core gate, fast bypasses Rb while the gate settles
+                                 |   M1, M2a, M2b, M3 core, M1r/M2r replica --> cal_loads --> strongarm --> cmp
+                                 |   Ls, Ld                                     R_L, R_ref, R_D  ^ clk_cmp   |
+                                 |   Cout --> rf_out                                             |           v
+                                 |                                            sar_cal: code, half, swap, fast, done
+   enable_sw: en low clamps the core gate and parks iref at vdd, fast bypasses Rb while the gate settles
+   mode_sw: low_gain switches the gate shunt, M2b and M3 while done is high, done puts the replica to sleep
 
 Pins
 ----
@@ -44,10 +45,13 @@ Pins
      - one ground for RF, bias and substrate
    * - iref
      - input
-     - 50 uA reference current sunk into the IP from the chip's bias generator
+     - 50 uA reference current sunk into the IP from the chip's bias generator, held at vdd with no current while en is low
    * - en
      - input
      - enable, active high, CMOS levels of vdd; a rising edge starts a calibration, a low level resets at once
+   * - low_gain
+     - input
+     - high selects the low-gain mode while done is high, CMOS levels of vdd, may change at any time
    * - clk
      - input
      - 10 MHz calibration clock, CMOS levels of vdd
@@ -90,12 +94,12 @@ Operating conditions
      - 50 ohm
      -
 
-The four corners of every figure below are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -40 C, low).
+The four corners of every figure below are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -40 C, low). The figures, tables and plots below come from run G, ``signoff run signoff/rumba_front.toml`` on this revision, unless they name another run.
 
 Start-up and calibration
 ------------------------
 
-While en is low, the core gate and vb are clamped to vss, the DAC is off and the logic holds the reset code 100000. en is the asynchronous reset of every flop of sar_cal, and only its release is synchronised. After en rises, one step is taken per clock.
+While en is low, the core gate and vb are clamped to vss, the DAC and the iref path are off and the logic holds the reset code 100000. en is the asynchronous reset of every flop of sar_cal, and only its release is synchronised. After en rises, one step is taken per clock.
 
 .. list-table::
    :header-rows: 1
@@ -123,47 +127,62 @@ While en is low, the core gate and vb are clamped to vss, the DAC is off and the
      - 1
      - done rises, fast falls, the comparator clock stops and the code is frozen
 
-done rises on the 21st rising clk edge after en, 2.053 us later at 10 MHz at every corner (cal bench, extracted, run F). The amplifier works from the reset code while a calibration runs, so an IP whose calibration never finishes still amplifies.
+done rises on the 21st rising clk edge after en, and the electrical tables give the time at each corner. Every calibration runs in high gain with the replica awake, whatever low_gain is. The amplifier works from the reset code while a calibration runs, so an IP whose calibration never finishes still amplifies. The figure below comes from the cal bench at tt, with lna_core and bias_dac extracted.
 
 .. image:: figures/calibration.png
+
+Modes
+-----
+
+High gain is the default mode, and every row of the specification is stated in it. You select the low-gain mode for strong blockers by setting low_gain high. The mode acts only while done is high. A change of low_gain during a calibration is held off until done rises, and a falling en returns the IP to high gain with the rest of the reset. The mode bench checks both cases at every corner. It changes low_gain twice after done, and it drops en with low_gain high and changes low_gain shortly before a comparator decision in each search of the next calibration. The electrical tables give the code change in each case, and the open items at the end give what run G found for the second.
+
+The gain step is taken in two places, because the amplifier compresses at M1 and no change behind M1 can move that point. At the input, a switch in mode_sw connects a shunt of a 2 pF MIM and 290 ohm of poly from the gate to vss, which takes about 4 dB ahead of M1. A 100 kohm bleed holds the shunt node at vss in high gain, so that closing the switch does not disturb the gate bias. In the cascode, M2 is split into M2a (8 fingers, on in both modes) and M2b (32 fingers, off in low gain). The steering cascode M3 (32 fingers, on in low gain only) takes the rest of M1's signal current into its own drain node d3, which has its own 9.8 pF MIM and 10 ohm to core_feed. M1 sees the same cascode width and current in both modes, so its drain voltage and the input match do not move with the steering. The gates of M2b and M3 are charged from vdd through their own resistor and MIM and emptied by an NMOS switch, to avoid sharing charge with vcas.
+
+The settling time in the tables runs from the low_gain edge (half vdd) to the last tone period whose gain lies more than 0.5 dB from the final gain, which is the mean over the last 20 ns of a 145 ns window after the edge. The figure below is the sp bench at tt with the calibrated code held, a -30 dBm tone at 2.44 GHz, low_gain rising about 40 ns into the run and falling at about 190 ns, lna_core and bias_dac extracted. The feed from d3 to its MIM (about 60 um of met3) is entered as a lumped 60 pH, because the extraction holds capacitance only. The lower plots widen the time around each edge, and the dotted line marks the settling time.
+
+.. image:: figures/mode_timing.png
+
+Once done is high, the replica has no task. A switch in mode_sw opens the bottom of the replica's DC degeneration, so the replica draws no current after the calibration. The core's degeneration has a matched switch four times as wide, always on, so the two source networks keep their 1:4 ratio at every corner and temperature while the replica calibrates. The replica's gate is vb, so the charge that it releases when it sleeps reaches the core gate through Rb. The tone gain after calibration in the tables is read after that step. To wake the replica and calibrate again, you take en low and raise it. done falls at once with en, and the next calibration runs with the replica awake.
 
 Electrical characteristics
 --------------------------
 
-Each figure is the least, typical and greatest over the four corners, with the corner in parentheses. The source column says where it comes from. Extracted means lna_core and bias_dac are simulated from their drawn layouts (capacitance only), while cal_loads, strongarm and enable_sw are schematic transistors with estimated wire loads. Model means the Verilog-A model lna_model, fitted at each corner to those transistors (the document *The behavioural model lna_model*).
+Each figure is the least, typical and greatest over the four corners, with the corner in parentheses. A row that is run at tt alone gives its figure under Typ and a dash under Min and Max. The source column says where a figure comes from and names its run. Extracted means lna_core and bias_dac are simulated from their drawn layouts (capacitance only), while cal_loads, strongarm, enable_sw and mode_sw are schematic transistors, with estimated wire loads on cal_loads and strongarm. Model means the Verilog-A model lna_model, fitted at each corner to those transistors (the document *The behavioural model lna_model*).
 
 .. include:: figures/electrical.rst
 
 Small-signal response
 ---------------------
 
-The S-parameters and the noise figure below are taken at the code that the calibration found at each corner, with Lg (Q = 40) and the 100 fF pad ahead of rf_in and 1 nH bond wires on both supplies. The noise figure is referred to 290 K and leaves out flicker noise, which the .sp analysis does not pass. The grey band is 2.400 to 2.4835 GHz.
+The S-parameters and the noise figure below are taken at the code that the calibration found at each corner, with Lg (Q = 40) and the 100 fF pad ahead of rf_in and 1 nH bond wires on both supplies. The solid curves are high gain, and the dashed curves are S21 and S11 in low gain at the same code. Ld (4.6 nH) and Cout (0.65 pF) centre S22 on the band. The noise figure is shown in high gain only and is referred to 290 K. It leaves out flicker noise, which the .sp analysis does not pass. The electrical tables give the noise figure in low gain. The grey band is 2.400 to 2.4835 GHz, and the dotted lines are the specification's limits in high gain.
 
 .. image:: figures/sparameters.png
 
 Linearity
 ---------
 
-IIP3 with two tones at 2.440 and 2.460 GHz is -3.85 dBm at tt on the transistors (iip3 bench, run F). At the other corners the table above gives the model's IIP3 and 1 dB compression point, whose cubic term is fitted to a short two-tone run of the transistors at that corner. A single-tone sweep of the transistors at tt compresses by 1 dB at -14.10 dBm, against -13.50 dBm for the model (``make linearity``, recorded in runs/model/linearity-tt.txt), so the model's compression points are about 0.6 dB optimistic where the sweep checks them.
+IIP3 is taken on the transistors at tt with two tones of -25 dBm at 2.440 and 2.460 GHz, and the 1 dB compression point with one tone at 2.44 GHz stepped from -30 to -6 dBm, both in each mode at the calibrated code (iip3 bench). The electrical tables give both. The low-gain mode compresses at a higher input level because its gate shunt takes part of the step ahead of M1. At the other corners the tables give the model's IIP3 and compression point in high gain, whose cubic term is fitted to a short two-tone run of the transistors at that corner. At tt the model compresses at -14.28 dBm against -14.80 dBm for the transistors (run G), so its compression points are about 0.5 dB optimistic there. The figure below shows the model at every corner, with the transistor staircase at tt in both modes.
 
 .. image:: figures/compression.png
 
 Calibration accuracy
 --------------------
 
-The core current after calibration lies within 2.25 % of its 5.0 mA target on 40 fixed-seed mismatch samples at ss_cold (cal_mc bench, run F), against the specification's 6 %. The comparator's input-referred offset has a standard deviation of 2.59 mV over 40 samples at tt (cmp bench, schematic strongarm and cal_loads, run F), which the two searches of opposite polarity cancel. A longer run of 200 samples at ss_cold stays within 3.60 % (mean magnitude 1.02 %, run D in the document *Crossings and long mismatch run*).
+The core current after calibration lies within 3.01 % of its 5.0 mA target on 40 fixed-seed mismatch samples at ss_cold (cal_mc bench, lna_core and bias_dac extracted, run G), against the specification's 6 %. The comparator's input-referred offset has a standard deviation of 2.59 mV over 40 samples at tt (cmp bench, schematic strongarm and cal_loads, run G), which the two searches of opposite polarity cancel. A longer run of 200 samples at ss_cold, made before the modes were added, stayed within 3.60 % (mean magnitude 1.02 %, run D in the document *Crossings and long mismatch run*).
 
 .. image:: figures/mismatch.png
 
 Supply current and enable
 -------------------------
 
-The power after calibration is 12.09 mW at tt and 1.8 V, of which the core draws its 5.0 mA from vdd_rf. With en low, the IP and its reference draw 50.1 uA from the supplies at tt. Nearly all of it is the 50 uA reference current, which the iref input mirror still sinks while the DAC is off. The table above gives it at every corner.
+After the calibration the core draws its 5.0 mA from vdd_rf, and the replica is asleep. The Supply and enable table gives the power from both supplies in that state, with the reference current included, against the specification's 20 mW at tt and 1.8 V. It also gives the replica current in the hold phase, just before done, and after done.
+
+While en is low, enable_sw opens the iref path and holds the iref pin at vdd. A reference source that feeds iref from vdd is then left with no voltage across it, so it carries no current. The table gives the current from the supplies with en low, the reference apart, and the current into iref and the voltage of the pin. The cal bench reads them before en rises.
 
 Layout and area
 ---------------
 
-lna_core and bias_dac are drawn in Magic with the kit's device generators and pass DRC, LVS against their schematics and capacitance extraction (signoff/lna_core.toml and signoff/bias_dac.toml, run F). The rest of the IP is not drawn yet. Its largest parts are the MIM capacitors of the analog top and of cal_loads, whose plates add up to about 0.023 mm2, and sar_cal, which the stock flow places and routes on a 75.06 x 75.06 um die (flow bench, run F).
+lna_core and bias_dac are drawn in Magic with the kit's device generators and pass DRC, LVS against their schematics and capacitance extraction in their own configurations, signoff/lna_core.toml and signoff/bias_dac.toml. The bias_dac figures are from run F, and the lna_core ones from ``signoff run signoff/lna_core.toml`` on this revision, which draws the split cascode and M3. The rest of the IP is not drawn yet. Its largest parts are the MIM capacitors of the analog top, cal_loads and mode_sw, whose plates add up to about 0.036 mm2 in their netlists, and sar_cal, which the stock flow places and routes on a 75.06 x 75.06 um die (flow bench, run G).
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +192,8 @@ lna_core and bias_dac are drawn in Magic with the kit's device generators and pa
      - Size
      - Contents
    * - lna_core
-     - 41.5 x 18.5 um
-     - M1 and M2 with the 1:4 replica interdigitated on a common centroid, end dummies, guard ring
+     - 41.5 x 25.9 um
+     - three rows of fingers: M1 with the 1:4 replica interdigitated on a common centroid in the middle, M2a, M2b and M2r above, M3 and dummies below, end dummies, guard ring
    * - bias_dac
      - 136.0 x 81.4 um
      - 5 x 32 PMOS unit array with dummy ring, mirrors, MB and the bit switches
@@ -194,8 +213,10 @@ A Verilog-A model of the calibrated amplifier is built by ``make model`` from mo
 Open items
 ----------
 
-The datasheet states what the runs above measured. These points are not covered by them:
+The datasheet states what the runs above measured. These points are open:
 
 - Only lna_core and bias_dac are drawn. The other leaves, the analog top and sar_cal's routed block are not assembled into one layout, so the IP's area is not measured.
-- At the crossing of fast transistors, 85 C, 1.62 V and high passives, K falls to 1.22 below 1 GHz (run C, document *Crossings and long mismatch run*). It stays above the specification's 1.
+- The crossings (run C, document *Crossings and long mismatch run*) were run before the modes and the retuned output network, so the low-gain mode has not been run at them. On that revision K fell to 1.22 below 1 GHz at the crossing of fast transistors, 85 C, 1.62 V and high passives, above the specification's 1.
+- The inductance of the d3 feed is an estimate entered by hand (see Modes), not an extraction.
+- In run G the code after the mode bench's second calibration, with en dropped and low_gain changed in both searches, differed from the first code by 1 LSB at ss_cold (47, then 46) and by 0.5 LSB at ss_hot (48, then 47.5). The mode_recalibration row of signoff/rumba_front.toml allows no change, so it fails at those two corners and run G did not pass. The run does not separate the part of the shift that low_gain causes from the part that a second calibration would show without it.
 - Noise figures come from the .sp analysis without flicker noise, and the calibration transient carries no device noise, since ngspice's devices are silent in transient.

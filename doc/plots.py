@@ -15,28 +15,29 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analysis import rf, twotone  # noqa: E402
+from analysis import mode, rf, twotone  # noqa: E402
+from analysis.rf import MeasurementError  # noqa: E402
+from benches import iip3, model, sp  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 BAND = (2.400, 2.4835)
-SWEEP_DBM = np.arange(-40.0, 6.0, 1.0)
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan)\s*$", re.M)
 
 
 def figures(path):
     """Every 'name = number' line of a bench log."""
     if not path.is_file():
-        sys.exit(f"plots: {path} is missing, run make signoff first")
+        raise MeasurementError(f"{path} is missing, run make signoff first")
     found = {name: float(value) for name, value in FIGURE.findall(path.read_text(errors="replace"))}
     if not found:
-        sys.exit(f"plots: {path} holds no figures")
+        raise MeasurementError(f"{path} holds no figures")
     return found
 
 
 def need(found, name, where):
     if name not in found or not np.isfinite(found[name]):
-        sys.exit(f"plots: {where} does not give {name}")
+        raise MeasurementError(f"{where} does not give {name}")
     return found[name]
 
 
@@ -54,40 +55,99 @@ def band_shade(axis):
 
 
 def plot_sparameters(spec, run, out):
-    print("plots: S-parameters and noise figure against frequency", flush=True)
+    print("plots: S-parameters in both modes and noise figure against frequency", flush=True)
     figure, axes = plt.subplots(2, 2, figsize=(9, 6.5), sharex=True)
     for corner in CORNERS:
         folder = spec / "sp" / corner
         network = rf.read_touchstone(folder / "plot.s2p")
+        low = rf.read_touchstone(folder / "plot_low.s2p")
         table = rf.read_noise_table(folder / "plot_noise.txt")
         rf.attach_noise(network, table, corner_kelvin(folder))
         ghz = network.f / 1e9
         nf = [rf.noise_figure_db(network, f) for f in network.f]
+        colour = COLOURS[corner]
         for axis, values, label in ((axes[0, 0], rf.s_db(network, 1, 0), "S21 (dB)"),
                                     (axes[0, 1], rf.s_db(network, 0, 0), "S11 (dB)"),
                                     (axes[1, 0], rf.s_db(network, 1, 1), "S22 (dB)"),
                                     (axes[1, 1], nf, "NF at 290 K (dB)")):
-            axis.plot(ghz, values, color=COLOURS[corner], label=corner)
+            axis.plot(ghz, values, color=colour, label=corner)
             axis.set_ylabel(label)
+
+        # low gain dashed in the corner's colour
+        axes[0, 0].plot(low.f / 1e9, rf.s_db(low, 1, 0), color=colour, linestyle="--")
+        axes[0, 1].plot(low.f / 1e9, rf.s_db(low, 0, 0), color=colour, linestyle="--")
     for axis in axes.ravel():
         band_shade(axis)
         axis.grid(True, alpha=0.3)
     for axis in axes[1]:
         axis.set_xlabel("Frequency (GHz)")
-    axes[0, 0].axhline(11, color="grey", linestyle="--", linewidth=0.8)
-    axes[0, 1].axhline(-7, color="grey", linestyle="--", linewidth=0.8)
-    axes[1, 1].axhline(4, color="grey", linestyle="--", linewidth=0.8)
-    axes[0, 0].legend(fontsize=8)
-    figure.suptitle("Small-signal response at the calibrated code, lna_core and bias_dac extracted")
+    axes[0, 0].axhline(11, color="grey", linestyle=":", linewidth=1.0)
+    axes[0, 1].axhline(-7, color="grey", linestyle=":", linewidth=1.0)
+    axes[1, 1].axhline(4, color="grey", linestyle=":", linewidth=1.0)
+    axes[0, 0].legend(fontsize=8, loc="center right")
+    modes = [plt.Line2D([], [], color="grey", label="high gain"),
+             plt.Line2D([], [], color="grey", linestyle="--", label="low gain")]
+    axes[0, 1].legend(handles=modes, fontsize=8, loc="lower right")
+    figure.suptitle("Small-signal response at the calibrated code in both modes, lna_core and bias_dac extracted")
     save(figure, run, out / "sparameters.png", 0.02)
 
 
 def corner_kelvin(folder):
     """Simulation temperature from the header that the sign-off command wrote."""
-    match = re.search(r"^\.temp\s+([-0-9.]+)", (folder / "header.spice").read_text(), re.M)
+    header = folder / "header.spice"
+    if not header.is_file():
+        raise MeasurementError(f"{header} is missing")
+    match = re.search(r"^\.temp\s+([-0-9.]+)", header.read_text(), re.M)
     if not match:
-        sys.exit(f"plots: {folder}/header.spice has no .temp")
+        raise MeasurementError(f"{folder}/header.spice has no .temp")
     return rf.kelvin(match.group(1))
+
+
+def plot_mode_timing(spec, run, out):
+    print("plots: tone gain through two changes of low_gain", flush=True)
+    folder = spec / "sp" / "tt"
+    edges = figures(folder / "mode_tone.log")
+    settled = command_log(spec, "sp", "tt")
+    time, value = twotone.read_wrdata(folder / "mode_tone.txt")
+    centres, gain = mode.gain_envelope(time, value, sp.CENTRE, sp.TONE_EMF, time[0], time[-1])
+
+    figure = plt.figure(figsize=(9, 6.5))
+    grid = figure.add_gridspec(2, 2)
+    whole = figure.add_subplot(grid[0, :])
+    whole.plot(centres * 1e9, gain, color="black", linewidth=1.0)
+    steps = [("low", "low_gain rises"), ("high", "low_gain falls")]
+    ends = [need(edges, "edge_high_s", "mode_tone.log"), time[-1]]
+    for index, ((name, title), end) in enumerate(zip(steps, ends)):
+        edge = need(edges, f"edge_{name}_s", "mode_tone.log")
+        settle_ns = need(settled, f"settle_{name}_ns", "sp at tt")
+
+        # final gain over the bench's own window
+        window = mode.gain_envelope(time, value, sp.CENTRE, sp.TONE_EMF, edge - 30e-9, edge + sp.SETTLE_WINDOW)
+        level = mode.settle_time(*window, edge, sp.FINAL_SPAN)[1]
+
+        zoom = figure.add_subplot(grid[1, index])
+        for axis in (whole, zoom):
+            axis.fill_between([edge * 1e9, end * 1e9], level - 0.5, level + 0.5, color="tab:blue", alpha=0.25,
+                              linewidth=0)
+            axis.axvline(edge * 1e9, color="tab:red", linestyle="--", linewidth=1.0)
+        whole.annotate(title, (edge * 1e9, 8.0), xytext=(4, 0), textcoords="offset points", fontsize=8,
+                       color="tab:red")
+        inside = (centres >= edge - 10e-9) & (centres <= edge + 70e-9)
+        zoom.plot(centres[inside] * 1e9, gain[inside], color="black", linewidth=1.0, marker=".", markersize=2)
+        zoom.axvline((edge + settle_ns * 1e-9) * 1e9, color="tab:blue", linestyle=":", linewidth=1.0)
+        zoom.set_xlim((edge - 10e-9) * 1e9, (edge + 70e-9) * 1e9)
+        zoom.set_ylim(level - 3.0, level + 3.0)
+        zoom.set_title(f"{title}: within 0.5 dB of {level:.2f} dB after {settle_ns:.1f} ns", fontsize=9)
+        zoom.set_xlabel("Time (ns)")
+        zoom.set_ylabel("Tone gain (dB)")
+        zoom.grid(True, alpha=0.3)
+    whole.set_xlim(0, time[-1] * 1e9)
+    whole.set_xlabel("Time (ns)")
+    whole.set_ylabel("Tone gain (dB)")
+    whole.grid(True, alpha=0.3)
+    figure.suptitle("Tone gain at 2.44 GHz, -30 dBm, through two changes of low_gain at tt, held code,\n"
+                    "lna_core and bias_dac extracted (shaded: 0.5 dB around each final gain)", fontsize=11)
+    save(figure, run, out / "mode_timing.png", 0.02)
 
 
 def plot_calibration(spec, run, out):
@@ -109,7 +169,8 @@ def plot_calibration(spec, run, out):
     axes[2].set_xlabel("Time (us)")
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    figure.suptitle("Start-up and calibration at tt (1.80 V, 27 C), en rises at 0.2 us")
+    figure.suptitle("Start-up and calibration at tt (1.80 V, 27 C), en rises at 0.2 us, lna_core and bias_dac extracted",
+                    fontsize=11)
     save(figure, run, out / "calibration.png", 0.02)
 
 
@@ -117,7 +178,7 @@ def plot_mismatch(spec, run, out):
     print("plots: mismatch histogram", flush=True)
     folders = sorted((spec / "cal_mc").glob("ss_cold_sample_*"))
     if len(folders) != 40:
-        sys.exit(f"plots: {len(folders)} cal_mc samples in {spec / 'cal_mc'}, 40 expected")
+        raise MeasurementError(f"{len(folders)} cal_mc samples in {spec / 'cal_mc'}, 40 expected")
     errors = [need(figures(folder / "run.log"), "core_error_signed_pct", folder) for folder in folders]
     figure, axis = plt.subplots(figsize=(7, 4))
     axis.hist(errors, bins=np.arange(-7, 7.5, 0.5), color="tab:blue", edgecolor="black")
@@ -125,63 +186,109 @@ def plot_mismatch(spec, run, out):
         axis.axvline(limit, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("Core current against four times the replica target (%)")
     axis.set_ylabel("Samples")
-    axis.set_title("Calibrated core current, 40 mismatch samples at ss_cold (1.62 V, -40 C)")
+    axis.set_title("Calibrated core current, 40 mismatch samples at ss_cold (1.62 V, -40 C),\n"
+                   "lna_core and bias_dac extracted", fontsize=10)
     save(figure, run, out / "mismatch.png", 0.03)
 
 
+def staircase_gains(folder, record):
+    """Gain at each level of the iip3 bench's compression staircase."""
+    time, value = twotone.read_wrdata(folder / record)
+    gains = []
+    for index, level in enumerate(iip3.LEVELS_DBM):
+        stop = (index + 1) * iip3.STEP
+        emf = model.available_amplitude(level)
+        gains.append(mode.gain_envelope(time, value, 2.44e9, emf, stop - iip3.READ, stop)[1].mean())
+    return np.array(gains)
+
+
 def plot_linearity(spec, run, out):
-    print("plots: model compression", flush=True)
+    print("plots: compression of the model and the transistors", flush=True)
     figure, axis = plt.subplots(figsize=(7, 4.5))
     for corner in CORNERS:
         folder = spec / "model" / corner
         output = []
-        for index, level in enumerate(SWEEP_DBM):
+        for index, level in enumerate(model.SWEEP_DBM):
             time, value = twotone.read_wrdata(folder / f"sweep_{index}.txt")
             output.append(twotone.dbm(twotone.tone_amplitudes(time, value, [2.44e9], 50e-9)[0], 50.0))
         p1db = need(figures(folder / "command.log"), "model_p1db_dbm", folder)
 
         # stop short of the level where the cubic term folds over
-        gains = np.array(output) - SWEEP_DBM
+        gains = np.array(output) - model.SWEEP_DBM
         rising = np.nonzero(np.diff(gains) > 0.05)[0]
-        shown = np.arange(len(SWEEP_DBM)) <= (rising[0] if len(rising) else len(SWEEP_DBM))
-        axis.plot(SWEEP_DBM[shown], np.array(output)[shown], color=COLOURS[corner],
+        shown = np.arange(len(model.SWEEP_DBM)) <= (rising[0] if len(rising) else len(model.SWEEP_DBM))
+        axis.plot(model.SWEEP_DBM[shown], np.array(output)[shown], color=COLOURS[corner],
                   label=f"model {corner}, P1dB {p1db:.1f} dBm")
-        axis.plot([p1db], [np.interp(p1db, SWEEP_DBM, output)], "o", color=COLOURS[corner])
+        axis.plot([p1db], [np.interp(p1db, model.SWEEP_DBM, output)], "o", color=COLOURS[corner])
 
-    # transistor sweep at tt from its committed record
-    record = (ROOT / "runs/model/linearity-tt.txt").read_text()
-    points = np.array(re.findall(r"compression: ([-0-9.]+) dBm in, gain ([-0-9.]+) dB", record), float)
-    if len(points) < 5:
-        sys.exit("plots: runs/model/linearity-tt.txt holds no transistor sweep")
-    axis.plot(points[:, 0], points[:, 0] + points[:, 1], "x", color="black", label="transistors tt (make linearity)")
+    # transistor staircase of the iip3 bench at tt, both modes
+    folder = spec / "iip3" / "tt"
+    found = command_log(spec, "iip3", "tt")
+    for record, name, marker, title in (("staircase_out.txt", "p1db_dbm", "x", "high"),
+                                         ("staircase_low_out.txt", "p1db_low_dbm", "+", "low")):
+        output = iip3.LEVELS_DBM + staircase_gains(folder, record)
+        p1db = need(found, name, "iip3 at tt")
+        axis.plot(iip3.LEVELS_DBM, output, marker, color="black", markersize=7, linestyle="none",
+                  label=f"transistors tt, {title} gain, P1dB {p1db:.1f} dBm")
     axis.set_xlabel("Available input power at 2.44 GHz (dBm)")
     axis.set_ylabel("Output power (dBm)")
-    axis.set_title("Single-tone compression at 2.44 GHz")
+    axis.set_title("Single-tone compression at 2.44 GHz, model in high gain and\n"
+                   "transistors at tt in both modes (lna_core and bias_dac extracted)", fontsize=10)
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7)
     save(figure, run, out / "compression.png", 0.03)
 
 
-# electrical table: label, bench, figure, unit, format, source
-ROWS = [
-    ("S21, 2.400 to 2.4835 GHz, least", "sp", "s21_min_db", "dB", "{:.2f}", "extracted"),
-    ("S11, 2.400 to 2.4835 GHz, greatest", "sp", "s11_max_db", "dB", "{:.2f}", "extracted"),
-    ("NF at 2.44 GHz, 290 K", "sp", "nf_db", "dB", "{:.2f}", "extracted"),
-    ("Rollett K, 0.1 to 20 GHz, least", "sp", "k_min", "", "{:.2f}", "extracted"),
-    ("abs(Delta), 0.1 to 20 GHz, greatest", "sp", "delta_max", "", "{:.4f}", "extracted"),
-    ("Tone gain after calibration", "cal", "tone_gain_db", "dB", "{:.2f}", "extracted"),
-    ("Calibration done after en", "cal", "done_us", "us", "{:.3f}", "extracted"),
-    ("Calibrated code", "cal", "final_code", "", "{:.0f}", "extracted"),
-    ("Code distance from either end", "cal", "code_margin_lsb", "LSB", "{:.0f}", "extracted"),
-    ("Core current error before calibration", "cal", "error_before_pct", "%", "{:.2f}", "extracted"),
-    ("Core current error after calibration", "cal", "error_after_pct", "%", "{:.2f}", "extracted"),
-    ("Supply power after calibration", "cal", "power_mw", "mW", "{:.2f}", "extracted"),
-    ("Supply current with en low", "cal", "enable_low_ua", "uA", "{:.2f}", "extracted"),
-    ("M2 Vds - Vdsat after calibration", "cal", "m2_headroom_v", "V", "{:.3f}", "extracted"),
-    ("Model S21 at 2.44 GHz", "model", "model_s21_db", "dB", "{:.2f}", "model"),
-    ("Model S21 against the transistors", "model", "s21_error_db", "dB", "{:.3f}", "model"),
-    ("IIP3, 2.440 and 2.460 GHz", "model", "model_iip3_dbm", "dBm", "{:.2f}", "model"),
-    ("Input 1 dB compression, 2.44 GHz", "model", "model_p1db_dbm", "dBm", "{:.2f}", "model"),
+# electrical tables: label, bench, figure, unit, format, source, corners
+TT = ["tt"]
+TABLES = [
+    ("High-gain mode and calibration", [
+        ("S21, 2.400 to 2.4835 GHz, least", "sp", "s21_min_db", "dB", "{:.2f}", "extracted", CORNERS),
+        ("S11, 2.400 to 2.4835 GHz, greatest", "sp", "s11_max_db", "dB", "{:.2f}", "extracted", CORNERS),
+        ("NF at 2.44 GHz, 290 K", "sp", "nf_db", "dB", "{:.2f}", "extracted", CORNERS),
+        ("Rollett K, 0.1 to 20 GHz, least", "sp", "k_min", "", "{:.2f}", "extracted", CORNERS),
+        ("abs(Delta), 0.1 to 20 GHz, greatest", "sp", "delta_max", "", "{:.4f}", "extracted", CORNERS),
+        ("IIP3, 2.440 and 2.460 GHz", "iip3", "iip3_dbm", "dBm", "{:.2f}", "extracted", TT),
+        ("Input 1 dB compression, 2.44 GHz", "iip3", "p1db_dbm", "dBm", "{:.2f}", "extracted", TT),
+        ("Tone gain after calibration", "cal", "tone_gain_db", "dB", "{:.2f}", "extracted", CORNERS),
+        ("Calibration done after en", "cal", "done_us", "us", "{:.3f}", "extracted", CORNERS),
+        ("Calibrated code", "cal", "final_code", "", "{:.0f}", "extracted", CORNERS),
+        ("Code distance from either end", "cal", "code_margin_lsb", "LSB", "{:.0f}", "extracted", CORNERS),
+        ("Core current error before calibration", "cal", "error_before_pct", "%", "{:.2f}", "extracted", CORNERS),
+        ("Core current error after calibration", "cal", "error_after_pct", "%", "{:.2f}", "extracted", CORNERS),
+        ("M2a Vds - Vdsat after calibration", "cal", "m2_headroom_v", "V", "{:.3f}", "extracted", CORNERS),
+        ("Model S21 at 2.44 GHz", "model", "model_s21_db", "dB", "{:.2f}", "model", CORNERS),
+        ("Model S21 against the transistors", "model", "s21_error_db", "dB", "{:.3f}", "model", CORNERS),
+        ("Model IIP3, 2.440 and 2.460 GHz", "model", "model_iip3_dbm", "dBm", "{:.2f}", "model", CORNERS),
+        ("Model input 1 dB compression, 2.44 GHz", "model", "model_p1db_dbm", "dBm", "{:.2f}", "model", CORNERS),
+    ]),
+    ("Low-gain mode", [
+        ("S21, 2.400 to 2.4835 GHz, least", "sp", "s21_min_db_low", "dB", "{:.2f}", "extracted", CORNERS),
+        ("S11, 2.400 to 2.4835 GHz, greatest", "sp", "s11_max_db_low", "dB", "{:.2f}", "extracted", CORNERS),
+        ("NF at 2.44 GHz, 290 K", "sp", "nf_db_low", "dB", "{:.2f}", "extracted", CORNERS),
+        ("Rollett K, 0.1 to 20 GHz, least", "sp", "k_min_low", "", "{:.2f}", "extracted", CORNERS),
+        ("abs(Delta), 0.1 to 20 GHz, greatest", "sp", "delta_max_low", "", "{:.4f}", "extracted", CORNERS),
+        ("Gain step at 2.44 GHz, high less low", "sp", "gain_step_db", "dB", "{:.2f}", "extracted", CORNERS),
+        ("Settling to 0.5 dB after a change of low_gain", "sp", "mode_settle_ns", "ns", "{:.1f}", "extracted",
+         CORNERS),
+        ("Code change across two changes of low_gain", "mode", "code_hold_lsb", "LSB", "{:.0f}", "extracted",
+         CORNERS),
+        ("Code shift, low_gain changed during a calibration", "mode", "recal_shift_lsb", "LSB", "{:.0f}",
+         "extracted", CORNERS),
+        ("IIP3, 2.440 and 2.460 GHz", "iip3", "iip3_low_dbm", "dBm", "{:.2f}", "extracted", TT),
+        ("Input 1 dB compression, 2.44 GHz", "iip3", "p1db_low_dbm", "dBm", "{:.2f}", "extracted", TT),
+        ("Input 1 dB compression, low less high", "iip3", "p1db_gain_db", "dB", "{:.2f}", "extracted", TT),
+        ("Model S21 against the transistors", "model", "s21_error_db_low", "dB", "{:.3f}", "model", CORNERS),
+    ]),
+    ("Supply and enable", [
+        ("Supply power after calibration, replica asleep", "cal", "power_mw", "mW", "{:.2f}", "extracted", CORNERS),
+        ("Replica current in the hold phase", "cal", "replica_hold_ma", "mA", "{:.3f}", "extracted", CORNERS),
+        ("Replica current after done", "cal", "replica_sleep_ua", "uA", "{:.4f}", "extracted", CORNERS),
+        ("Supply current with en low, reference apart", "cal", "enable_low_ua", "uA", "{:.3f}", "extracted",
+         CORNERS),
+        ("Current into iref with en low", "cal", "iref_low_ua", "uA", "{:.4f}", "extracted", CORNERS),
+        ("iref pin voltage with en low", "cal", "iref_low_v", "V", "{:.3f}", "extracted", CORNERS),
+    ]),
 ]
 
 
@@ -189,38 +296,63 @@ def command_log(spec, bench, corner):
     return figures(spec / bench / corner / "command.log")
 
 
+def table_row(spec, run, row):
+    """One list-table row, least and greatest over its corners with the corner named."""
+    label, bench, name, unit, form, source, corners = row
+    values = {corner: need(command_log(spec, bench, corner), name, f"{bench} at {corner}") for corner in corners}
+    typical = form.format(values["tt"])
+    if len(corners) == 1:
+        least = most = "\\-"
+    else:
+        low = min(values, key=values.get)
+        high = max(values, key=values.get)
+        least = f"{form.format(values[low])} ({low})"
+        most = f"{form.format(values[high])} ({high})"
+    return [f"   * - {label}", f"     - {least}", f"     - {typical}", f"     - {most}", f"     - {unit}",
+            f"     - {source}, {run}"]
+
+
 def electrical_table(spec, run, out):
-    print("plots: electrical table", flush=True)
-    lines = [".. Generated by make plots (doc/plots.py) from " + run + ". Do not edit.", "",
-             ".. list-table::", "   :header-rows: 1", "   :widths: 38 10 10 10 8 24", "",
-             "   * - Parameter", "     - Min", "     - Typ", "     - Max", "     - Unit", "     - Source"]
-    for label, bench, name, unit, form, source in ROWS:
-        values = {corner: need(command_log(spec, bench, corner), name, f"{bench} at {corner}")
-                  for corner in CORNERS}
-        least = min(values, key=values.get)
-        most = max(values, key=values.get)
-        lines += [f"   * - {label}", f"     - {form.format(values[least])} ({least})",
-                  f"     - {form.format(values['tt'])}", f"     - {form.format(values[most])} ({most})",
-                  f"     - {unit}", f"     - {source}, {run}"]
+    print("plots: electrical tables", flush=True)
+    lines = [".. Generated by make plots (doc/plots.py) from " + run + ". Do not edit."]
+    missing = []
+    for title, rows in TABLES:
+        lines += ["", f".. list-table:: {title}", "   :header-rows: 1", "   :widths: 38 10 10 10 8 24", "",
+                  "   * - Parameter", "     - Min", "     - Typ", "     - Max", "     - Unit", "     - Source"]
+        for row in rows:
+            try:
+                lines += table_row(spec, run, row)
+            except MeasurementError as error:
+                missing.append(str(error))
+                lines += [f"   * - {row[0]}", "     - not given", "     - not given", "     - not given",
+                          f"     - {row[3]}", f"     - {row[5]}, {run}"]
+
+    # A row that the run did not give stays in the table, marked, so that the gap shows.
     (out / "electrical.rst").write_text("\n".join(lines) + "\n")
+    if missing:
+        raise MeasurementError("; ".join(dict.fromkeys(missing)))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default=str(ROOT / "build/signoff/rumba_front/spec"))
-    parser.add_argument("--run", default="run F")
+    parser.add_argument("--run", default="run G")
     parser.add_argument("--out", default=str(ROOT / "doc/figures"))
     options = parser.parse_args()
     spec, out = Path(options.spec), Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
-    try:
-        plot_sparameters(spec, options.run, out)
-        plot_calibration(spec, options.run, out)
-        plot_mismatch(spec, options.run, out)
-        plot_linearity(spec, options.run, out)
-        electrical_table(spec, options.run, out)
-    except rf.MeasurementError as error:
-        sys.exit(f"plots: {error}")
+
+    # draw every part, then fail on any that could not be drawn
+    failed = []
+    for part in (plot_sparameters, plot_mode_timing, plot_calibration, plot_mismatch, plot_linearity,
+                 electrical_table):
+        try:
+            part(spec, options.run, out)
+        except MeasurementError as error:
+            print(f"plots: {part.__name__}: {error}", file=sys.stderr, flush=True)
+            failed.append(part.__name__)
+    if failed:
+        sys.exit(f"plots: {len(failed)} of 6 parts failed ({', '.join(failed)}), see above")
     print(f"plots: written to {out}", flush=True)
 
 
