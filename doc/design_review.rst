@@ -121,3 +121,65 @@ The runs named below are these. Run F is ``make signoff`` on this revision: ``si
      - flow bench, row flow_gating_slack: hold slack 0.269 ns at the fast corner and 0.889 ns at the slow corner, setup slack at least 48.55 ns (``signoff sim signoff/rumba_front.toml flow`` on this revision). The sar bench checks that every comparator clock pulse lies in the low phase of clk, on the RTL.
 
 S1 comes from a second reading of the plan and the specification, with no simulation behind it.
+
+The findings below come from the review of the modes and macro plan (M1 to M3) and the review of milestone 3 (W1 to W6), and Y1 from the project's own mode bench. Run G is ``signoff run signoff/rumba_front.toml`` on revision 8594e52 (lna_core and bias_dac extracted), made before the shunt select of Y1. The CI run of the submitted revision repeats every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 25 33
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - high
+     - At the 1 dB point M1's signal current swings by its whole bias in either mode, so a gain step taken only behind M1 cannot raise the compression point.
+     - About 4 dB ahead of M1 by a switched shunt at the gate (2 pF MIM, 290 ohm poly, 5 um NMOS switch, 100 kohm bleed, in mode_sw), the rest by steering: M2 split into M2a (8 fingers) and M2b (32), a steering cascode M3 (32 fingers) into its own drain node.
+     - iip3 bench at tt, run G: P1dB -14.80 dBm in high gain and -9.43 dBm in low gain (p1db_gain_db 5.38 dB against the 4 dB budget), IIP3 -4.72 dBm and +1.40 dBm. sp in low gain at every corner, run G: S11 at most -8.98 dB (ff_cold), K at least 104, abs(Delta) at most 0.968, NF 9.3 to 11.3 dB (stated).
+   * - M2
+     - medium
+     - A bypass of a switched cascode gate charged from vcas pulls vcas, which is also M2r's gate, so a low_gain edge just before a decision turns it.
+     - The mode acts only while done is high, and the M2b and M3 gates are charged from vdd through their own 1 kohm and 1.8 pF and pulled to vss by NMOS switches, so they never load vcas.
+     - mode bench at every corner: low_gain changed 5.2 to 5.6 ns before the second decision of search A and the third of search B (printed leads), code kept across two mode changes after done (code_hold_lsb 0 at every corner, run G). The second calibration after the en drop with low_gain high ended 1 LSB off at ss_cold in run G, see Y1.
+   * - M3
+     - medium
+     - core_feed is not an AC ground for the steered current, so the step leaves its 15 to 21 dB window, and 0.1 nH of feed wiring moves it by 1.4 dB.
+     - M3 drains into d3 with its own 9.8 pF MIM, joined to core_feed by 10 ohm; the d3 feed inductance (60 pH, the drawn strap and the route to the MIM) is a lumped element in rumba_front.
+     - sp at every corner, row gain_step: 17.45 dB (ss_hot) to 19.72 dB (ff_cold), 18.31 dB at tt (run G).
+   * - W1
+     - high
+     - The landed revision took 62 minutes and 304 CPU-minutes on one machine; cal_mc alone took 206 s a sample.
+     - The en drop in its own bench (cal_drop), the circuit faults on rows of the reset_code bench at tt (16 s a run), a 10 ns step limit in the calibration transients, the cal_mc clock stopped after done and the cal clock after the current read, the mode settling in a held-code run of sp (notes Time step of the calibration transients and Recalibration moved by the gate shunt node).
+     - Run G: rumba_front 33.8 minutes and 194 CPU-minutes on 8 cores, of which cal_mc 61.5, cal 35.8, model 35.5, sp 18.1, iip3 17.8, mode 12.8, cmp 9.1 (run time of each bench's runs, one thread each). That is over the 150 CPU-minute aim; the CI run of the submitted revision is timed in the README.
+   * - W2
+     - medium
+     - S21 peaked near 2.25 GHz and S22 was lowest between 2.1 and 2.3 GHz at every corner.
+     - Ld 4.6 nH and Cout 0.65 pF (note Output network below the band).
+     - sp at tt on the extracted leaves: S22 lowest at 2.450 GHz and S21 peak at 2.350 GHz, against 2.200 and 2.225 GHz before. Run G: S21 band minimum 14.32 dB (ss_hot), K at least 1.86, IIP3 at tt -4.72 dBm.
+   * - W3
+     - medium
+     - With en low the IP still sank the 50 uA reference.
+     - enable_sw opens the iref path with a transmission gate and parks the pin at vdd through a PMOS, so a current source feeding it sits at its supply and carries no current.
+     - cal at every corner, run G: current into iref with en low 0.000003 to 0.029 uA, from the supplies 0.091 to 0.151 uA, iref pin at vdd (row iref_low_current).
+   * - W4
+     - low
+     - The comparator clock gate was untimed in the flow.
+     - Data checks on the gate that drives clk_cmp in the flow's constraints (X2).
+     - flow bench, row flow_gating_slack: 0.269 ns at the fast corner (run G).
+   * - W5
+     - low
+     - The README listed three of the four planted faults.
+     - The README lists all five faults now planted.
+     - Reading.
+   * - W6
+     - low
+     - signoff marks every rumba_front row "met on the schematic" because cal_loads, strongarm, enable_sw and mode_sw are still schematic, while the README calls the figures extracted.
+     - The README says so beside the results.
+     - Reading.
+   * - Y1
+     - medium
+     - After a 100 ns en drop the next calibration ended 1 LSB below the first at ss_cold and 0.5 LSB below at ss_hot (run G), with or without low_gain changes: the open shunt node, pulled below vss by the gate clamp, still drove the gate through its MIM at the first decisions.
+     - The shunt switch is closed whenever done is low (note Recalibration moved by the gate shunt node).
+     - mode bench at every corner, row mode_recalibration: 0 LSB at tt, ss_cold, ss_hot and ff_cold (codes 42, 46, 48, 27 in both calibrations, ``signoff sim signoff/rumba_front.toml mode`` on this revision).

@@ -52,35 +52,54 @@ The design of the input match and its noise budget are worked by hand in the doc
 
 The datasheet (doc/datasheet.rst) gives every figure over the four corners, with its curves, the start-up sequence, the layout and the area. The table below holds the specification's rows.
 
-Every figure below comes from run F, the whole of .ci/run on a clean clone of this revision with an empty HOME: `make test`, then `signoff run` on signoff/bias_dac.toml, signoff/lna_core.toml and signoff/rumba_front.toml, one after the other on 8 cores (28.6 minutes and 146 CPU-minutes in all, of which the rumba_front rows took 1129 s and its three faults 507 s). In signoff/rumba_front.toml every bench simulates lna_core and bias_dac from their extracted layouts (capacitance only), and cal_loads, strongarm and enable_sw from their schematics (cal_loads and strongarm carry estimated wire loads). The Netlist column says which. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
+Every figure below comes from run G, `signoff run signoff/rumba_front.toml` on revision 8594e52 on 8 cores (33.8 minutes and 194 CPU-minutes), and the lna_core and bias_dac rows from `signoff run signoff/lna_core.toml` on the redrawn core and from run F. Run G came before the shunt select of finding Y1 in the design review, which changes only the transients before done; the CI run of the submitted revision repeats every row. In signoff/rumba_front.toml every bench simulates lna_core and bias_dac from their extracted layouts (capacitance only), and cal_loads, strongarm, enable_sw and mode_sw from their schematics. signoff's own table therefore marks every rumba_front row "met on the schematic", because four leaves are still schematic, although the drawn lna_core and bias_dac are extracted in each of them. The Netlist column says which. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
 
-| Row | Specification | tt | Worst corner | Netlist | Status |
+| Row | Limit | tt | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| tone_gain_tt | at least 11 dB | 15.90 dB | | lna_core and bias_dac extracted | met |
-| tone_gain | at least 11 dB | 15.90 dB | 14.34 dB (ss_hot) | lna_core and bias_dac extracted | met |
-| s21_band_min | at least 11 dB | 15.73 dB | 14.19 dB (ss_hot) | lna_core and bias_dac extracted | met |
-| s11_band_max | at most -7 dB | -18.52 dB | -16.71 dB (ss_hot) | lna_core and bias_dac extracted | met |
-| nf_2g44 | at most 4.0 dB | 1.16 dB | 1.57 dB (ss_hot) | lna_core and bias_dac extracted | met |
-| k_min | at least 1 | 3.72 | 1.69 (ss_hot) | lna_core and bias_dac extracted | met |
-| delta_max | at most 1 | 0.9957 | 0.9959 (ss_hot) | lna_core and bias_dac extracted | met |
-| core_current_mismatch | at most 6 % | | 2.25 % (ss_cold, sample 25 of 40) | lna_core and bias_dac extracted | met |
-| cal_done | at most 3 us | 2.053 us | 2.053 us (ss_cold) | lna_core and bias_dac extracted | met |
-| cal_tone_settled | at most 0.5 dB | 0.0001 dB | 0.0002 dB (ff_cold) | lna_core and bias_dac extracted | met |
-| dac_range | at least 2 LSB | 25 LSB | 20 LSB (ss_cold, code 43) | lna_core and bias_dac extracted | met |
-| power_tt | at most 20 mW | 12.09 mW | | lna_core and bias_dac extracted | met |
-| replica_ratio | at most 6 % | | 5.76 % (ss_cold, sample 8 of 40) | lna_core extracted | met |
-| reference_copy | at most 6 % | | 0.60 % (ss_cold, sample 38 of 40) | bias_dac extracted | met |
-| current_error_before | stated | -5.57 % | -9.85 to +7.02 % | lna_core and bias_dac extracted | stated |
-| current_error_after | stated | -0.36 % | -0.74 to -0.18 % | lna_core and bias_dac extracted | stated |
+| tone_gain_tt | at least 11 dB | 15.96 dB | | lna_core and bias_dac extracted | met |
+| tone_gain | at least 11 dB | 15.96 dB | 14.43 dB (ss_hot) | lna_core and bias_dac extracted | met |
+| s21_band_min | at least 11 dB | 15.88 dB | 14.32 dB (ss_hot) | lna_core and bias_dac extracted | met |
+| s11_band_max | at most -7 dB | -15.84 dB | -14.88 dB (ff_cold) | lna_core and bias_dac extracted | met |
+| nf_2g44 | at most 4.0 dB | 1.22 dB | 1.65 dB (ss_hot) | lna_core and bias_dac extracted | met |
+| k_min | at least 1 | 4.07 | 1.86 (ss_hot) | lna_core and bias_dac extracted | met |
+| delta_max | at most 1 | 0.9954 | 0.9959 (ss_hot) | lna_core and bias_dac extracted | met |
+| core_current_mismatch | at most 6 % | | 3.01 % (ss_cold, worst of 40) | lna_core and bias_dac extracted | met |
+| cal_done | at most 3 us | 2.053 us | 2.053 us | lna_core and bias_dac extracted | met |
+| cal_tone_settled | at most 0.5 dB | 0.0006 dB | 0.0006 dB (ss_cold) | lna_core and bias_dac extracted | met |
+| dac_range | at least 2 LSB | 21 LSB | 15 LSB (ss_hot, code 48) | lna_core and bias_dac extracted | met |
+| power_tt | at most 20 mW | 9.88 mW | | lna_core and bias_dac extracted | met |
+| replica_ratio | at most 6 % | | 5.68 % (ss_cold, worst of 40) | lna_core extracted | met |
+| current_error_before | stated | -10.22 % | -15.29 to +3.12 % | lna_core and bias_dac extracted | stated |
+| current_error_after | stated | -0.04 % | -0.31 to +0.77 % | lna_core and bias_dac extracted | stated |
 | comparator_offset | stated | 2.59 mV (sigma of 40) | | schematic (strongarm, cal_loads) | stated |
-| iip3_tt (stretch) | at least -10 dBm | -3.85 dBm | | lna_core and bias_dac extracted | met |
-| nf_tt_stretch (stretch) | at most 3.0 dB | 1.16 dB | | lna_core and bias_dac extracted | met |
-| model_s21 | at most 0.5 dB | 0.009 dB | 0.025 dB (ff_cold) | model against lna_core and bias_dac extracted | met |
-| sar_bench | 0 | 0 failures | | sar_cal RTL in Icarus | met |
-| sar_reset | 0 | 0 unknown outputs | | sar_cal RTL in Icarus | met |
-| flow_setup_slack | at least 0 ns | 25.55 ns | | routed sar_cal, worst of slow and fast | met |
-| flow_hold_slack | at least 0 ns | 0.092 ns | | routed sar_cal, worst of slow and fast | met |
+| iip3_tt (stretch) | at least -10 dBm | -4.72 dBm | | lna_core and bias_dac extracted | met |
+| nf_tt_stretch (stretch) | at most 3.0 dB | 1.22 dB | | lna_core and bias_dac extracted | met |
+| model_s21 | at most 0.5 dB | 0.003 dB | 0.026 dB (ff_cold) | model against lna_core and bias_dac extracted | met |
+| sar_bench, sar_reset | 0 | 0 | | sar_cal RTL in Icarus | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 25.55 ns, 0.092 ns | | routed sar_cal, worst of slow and fast | met |
 | flow_violations | at most 0 | 0 | | routed sar_cal | met |
+
+The rows below are the project's own, for the modes and the repairs, in signoff/rumba_front.toml.
+
+| Row | Limit | tt | Worst corner | Netlist | Status |
+|---|---|---|---|---|---|
+| gain_step | 15 to 21 dB | 18.31 dB | 17.45 dB (ss_hot), 19.72 dB (ff_cold) | lna_core and bias_dac extracted | met |
+| s11_band_max_low | at most -7 dB | -10.40 dB | -8.98 dB (ff_cold) | lna_core and bias_dac extracted | met |
+| k_min_low, delta_max_low | above 1, below 1 | 135, 0.955 | 104 (ff_cold), 0.968 (ff_cold) | lna_core and bias_dac extracted | met |
+| nf_2g44_low | stated | 10.53 dB | 9.28 to 11.27 dB | lna_core and bias_dac extracted | stated |
+| mode_settle | at most 100 ns | 23.5 ns | 30.9 ns (ss_cold) | lna_core and bias_dac extracted | met |
+| mode_code_hold | 0 LSB | 0 | 0 | lna_core and bias_dac extracted | met |
+| mode_recalibration | 0 LSB | 0 | 0 at every corner after Y1 (1 LSB at ss_cold in run G) | lna_core and bias_dac extracted | met (`signoff sim signoff/rumba_front.toml mode` on this revision) |
+| iip3_low_tt (stated) | | +1.40 dBm | | lna_core and bias_dac extracted | stated |
+| p1db_gain_tt (stretch) | at least 4 dB | 5.38 dB (-14.80 to -9.43 dBm) | | lna_core and bias_dac extracted | met |
+| power_after_done_tt | at most 10.5 mW | 9.88 mW | | lna_core and bias_dac extracted | met |
+| replica_sleep | at most 1 uA | 0.0026 uA | 0.0036 uA (ss_hot) | lna_core and bias_dac extracted | met |
+| enable_low_current (stated) | | 0.141 uA | 0.151 uA (ff_cold) | lna_core and bias_dac extracted | stated |
+| iref_low_current | -0.1 to 0.1 uA | 0.013 uA | 0.029 uA (ss_hot) | lna_core and bias_dac extracted | met |
+| model_s21_low | at most 0.5 dB | 0.111 dB | 0.111 dB (tt) | model against lna_core and bias_dac extracted | met |
+| reset_gain_tt, reset_step_tt | at least 11 dB, 15 to 21 dB | 15.85 dB, 18.29 dB | | lna_core and bias_dac extracted | met |
+| en_drop_done | at most 3 us | 2.073 us | | lna_core and bias_dac extracted | met |
+| flow_gating_slack | at least 0 ns | 0.269 ns | | routed sar_cal, worst of slow and fast | met |
 
 replica_ratio is the lna_core alone at equal gate voltage, without the source degeneration of the analog top, so it shows the bare replica against core mismatch that the degeneration divides by about 1.8 in the calibrated IP.
 
@@ -90,15 +109,36 @@ Every NF figure includes the gate resistance of the drawn M1 and M2 as kit poly 
 
 The shortest benches were also run at the crossings of the specification's ranges (run C), where every measured row holds, and cal_mc on 200 mismatch samples (run D). Run D holds every one of 200 samples within the 6 % limit (worst 3.60 %, mean 1.02 %). Before the DC source degeneration of M1 and M1r it found 4 of 200 samples over 6 % (worst 8.81 %). The two design attempts are recorded under runs/r3/, and the note *Calibration error beyond 40 samples* tells how it was closed. Both records are in the document *Crossings and long mismatch run*.
 
-Four planted faults are rerun by the sign-off, each a patch applied to a copy of the project. Run F caught all four.
+Five planted faults are rerun by the sign-off, each a patch applied to a copy of the project. Run G caught all of those of signoff/rumba_front.toml, and `signoff run signoff/lna_core.toml` caught its layout fault.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/cout_side.patch | the output capacitor's side entered a decade small | tone_gain_tt in signoff/rumba_front.toml |
-| tests/faults/ls_decade.patch | the source inductor entered a decade large (16 nH); the model's S21 at 2.44 GHz follows the transistors' from 15.97 to -1.07 dB against -1.03 dB (runs/model/ls-decade-tt.txt) | tone_gain_tt in signoff/rumba_front.toml |
+| tests/faults/cout_side.patch | the output capacitor's side entered a decade small | reset_gain_tt in signoff/rumba_front.toml |
+| tests/faults/ls_decade.patch | the source inductor entered a decade large (16 nH); the model's S21 at 2.44 GHz follows the transistors' from 15.97 to -1.07 dB against -1.03 dB (runs/model/ls-decade-tt.txt, an earlier revision) | reset_gain_tt in signoff/rumba_front.toml |
+| tests/faults/cascode_phase.patch | the M3 gate switches driven from the phase of the M2b gate switches, so M3 steers in high gain | reset_step_tt in signoff/rumba_front.toml |
+| tests/faults/search_b_sign.patch | search B inverts the comparator's decision a second time | sar_bench in signoff/rumba_front.toml |
 | tests/faults/d1r_bus_on_d1.patch | the replica's d1r bus drawn at the height of the core's d1 bus in the lna_core script | lvs in signoff/lna_core.toml |
 
-Open items would be listed with their reasons in signoff/pending, which CI prints. It is empty on this revision, and run F gave SIGNOFF PASS for all three configurations. The points that no run covers are listed at the end of the datasheet.
+## CPU time
+
+The run time of each bench in run G, summed over its runs (each run is one ngspice thread, so this is close to its CPU time), on 8 cores:
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| cal_mc | 40 | 61.5 |
+| cal | 4 | 35.8 |
+| model | 4 | 35.5 |
+| sp | 4 | 18.1 |
+| iip3 | 1 | 17.8 |
+| mode | 4 | 12.8 |
+| cmp | 40 | 9.1 |
+| flow | 1 | 3.4 |
+| cal_drop | 1 | 2.1 |
+| reset_code, sar and the faults | | under 1 |
+
+signoff/lna_core.toml took 4.1 CPU-minutes. The whole sign-off is over the aim of 150 CPU-minutes; run G preceded the cal clock stop, which shortens cal. The CI run of the submitted revision is the one timed for the closing record.
+
+Open items would be listed with their reasons in signoff/pending, which CI prints. It is empty on this revision. Run G gave SIGNOFF FAIL for rumba_front on mode_recalibration alone, which finding Y1 mended. The points that no run covers are listed at the end of the datasheet.
 
 ## Model
 
