@@ -211,11 +211,14 @@ signoff sim signoff/rumba_front.toml sp --corner tt
 
 | Bench | Kind | Prints |
 |---|---|---|
-| sp | command: calibration transient, then .sp with noise at the found code | s21_min_db, s11_max_db, nf_db, k_min, delta_max, mu_min; at tt also for bond wires of 0.5 and 2 nH and pads of 80 and 120 fF |
-| cal | command: whole IP, calibration, tone bursts 3 us and 8 us after enable | done_us, tone_gain_db, tone_error_db, code_margin_lsb, power_mw, current errors, M1 and M1r drain voltages, Vds - Vdsat of M2 and M2r, the lowest vb between en and done; at tt also an 80 ns en drop in search A |
-| cal_mc | deck: whole IP, no tone | core_error_pct 1.5 us after done, and at 0.3 us and 2 us |
+| sp | command: calibration transient, then .sp with noise at the found code in both modes, and a held-code transient with a -30 dBm tone and two changes of low_gain | s21_min_db, s11_max_db, nf_db, k_min, delta_max, mu_min, the same with _low, gain_step_db, mode_settle_ns; at tt also for bond wires of 0.5 and 2 nH and pads of 80 and 120 fF |
+| cal | command: whole IP, calibration, tone bursts 3 us and 8 us after enable, clock stopped at 4 us | done_us, tone_gain_db, tone_error_db, code_margin_lsb, power_mw (replica asleep), current errors, M1 and M1r drain voltages, Vds - Vdsat of M2a and M2r (the replica's in the hold phase), the lowest vb between en and done, replica_hold_ma, replica_sleep_ua, enable_low_ua and iref_low_ua with en low |
+| cal_drop | deck: whole IP, an 80 ns en drop in search A | done_us after the last en rise, final code |
+| mode | command: whole IP, low_gain changed twice after done, an en drop with low_gain high, low_gain changed 5 ns before a decision in each search of the next calibration | code_hold_lsb, recal_shift_lsb, the toggle leads |
+| reset_code | command: .sp at the reset code in both modes, no calibration | s21_db, s21_low_db, gain_step_db |
+| cal_mc | deck: whole IP, no tone, clock stopped 0.25 us after done | core_error_pct 1.5 us after done, and at 0.3 us and 2 us |
 | cmp | deck: strongarm through cal_loads at their real currents | offset_mv, offset_swap_mv, delay_ns, supply_ua |
-| iip3 | command: calibration, then two tones at 2.440 and 2.460 GHz | iip3_dbm, two_tone_gain_db |
+| iip3 | command: calibration, then two tones at 2.440 and 2.460 GHz and a single-tone staircase of eight levels, in both modes | iip3_dbm, iip3_low_dbm, p1db_dbm, p1db_low_dbm, p1db_gain_db |
 | copy | deck: bias_dac alone into R_ref, DC, then vb held while every code and half is stepped | copy_error_pct (magnitude), dac_lsb_ua, dac_min_step_ua |
 | ratio | deck: lna_core alone, shared gate swept until the replica carries 1.25 mA | error_pct (magnitude of the core current against four times the replica) |
 | input_terms | command: .noise and .sp at the calibrated code | noise factor shares and input match figures; run it with --schematic, because it names the schematic devices |
