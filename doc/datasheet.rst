@@ -134,9 +134,9 @@ done rises on the 21st rising clk edge after en, and the electrical tables give 
 Modes
 -----
 
-High gain is the default mode, and every row of the specification is stated in it. You select the low-gain mode for strong blockers by setting low_gain high. The mode acts only while done is high. A change of low_gain during a calibration is held off until done rises, and a falling en returns the IP to high gain with the rest of the reset. The mode bench checks both cases at every corner. It changes low_gain twice after done, and it drops en with low_gain high and changes low_gain shortly before a comparator decision in each search of the next calibration. The electrical tables give the code change in each case, and the open items at the end give what run G found for the second.
+High gain is the default mode, and every row of the specification is stated in it. You select the low-gain mode for strong blockers by setting low_gain high. The mode acts only while done is high. A change of low_gain during a calibration is held off until done rises, and a falling en returns the IP to high gain with the rest of the reset. The mode bench checks both cases at every corner. It changes low_gain twice after done, and it drops en with low_gain high and changes low_gain shortly before a comparator decision in each search of the next calibration. The electrical tables give the code change in each case, and the open items at the end give what run G found for the second and how it was mended.
 
-The gain step is taken in two places, because the amplifier compresses at M1 and no change behind M1 can move that point. At the input, a switch in mode_sw connects a shunt of a 2 pF MIM and 290 ohm of poly from the gate to vss, which takes about 4 dB ahead of M1. A 100 kohm bleed holds the shunt node at vss in high gain, so that closing the switch does not disturb the gate bias. In the cascode, M2 is split into M2a (8 fingers, on in both modes) and M2b (32 fingers, off in low gain). The steering cascode M3 (32 fingers, on in low gain only) takes the rest of M1's signal current into its own drain node d3, which has its own 9.8 pF MIM and 10 ohm to core_feed. M1 sees the same cascode width and current in both modes, so its drain voltage and the input match do not move with the steering. The gates of M2b and M3 are charged from vdd through their own resistor and MIM and emptied by an NMOS switch, to avoid sharing charge with vcas.
+The gain step is taken in two places, because the amplifier compresses at M1 and no change behind M1 can move that point. At the input, a switch in mode_sw connects a shunt of a 2 pF MIM and 290 ohm of poly from the gate to vss, which takes about 4 dB ahead of M1. The switch is also closed whenever done is low, and a 100 kohm bleed holds the shunt node at vss in high gain, so that neither the start-up nor a change of mode disturbs the gate bias. In the cascode, M2 is split into M2a (8 fingers, on in both modes) and M2b (32 fingers, off in low gain). The steering cascode M3 (32 fingers, on in low gain only) takes the rest of M1's signal current into its own drain node d3, which has its own 9.8 pF MIM and 10 ohm to core_feed. M1 sees the same cascode width and current in both modes, so its drain voltage and the input match do not move with the steering. The gates of M2b and M3 are charged from vdd through their own resistor and MIM and emptied by an NMOS switch, to avoid sharing charge with vcas.
 
 The settling time in the tables runs from the low_gain edge (half vdd) to the last tone period whose gain lies more than 0.5 dB from the final gain, which is the mean over the last 20 ns of a 145 ns window after the edge. The figure below is the sp bench at tt with the calibrated code held, a -30 dBm tone at 2.44 GHz, low_gain rising about 40 ns into the run and falling at about 190 ns, lna_core and bias_dac extracted. The feed from d3 to its MIM (about 60 um of met3) is entered as a lumped 60 pH, because the extraction holds capacitance only. The lower plots widen the time around each edge, and the dotted line marks the settling time.
 
@@ -218,5 +218,5 @@ The datasheet states what the runs above measured. These points are open:
 - Only lna_core and bias_dac are drawn. The other leaves, the analog top and sar_cal's routed block are not assembled into one layout, so the IP's area is not measured.
 - The crossings (run C, document *Crossings and long mismatch run*) were run before the modes and the retuned output network, so the low-gain mode has not been run at them. On that revision K fell to 1.22 below 1 GHz at the crossing of fast transistors, 85 C, 1.62 V and high passives, above the specification's 1.
 - The inductance of the d3 feed is an estimate entered by hand (see Modes), not an extraction.
-- In run G the code after the mode bench's second calibration, with en dropped and low_gain changed in both searches, differed from the first code by 1 LSB at ss_cold (47, then 46) and by 0.5 LSB at ss_hot (48, then 47.5). The mode_recalibration row of signoff/rumba_front.toml allows no change, so it fails at those two corners and run G did not pass. The run does not separate the part of the shift that low_gain causes from the part that a second calibration would show without it.
+- In run G the mode bench's second calibration, after an en drop with low_gain high, ended 1 LSB below the first at ss_cold and 0.5 LSB below at ss_hot, whatever low_gain did. The open gate shunt node, pulled below vss by the gate clamp, still moved the gate at the first decisions. The shunt switch is now closed whenever done is low, and the mode bench on this revision gives the same code in both calibrations at every corner (design review, finding Y1). The other figures of run G predate that change, which touches only the time before done.
 - Noise figures come from the .sp analysis without flicker noise, and the calibration transient carries no device noise, since ngspice's devices are silent in transient.
