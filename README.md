@@ -136,7 +136,7 @@ The run time of each bench in run G, summed over its runs (each run is one ngspi
 | cal_drop | 1 | 2.1 |
 | reset_code, sar and the faults | | under 1 |
 
-signoff/lna_core.toml took 4.1 CPU-minutes. The whole sign-off is over the aim of 150 CPU-minutes; run G preceded the cal clock stop, which shortens cal. The CI run of the submitted revision is the one timed for the closing record.
+signoff/lna_core.toml took 4.1 CPU-minutes. The whole sign-off is over the aim of 150 CPU-minutes; run G preceded the cal clock stop, which shortens cal. The whole of .ci/run on a clean clone of revision 5d482b3 (the commits after it change documents only), with an empty HOME, took 42.6 minutes and 221 CPU-minutes on 8 cores, with SIGNOFF PASS for bias_dac, lna_core and rumba_front (33 of 33 rows, 4 of 4 faults). That is over the 150 CPU-minute aim, and on a 2-core machine it would take about 110 minutes.
 
 Open items would be listed with their reasons in signoff/pending, which CI prints. It is empty on this revision. Run G gave SIGNOFF FAIL for rumba_front on mode_recalibration alone, which finding Y1 mended. The points that no run covers are listed at the end of the datasheet.
 
