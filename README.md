@@ -121,22 +121,22 @@ Five planted faults are rerun by the sign-off, each a patch applied to a copy of
 
 ## CPU time
 
-The run time of each bench in run G, summed over its runs (each run is one ngspice thread, so this is close to its CPU time), on 8 cores:
+The whole of .ci/run on a clean clone of revision 5d482b3 (the commits after it change documents only), with ../shared beside it and an empty HOME, took 42.6 minutes and 221 CPU-minutes on 8 cores, with SIGNOFF PASS for bias_dac, lna_core and rumba_front (33 of 33 rows, 4 of 4 faults). The table gives each rumba_front bench of that run, as the run time of its runs summed (each run is one ngspice thread, so this is close to its CPU time). signoff/lna_core.toml took about 4 CPU-minutes, and make test, bias_dac and the faults the rest.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| cal_mc | 40 | 61.5 |
-| cal | 4 | 35.8 |
-| model | 4 | 35.5 |
-| sp | 4 | 18.1 |
-| iip3 | 1 | 17.8 |
-| mode | 4 | 12.8 |
-| cmp | 40 | 9.1 |
-| flow | 1 | 3.4 |
-| cal_drop | 1 | 2.1 |
-| reset_code, sar and the faults | | under 1 |
+| cal_mc | 40 | 62.6 |
+| model | 4 | 43.0 |
+| cal | 4 | 32.4 |
+| iip3 | 1 | 24.2 |
+| sp | 4 | 16.8 |
+| mode | 4 | 14.4 |
+| cmp | 40 | 9.7 |
+| flow | 1 | 4.1 |
+| cal_drop | 1 | 2.4 |
+| reset_code, sar | 2 | under 0.2 |
 
-signoff/lna_core.toml took 4.1 CPU-minutes. The whole sign-off is over the aim of 150 CPU-minutes; run G preceded the cal clock stop, which shortens cal. The whole of .ci/run on a clean clone of revision 5d482b3 (the commits after it change documents only), with an empty HOME, took 42.6 minutes and 221 CPU-minutes on 8 cores, with SIGNOFF PASS for bias_dac, lna_core and rumba_front (33 of 33 rows, 4 of 4 faults). That is over the 150 CPU-minute aim, and on a 2-core machine it would take about 110 minutes.
+The run is over the aim of 150 CPU-minutes. On a 2-core machine it would take about 110 minutes, close to CI's limit. cal_mc's 40 locked samples at about 94 s each are the largest part.
 
 Open items would be listed with their reasons in signoff/pending, which CI prints. It is empty on this revision. Run G gave SIGNOFF FAIL for rumba_front on mode_recalibration alone, which finding Y1 mended. The points that no run covers are listed at the end of the datasheet.
 
