@@ -19,7 +19,9 @@ Vc3 c3 0 {code3 * vdd}
 Vc4 c4 0 {code4 * vdd}
 Vc5 c5 0 {code5 * vdd}
 Ccmp cmp 0 5f
-Vdone done 0 {vdd}
+* done high unless a bench alters done_level, as in a stalled calibration
+.param done_level=1
+Vdone done 0 {done_level * vdd}
 
 * the analog top
 Xdut rf_in rf_out vdd_rf vdd_ip 0 iref en fast swap clk_cmp half c0 c1 c2 c3 c4 c5 cmp done low_gain rumba_front

@@ -60,12 +60,12 @@ T {en low opens the reference path and holds the iref pin at vdd, so a current s
 C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MIRN W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -430 2 0 {name=l200 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 780 -400 0 0 {name=l201 sig_type=std_logic lab=en}
-C {lab_pin.sym} 820 -370 2 0 {name=l202 sig_type=std_logic lab=iref_dac}
+C {lab_pin.sym} 820 -370 2 0 {name=l202 sig_type=std_logic lab=iref_mid}
 C {lab_pin.sym} 820 -400 2 0 {name=l203 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -400 0 0 {name=MIRP W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -430 2 0 {name=l204 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 980 -400 0 0 {name=l205 sig_type=std_logic lab=en_n}
-C {lab_pin.sym} 1020 -370 2 0 {name=l206 sig_type=std_logic lab=iref_dac}
+C {lab_pin.sym} 1020 -370 2 0 {name=l206 sig_type=std_logic lab=iref_mid}
 C {lab_pin.sym} 1020 -400 2 0 {name=l207 sig_type=std_logic lab=vdd}
 T {transmission gate: the low-Vt PMOS conducts where the NMOS body effect leaves little drive at 1.62 V} 700 -330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MIRK W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -74,3 +74,20 @@ C {lab_pin.sym} 1180 -400 0 0 {name=l209 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1220 -370 2 0 {name=l210 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1220 -400 2 0 {name=l211 sig_type=std_logic lab=vdd}
 T {park at vdd while en is low} 1160 -330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MIRNB W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -130 2 0 {name=l220 sig_type=std_logic lab=iref_mid}
+C {lab_pin.sym} 780 -100 0 0 {name=l221 sig_type=std_logic lab=en}
+C {lab_pin.sym} 820 -70 2 0 {name=l222 sig_type=std_logic lab=iref_dac}
+C {lab_pin.sym} 820 -100 2 0 {name=l223 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -100 0 0 {name=MIRPB W=8 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -130 2 0 {name=l224 sig_type=std_logic lab=iref_mid}
+C {lab_pin.sym} 980 -100 0 0 {name=l225 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 1020 -70 2 0 {name=l226 sig_type=std_logic lab=iref_dac}
+C {lab_pin.sym} 1020 -100 2 0 {name=l227 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MIRKM W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -130 2 0 {name=l228 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 -100 0 0 {name=l229 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1220 -70 2 0 {name=l230 sig_type=std_logic lab=iref_mid}
+C {lab_pin.sym} 1220 -100 2 0 {name=l231 sig_type=std_logic lab=vdd}
+T {second gate toward the DAC: its off leakage is fed from vdd through MIRKM, so the pin-side gate sees no drain-source voltage} 700 -30 0 0 0.15 0.15 {}
+T {W = 4: holds the middle node within about 1 mV of vdd against the leakage of MIRNB at fast NMOS and 85 C} 1160 -30 0 0 0.15 0.15 {}
