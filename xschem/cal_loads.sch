@@ -277,19 +277,3 @@ C {lab_pin.sym} 1000 -530 0 0 {name=l99 lab=ref}
 C {lab_pin.sym} 1000 -470 0 0 {name=l100 lab=vdd}
 T {Kickback filter, 2.0 pF each, equal on both inputs.
 Top plate (c0) on the comparator input, bottom plate on vdd.} 780 -580 0 0 0.25 0.25 {}
-C {capa.sym} 800 -300 0 0 {name=CWREP
-m=1
-value=10f}
-C {lab_pin.sym} 800 -330 0 0 {name=l101 lab=rep}
-C {lab_pin.sym} 800 -270 0 0 {name=l102 lab=vss}
-C {capa.sym} 950 -300 0 0 {name=CWREF
-m=1
-value=10f}
-C {lab_pin.sym} 950 -330 0 0 {name=l103 lab=ref}
-C {lab_pin.sym} 950 -270 0 0 {name=l104 lab=vss}
-C {capa.sym} 1100 -300 0 0 {name=CWFEED
-m=1
-value=30f}
-C {lab_pin.sym} 1100 -330 0 0 {name=l105 lab=core_feed}
-C {lab_pin.sym} 1100 -270 0 0 {name=l106 lab=vss}
-T {estimated wire load} 780 -380 0 0 0.25 0.25 {}
