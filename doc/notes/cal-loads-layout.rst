@@ -155,3 +155,26 @@ Checks
 ------
 
 ``signoff run signoff/cal_loads.toml -j 2`` on this revision gives SIGNOFF PASS. KLayout and Magic DRC find no violation, LVS matches 32 devices and 6 ports, and the extraction holds 503 fF of wiring.
+
+signoff/rumba_front.toml lists the layout of cal_loads, so every bench of the whole IP simulates its extraction. The cmp bench drives the strongarm through cal_loads at their real currents. At tt without mismatch it gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - cal_loads
+     - Offset
+     - Offset with swap
+     - Delay
+   * - ``signoff sim signoff/rumba_front.toml cmp --corner tt --samples 0``
+     - extracted
+     - -0.644 mV
+     - -0.654 mV
+     - 1.585 ns
+   * - the same with ``--schematic``
+     - schematic, without the wire loads
+     - -0.544 mV
+     - -0.553 mV
+     - 1.624 ns
+
+Over its 40 samples at tt (``signoff sim signoff/rumba_front.toml cmp --corner tt -j 2``) the comparator offset has a sigma of 2.70 mV, against 2.59 mV in run G with the schematic of cal_loads. The extraction changes the netlist order, so these are new draws of the same mismatch.
