@@ -8,7 +8,7 @@ layout/cal_loads.tcl draws the three loads of the calibration, R_L, R_ref and R_
 Resistor row
 ------------
 
-Every unit is the same generated cell, placed in the same orientation at a pitch of 4.0 um, with the same via stacks on both contact ends. From left to right the row reads::
+Every unit is the same generated cell, placed in the same orientation at a pitch of 4.0 um, with the same via stacks on both contact ends. The generator, given l 9.28, draws 9.12 um of resistor layer between its two poly contacts, and Magic extracts each unit as l = 9.28, the schematic's value, so the units match the schematic exactly. From left to right the row reads::
 
     X A F F F B F F F B F F A F F B X A F F B F F A F F F A F F F B X
 
