@@ -73,10 +73,10 @@ signoff: all
 	done
 
 # shortest benches at the crossings of the specification's ranges
-CROSSINGS := ss_cold_hv_low,ff_hot_lv_high,tt_hot_lv
+CROSSINGS := ss_cold_hv_low,ff_hot_lv_high,tt_hot_lv,fs_hot_lv_high,sf_hot_lv_high
 JOBS ?= $(shell nproc)
 crossings: all
-	signoff sim crossings/crossings.toml cmp copy sp cal -j $(JOBS) --corner $(CROSSINGS) --samples 0 | tee $(BUILD)/crossings.txt
+	signoff sim crossings/crossings.toml cmp copy sp cal mode -j $(JOBS) --corner $(CROSSINGS) --samples 0 | tee $(BUILD)/crossings.txt
 
 # long mismatch run of cal_mc at ss_cold
 MISMATCH_SAMPLES := 200

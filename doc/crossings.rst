@@ -163,3 +163,24 @@ Run D on this revision, with lna_core and bias_dac extracted, gave:
      - 0
 
 Every one of the 200 samples holds the 6 % limit, and none exceeds 4 %. Before the DC source degeneration of M1 and M1r, the same run found 4 samples over 6 % (worst 8.81 %, mean 1.81 %, standard deviation 1.42 %), because the replica against the core spread by about 2.3 % against the 1.4 % that the calibration budget took for that term. The degeneration divides that term by 1 + gm Rdeg, about 1.8. The note on the calibration error beyond 40 samples and the two attempt records under runs/r3/ give the figures of each step.
+
+Milestone 4 revision
+^^^^^^^^^^^^^^^^^^^^
+
+The modes and the replica sleep switches (revision f4d1767) changed the mismatch draws of the 40 samples of the row, whose worst moved from 2.25 % (run F) to 3.01 % (run G) and 3.09 % (the CI run of f4d1767). ``make mismatch`` was run on f4d1767 during the design review of that revision, and the spread did not grow:
+
+.. list-table:: ``make mismatch`` on revision f4d1767, core_error_pct at ss_cold
+   :header-rows: 1
+
+   * - Samples
+     - Worst
+     - Mean
+     - Standard deviation
+     - Samples over 6 %
+   * - 200
+     - 3.14 %
+     - 0.96 %
+     - 0.72 %
+     - 0
+
+Only the summary line of that run is kept here, not its values. The run is repeated on the drawn macro, where every leaf is extracted.
