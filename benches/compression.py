@@ -33,7 +33,7 @@ def main():
     path = deck.compose("benches/iip3.sp", folder, "compression sweep at a held code",
                         [(HELD, f".param {bits} half={half}"),
                          ("Vtone2 p1 t1 sin(0 {tone} 2.46g)", "Vtone2 p1 t1 0"),
-                         ("tran 2p 120n 20n 2p", "")])
+                         ("tran 4p 70n 20n 4p", "")])
     text = path.read_text()
     path.write_text(text[:text.index(".control")] + "\n".join(control) + "\n")
     deck.run(path)

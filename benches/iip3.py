@@ -14,7 +14,10 @@ from benches import calibrate, deck, model  # noqa: E402
 
 HELD = ".param code0=0 code1=0 code2=0 code3=0 code4=0 code5=1 half=0"
 TONE_DBM = -25.0
-TWO_TONES = "tran 2p 120n 20n 2p\nlinearize v(rf_out)\nwrdata iip3_out.txt v(rf_out)"
+
+# A 4 ps step and a 70 ns run read the intercept within 0.01 dB of a 2 ps step
+# and 120 ns (note Time step of the two-tone runs).
+TWO_TONES = "tran 4p 70n 20n 4p\nlinearize v(rf_out)\nwrdata iip3_out.txt v(rf_out)"
 
 # The low-gain products lie about 53 dB under the tones, which a 4 ps step still resolves.
 LOW_TWO_TONES = "tran 4p 90n 40n 4p\nlinearize v(rf_out)\nwrdata iip3_low_out.txt v(rf_out)"

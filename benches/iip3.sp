@@ -21,7 +21,7 @@ Rload rf_out 0 50
 .control
 set num_threads=1
 save v(rf_out) v(t1) v(p1)
-tran 2p 120n 20n 2p
+tran 4p 70n 20n 4p
 linearize v(rf_out)
 wrdata iip3_out.txt v(rf_out)
 .endc
