@@ -53,7 +53,7 @@ C {lab_pin.sym} -780 -450 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -780 -480 0 1 {name=l15 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -300 0 0 {name=MTAP
 L=0.15
-W=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,8 +69,8 @@ C {lab_pin.sym} -820 -300 0 0 {name=l17 lab=swap}
 C {lab_pin.sym} -780 -330 0 1 {name=l18 lab=inp}
 C {lab_pin.sym} -780 -300 0 1 {name=l19 lab=vdd}
 T {transmission gate, PMOS carries the input near vdd - 0.3 V.
-Wide, so the gates follow the tail kick: a slow RC here
-turns switch mismatch into an offset that swap does not cancel.} -710 -310 0 0 0.2 0.2 {}
+W 16, so the gates follow the tail kick: the kick current through
+mismatched switches is an offset that swap does not cancel (0.6 mV sigma at W 8).} -710 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -180 0 0 {name=MTAN
 L=0.15
 W=2
@@ -90,7 +90,7 @@ C {lab_pin.sym} -780 -150 0 1 {name=l22 lab=inp}
 C {lab_pin.sym} -780 -180 0 1 {name=l23 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -40 0 0 {name=MTBP
 L=0.15
-W=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -124,7 +124,7 @@ C {lab_pin.sym} -780 110 0 1 {name=l30 lab=inn}
 C {lab_pin.sym} -780 80 0 1 {name=l31 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -800 220 0 0 {name=MTCP
 L=0.15
-W=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -158,7 +158,7 @@ C {lab_pin.sym} -780 370 0 1 {name=l38 lab=inn}
 C {lab_pin.sym} -780 340 0 1 {name=l39 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -800 480 0 0 {name=MTDP
 L=0.15
-W=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -726,29 +726,3 @@ C {lab_pin.sym} 1420 190 0 1 {name=l168 lab=out}
 C {lab_pin.sym} 1380 220 0 0 {name=l169 lab=sel_b}
 C {lab_pin.sym} 1420 250 0 1 {name=l170 lab=vss}
 C {lab_pin.sym} 1420 220 0 1 {name=l171 lab=vss}
-C {capa.sym} 1700 -600 0 0 {name=CWOUTP
-m=1
-value=2f}
-C {lab_pin.sym} 1700 -630 0 0 {name=l172 lab=outp}
-C {lab_pin.sym} 1700 -570 0 0 {name=l173 lab=vss}
-C {capa.sym} 1820 -600 0 0 {name=CWOUTN
-m=1
-value=2f}
-C {lab_pin.sym} 1820 -630 0 0 {name=l174 lab=outn}
-C {lab_pin.sym} 1820 -570 0 0 {name=l175 lab=vss}
-C {capa.sym} 1940 -600 0 0 {name=CWCLK
-m=1
-value=5f}
-C {lab_pin.sym} 1940 -630 0 0 {name=l176 lab=clk}
-C {lab_pin.sym} 1940 -570 0 0 {name=l177 lab=vss}
-C {capa.sym} 2060 -600 0 0 {name=CWGP
-m=1
-value=2f}
-C {lab_pin.sym} 2060 -630 0 0 {name=l178 lab=gp}
-C {lab_pin.sym} 2060 -570 0 0 {name=l179 lab=vss}
-C {capa.sym} 2180 -600 0 0 {name=CWGN
-m=1
-value=2f}
-C {lab_pin.sym} 2180 -630 0 0 {name=l180 lab=gn}
-C {lab_pin.sym} 2180 -570 0 0 {name=l181 lab=vss}
-T {estimated wire load} 1680 -680 0 0 0.25 0.25 {}
