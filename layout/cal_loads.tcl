@@ -47,13 +47,14 @@ proc place {cell x y} {
 
 # resistor row
 # One letter per unit, left to right: A R_L, B R_ref, F R_D, X dummy on vss.
-# Five units of a group cannot be mirror symmetric, so the centre slot is a
-# dummy and A, B and F each have their centroid on it. Their second moments
-# about it agree within 0.5 %. Every unit is the same cell in the same
-# orientation at one pitch, and the end dummies give the outer units their
-# neighbours.
-set pattern XAFFFBFFFBFFAFFBXAFFBFFAFFFAFFFBX
-set wanted {A 5 B 5 F 20 X 3}
+# The row is mirror symmetric about its centre unit, an A, so every group has
+# its centroid there. The mean squared distances from the centre agree within
+# 0.7 %. Every unit is the same cell in the same orientation at one pitch, and
+# the end dummies give the outer units their neighbours.
+# half row, from the centre outward
+set half BBFFBBFFBAFFBBFFBAFBFB
+set pattern X[string reverse $half]A${half}X
+set wanted {A 5 B 20 F 20 X 2}
 foreach {letter count} $wanted {
     set found [llength [regexp -all -inline $letter $pattern]]
     if {$found != $count} { error "pattern holds $found of $letter, not $count" }
@@ -71,17 +72,18 @@ set centre [expr {$row_x + ($slots - 1) / 2 * $pitch}]
 # tracks on metal3: name {bottom top}, above the row and below it
 # vdd_rf and core_feed carry the core current of 5 mA and vdd and rep the replica
 # current, all fed from the centre of the row. They are 6 and 4 um wide, which
-# holds the shift of either ratio by their resistance under 0.2 %.
+# holds the shift of R_ref / R_L by their resistance under 0.1 % and of R_D / R_L
+# near 0.3 %, about 1 mV of the core drain.
 set track [dict create \
     link_top  {7.5 8.3} \
-    vdd_rf    {9.0 15.0} \
-    vdd       {15.7 19.7} \
+    ref       {9.0 9.8} \
+    vdd_rf    {10.5 16.5} \
+    vdd       {17.2 21.2} \
     link_bot  {-8.3 -7.5} \
-    ref       {-9.5 -8.7} \
-    core_feed {-16.2 -10.2} \
-    rep       {-20.9 -16.9}]
-set ring_top 20.6
-set ring_bottom -22.4
+    core_feed {-15.0 -9.0} \
+    rep       {-19.7 -15.7}]
+set ring_top 22.1
+set ring_bottom -21.2
 
 # name the net at the top and bottom end of every slot
 array set net {}
@@ -92,16 +94,26 @@ for {set slot 0} {$slot < $slots} {incr slot} {
         X { set net($slot,top) vss;    set net($slot,bottom) vss }
     }
 }
-# chain R_ref from vdd through the B units from left to right
-# Links alternate between the bottom and the top ends, so neighbouring units
-# join on short link segments, and the last unit's bottom end is ref.
+
+# chain R_ref from vdd through ten stages of two B units, left to right
+# Links alternate between the bottom and the top ends, so each link runs on a
+# short segment of its link track, and the last stage's top end is ref.
 set chain {}
 for {set slot 0} {$slot < $slots} {incr slot} {
     if {[string index $pattern $slot] eq "B"} { lappend chain $slot }
 }
-foreach slot $chain index {0 1 2 3 4} {
-    set net($slot,top) [expr {$index == 0 ? "vdd" : ($index % 2 == 0 ? "ref_$index" : "ref_[expr {$index + 1}]")}]
-    set net($slot,bottom) [expr {$index == 4 ? "ref" : ($index % 2 == 0 ? "ref_[expr {$index + 1}]" : "ref_$index")}]
+set nodes {vdd ref_1 ref_2 ref_3 ref_4 ref_5 ref_6 ref_7 ref_8 ref_9 ref}
+set index 0
+foreach slot $chain {
+    set stage [expr {$index / 2}]
+    set enter [lindex $nodes $stage]
+    set leave [lindex $nodes [expr {$stage + 1}]]
+    if {$stage % 2 == 0} {
+        set net($slot,top) $enter; set net($slot,bottom) $leave
+    } else {
+        set net($slot,bottom) $enter; set net($slot,top) $leave
+    }
+    incr index
 }
 
 # drop metal2 from each contact to its track, or to the ring for a dummy
@@ -121,6 +133,7 @@ foreach side {top bottom} sign {1 -1} {
         if {[string match ref_* $name]} {
             set key [expr {$sign > 0 ? "link_top" : "link_bot"}]
             lappend span($name) $x
+            set link_of($name) $key
         } else {
             set key $name
         }
@@ -128,7 +141,7 @@ foreach side {top bottom} sign {1 -1} {
         set far [expr {$sign > 0 ? $high : $low}]
         r metal2 [expr {$x - 0.9}] [expr {$sign * 4.75}] [expr {$x + 0.9}] $far
         via via2 [expr {$x - 0.75}] [expr {$low + 0.12}] [expr {$x + 0.75}] [expr {$high - 0.12}]
-        if {$name eq "ref"} { set ref_x $x }
+        if {$name eq "ref"} { lappend ref_x $x }
     }
 }
 
@@ -138,8 +151,7 @@ foreach key {vdd_rf vdd core_feed rep} {
     r metal3 [expr {$row_x - 1.0}] $low [expr {$row_end + 1.0}] $high
 }
 foreach name [array names span] {
-    set key [expr {[lsearch {ref_2 ref_4} $name] >= 0 ? "link_top" : "link_bot"}]
-    lassign [dict get $track $key] low high
+    lassign [dict get $track $link_of($name)] low high
     r metal3 [expr {[tcl::mathfunc::min {*}$span($name)] - 0.9}] $low [expr {[tcl::mathfunc::max {*}$span($name)] + 0.9}] $high
 }
 
@@ -154,8 +166,8 @@ tap [expr {$ring_right - 0.4}] $ring_bottom $ring_right [expr {$ring_top + 0.4}]
 # MIM capacitors above the ring
 # Four equal units in one orientation, left to right rep, rep, ref, ref, so both
 # capacitors see the same neighbours mirrored. Each bottom plate joins the vdd
-# track on metal3, and each top plate runs down on metal4 over the row to its
-# track below it.
+# track on metal3, and each top plate runs down on metal4 to its track, ref
+# above the row and rep below it.
 set mim [device sky130_fd_pr__cap_mim_m3_1 w 22.2 l 22.2 nx 1 ny 1]
 set mim_pitch 26.0
 set mim_y [expr {$ring_top + 1.4 + 11.3}]
@@ -171,10 +183,10 @@ foreach offset {-1.5 -0.5 0.5 1.5} name {rep rep ref ref} {
     if {$name eq "ref"} { lappend ref_reach $strip }
 }
 
-# draw the ref track from the last R_ref unit to the ref capacitors
+# draw the ref track from the last R_ref stage to the ref capacitors
 lassign [dict get $track ref] low high
-set ref_left [expr {min([tcl::mathfunc::min {*}$ref_reach] - 2.1, $ref_x - 0.9)}]
-set ref_right [expr {max([tcl::mathfunc::max {*}$ref_reach] + 2.1, $ref_x + 0.9)}]
+set ref_left [expr {min([tcl::mathfunc::min {*}$ref_reach] - 2.1, [tcl::mathfunc::min {*}$ref_x] - 0.9)}]
+set ref_right [expr {max([tcl::mathfunc::max {*}$ref_reach] + 2.1, [tcl::mathfunc::max {*}$ref_x] + 0.9)}]
 r metal3 $ref_left $low $ref_right $high
 
 # label the ports on metal, in the schematic's order
@@ -183,12 +195,14 @@ proc mid {key} {
     lassign [dict get $track $key] low high
     return [expr {($low + $high) / 2}]
 }
+# Set each label between two drops, off the via2 arrays.
+set gap [expr {$centre + $pitch / 2}]
 set pins [list \
-    vdd       metal3 $centre [mid vdd] \
-    vdd_rf    metal3 $centre [mid vdd_rf] \
-    rep       metal3 $centre [mid rep] \
-    ref       metal3 $ref_x [mid ref] \
-    core_feed metal3 $centre [mid core_feed] \
+    vdd       metal3 $gap [mid vdd] \
+    vdd_rf    metal3 $gap [mid vdd_rf] \
+    rep       metal3 $gap [mid rep] \
+    ref       metal3 [expr {([lindex $ref_x 0] + [lindex $ref_x end]) / 2}] [mid ref] \
+    core_feed metal3 $gap [mid core_feed] \
     vss       metal1 [expr {$ring_left + 0.2}] 0 ]
 set n 1
 foreach {name layer x y} $pins {
