@@ -22,10 +22,10 @@ Once the calibration is done, the replica sleeps, and the input low_gain selects
 |---|---|---|
 | lna_core | xschem/lna_core.sch, layout/lna_core.tcl | M1 (W 200 um, L 0.15 um), cascode M2a (40 um, both modes) and M2b (160 um, high gain), steering cascode M3 (160 um, low gain), replica M1r and M2r at 1:4, dummies |
 | bias_dac | xschem/bias_dac.sch, layout/bias_dac.tcl | iref mirror, 68-unit base, 6-bit binary PMOS array, half unit, MB diode with its source resistor, cascoded iref copy, vb clamp released once the mirror carries current |
-| cal_loads | xschem/cal_loads.sch | R_L, R_ref = 25 R_L and R_D = R_L / 4 from one res_high_po unit, 2 pF MIM on both comparator inputs |
-| strongarm | xschem/strongarm.sch | input swap, StrongARM latch, SR latch, output buffer |
-| enable_sw | xschem/enable_sw.sch | gate clamp, Rb bypass, iref switch that parks the pin at vdd while en is low |
-| mode_sw | xschem/mode_sw.sch | low-gain select from low_gain and done, switched gate shunt (2 pF MIM, 290 ohm poly, NMOS switch, 100 kohm bleed), M2b and M3 gate switches with their own resistors and MIMs, replica sleep switch and the matched core switch |
+| cal_loads | xschem/cal_loads.sch, layout/cal_loads.tcl | R_L (5 units in parallel), R_ref = 25 R_L (ten series pairs) and R_D = R_L / 4 (20 in parallel) from one res_high_po unit, interleaved in one row, 2 pF MIM on both comparator inputs |
+| strongarm | xschem/strongarm.sch, layout/strongarm.tcl | input swap, StrongARM latch with a common-centroid input pair, SR latch, output buffer |
+| enable_sw | xschem/enable_sw.sch, layout/enable_sw.tcl | gate clamp, Rb bypass, two-stage iref switch that parks the pin and the middle node at vdd while en is low |
+| mode_sw | xschem/mode_sw.sch, layout/mode_sw.tcl | low-gain select from low_gain and done, switched gate shunt (2 pF MIM, 290 ohm poly, NMOS switch, 100 kohm bleed), M2b and M3 gate switches with their own resistors and MIMs, replica sleep switch and the matched core switch |
 | rumba_front | spice/rumba_front.spice | analog top with Ls, Ld, Rb, Cdc, Cout, DC source degeneration of M1 and M1r with its RF bypass, gate resistors of M1 and the cascodes, drain damping, the steering drain with its own MIM, 10 ohm to the core feed and the drawn feed inductance, cascode gate feed and damped decoupling |
 | sar_cal | rtl/sar_cal.sv | calibration sequence, two searches of opposite polarity, their mean, hold and done |
 | rumba_front_cal | spice/rumba_front_cal.spice | rumba_front with sar_cal in Icarus through d_cosim, bridges and kit buffers |
@@ -190,9 +190,9 @@ You need the tools below on PATH: ngspice, xschem, Magic, Netgen, KLayout, Icaru
 |---|---|
 | `make signoff` | builds the netlists, the layouts and the d_cosim module, then runs the whole sign-off of every configuration in signoff/ |
 | `make test` | builds everything, runs the sar_cal loop bench and reset test in Icarus and the script tests with pytest |
-| `make layout` | draws lna_core and bias_dac in Magic into build/layout/ |
+| `make layout` | draws every leaf in Magic into build/layout/ |
 | `make layout-png` | renders the layout pictures in doc/layout/ from the built GDS |
-| `make crossings` | runs cmp, copy, sp and cal at the three crossings of crossings/crossings.toml |
+| `make crossings` | runs cmp, copy, sp, cal and mode at the five crossings of crossings/crossings.toml |
 | `make mismatch` | runs cal_mc at ss_cold on 200 fixed-seed mismatch samples and prints the worst, mean and standard deviation |
 | `make flow` | runs sar_cal through the stock OpenROAD flow into build/flow/ and prints the flow bench's figures |
 | `make model` | compiles lna_model with OpenVAF into build/model/ |
@@ -215,12 +215,16 @@ signoff sim signoff/rumba_front.toml sp --corner tt
 | cal | command: whole IP, calibration, tone bursts 3 us and 8 us after enable, clock stopped at 4 us | done_us, tone_gain_db, tone_error_db, code_margin_lsb, power_mw (replica asleep), current errors, M1 and M1r drain voltages, Vds - Vdsat of M2a and M2r (the replica's in the hold phase), the lowest vb between en and done, replica_hold_ma, replica_sleep_ua, enable_low_ua and iref_low_ua with en low |
 | cal_drop | deck: whole IP, an 80 ns en drop in search A | done_us after the last en rise, final code |
 | mode | command: whole IP, low_gain changed twice after done, an en drop with low_gain high, low_gain changed 5 ns before a decision in each search of the next calibration | code_hold_lsb, recal_shift_lsb, the toggle leads |
-| reset_code | command: .sp at the reset code in both modes, no calibration | s21_db, s21_low_db, gain_step_db |
+| reset_code | command: .sp at the reset code, no calibration, first with done low as in a calibration that never ends, then with done high in both modes | s21_stalled_db, s21_db, s21_low_db, gain_step_db |
 | cal_mc | deck: whole IP, no tone, clock stopped 0.25 us after done | core_error_pct 1.5 us after done, and at 0.3 us and 2 us |
 | cmp | deck: strongarm through cal_loads at their real currents | offset_mv, offset_swap_mv, delay_ns, supply_ua |
 | iip3 | command: calibration, then two tones at 2.440 and 2.460 GHz and a single-tone staircase of eight levels, in both modes | iip3_dbm, iip3_low_dbm, p1db_dbm, p1db_low_dbm, p1db_gain_db |
 | copy | deck: bias_dac alone into R_ref, DC, then vb held while every code and half is stepped | copy_error_pct (magnitude), dac_lsb_ua, dac_min_step_ua |
 | ratio | deck: lna_core alone, shared gate swept until the replica carries 1.25 mA | error_pct (magnitude of the core current against four times the replica) |
+| loads_ratio | deck: cal_loads alone, 0.3 V across each load | ratio_error_pct (R_ref / R_L against 25), the R_D / R_L error |
+| residue | deck: strongarm alone, inputs through equivalent source impedances, a slow ramp with swap low and then high | residue_mv (half the sum of both offsets), offset_mv, offset_swap_mv |
+| enable | deck: enable_sw alone with the bench reference and the bias_dac input mirror as loads | iref_low_ua with en low, iref_drop_mv and bypass_ohm with en high |
+| sleep_ratio | deck: mode_sw alone, the sleep switches at their real currents | the on-resistance ratio of MSC to MSR against 1/4 |
 | input_terms | command: .noise and .sp at the calibrated code | noise factor shares and input match figures; run it with --schematic, because it names the schematic devices |
 | model | command: calibration, transistor .sp, noise and two-tone runs at the found code, .sp and noise again in low gain, the fitted lna_model in the same fixture in both modes | s21_error_db and s21_error_db_low, the transistor and model S21 and NF at 2.44 GHz in both modes, the fitted low-gain share, the model's band figures, IIP3 and 1 dB compression point |
 | sar | command: the sar_cal loop bench and reset test in Icarus, no corners | failures, unknown_outputs |
