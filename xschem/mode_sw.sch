@@ -50,13 +50,13 @@ T {gate shunt, on in low gain} 500 -560 0 0 0.3 0.3 {}
 T {MIM in series because the gate carries the bias from Rb; about 680 ohm in all takes 3 dB ahead of M1} 500 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=CSH
 model=cap_mim_m3_1
-W=32
-L=32
+W=15.5
+L=15.5
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 600 -430 0 0 {name=l25 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 600 -370 0 0 {name=l26 sig_type=std_logic lab=nsh}
-T {2 pF, 33 ohm at 2.44 GHz; top plate on the gate, so its bottom plate hangs on the switch side} 640 -410 0 0 0.15 0.15 {}
+T {15.5 um square, 0.5 pF: its bottom plate's 7 fF to substrate sits on the gate in high gain, so it is kept small; the 130 ohm it adds at 2.44 GHz costs little match in low gain} 640 -410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 600 -260 0 0 {name=RSH
 W=1
 L=11
