@@ -66,7 +66,7 @@ proc place {cell x y} {
 }
 
 # channel tracks on metal3, one for each net
-set track_nets {vss nsw nsh vc3 vcb n3 nb sh lgi donen lg lgn done low_gain vdd}
+set track_nets {vss vc3 vcb n3 nb sh lgi donen lg lgn done low_gain vdd}
 foreach net $track_nets {
     set track_y($net) [expr {0.7 * [lsearch $track_nets $net]}]
     set track_x($net) {}
@@ -100,7 +100,6 @@ set nmos {
     MNAN2 1 done na vss        MNAN1 1 low_gain lgn na   MILN 1 lgn lg vss
     MNB 2 lg vcb vss           MN3 2 lgn vc3 vss         MIDN 2 done donen vss
     MLIN 1 low_gain lgi vss    MSAN2 1 lgi sa vss        MSAN1 1 done sh sa
-    MSH 5 sh nsw vss
 }
 
 set x 1.0
@@ -169,49 +168,71 @@ proc bottom_to_track {x y net} {
     to_track [expr {$x + 0.7}] $y $net
 }
 
-# switched cascode gate resistors and the shunt resistor
+# switched cascode gate resistors
 foreach {name x top bottom} {RVB 24.5 nb vcb RV3 26.5 n3 vc3} {
     lassign [resistor sky130_fd_pr__res_high_po_0p69 $x 2.98 w 0.69 l 1.8] yt yb
     via1 $x $yt
     to_track $x $yt $top
     bottom_to_track $x $yb $bottom
 }
-lassign [resistor sky130_fd_pr__res_generic_po 29.0 7.65 w 1 l 11] yt yb
-via1 29.0 $yt
-to_track 29.0 $yt nsh
-bottom_to_track 29.0 $yb nsw
 
-# bleed resistor, eight segments in series joined at alternate ends
+# gate shunt above the logic
+# The MIM's top plate is the gate. Its bottom plate (nsh) meets the resistor
+# and the bleed on one short metal3 strip, and the switch sits at the
+# resistor's lower end, so the shunt nodes stay small: in high gain their
+# capacitance reaches the gate through the MIM.
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+set shunt_cap [device_cell sky130_fd_pr__cap_mim_m3_1 w 15.5 l 15.5]
+set full_cap [device_cell sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
+set shunt_x 8.5
+set shunt_y 28.0
+place $shunt_cap $shunt_x $shunt_y
+set cell [device_cell sky130_fd_pr__res_generic_po w 1 l 11 guard 0]
+place $cell 19.0 $shunt_y
+stack 19.0 35.3
+rect metal3 17.0 35.13 24.17 35.93
+
+# switch with its own tap, the drain joined to the resistor's lower end
+set cell [device_cell sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0]
+place $cell 21.2 24.0
+rect metal1 19.0 21.4 21.095 21.74
+rect psubstratepdiff 22.40 21.3 22.74 26.3
+rect psc 22.485 21.4 22.655 26.2
+rect locali 22.485 21.32 22.655 26.28
+rect viali 22.485 21.4 22.655 26.2
+rect metal1 22.425 21.34 22.715 26.26
+rect metal1 21.305 25.9 22.715 26.2
+stack 22.57 23.5
+rect metal3 22.4 23.33 36.2 23.67
+rect metal1 20.14 26.535 21.345 26.705
+via1 20.3 26.62
+to_track 20.3 26.62 sh
+
+# bleed, eight segments in series from nsh to vss, joined at alternate ends
 set segments 8
 set segment_l [expr {108.0 / $segments}]
 for {set k 0} {$k < $segments} {incr k} {
-    set x [expr {32.0 + 1.5 * $k}]
-    lassign [resistor sky130_fd_pr__res_high_po_0p35 $x [expr {$segment_l / 2 + 2.08}] w 0.35 l $segment_l] yt yb
+    set x [expr {24.0 + 1.5 * $k}]
+    set cell [device_cell sky130_fd_pr__res_high_po_0p35 w 0.35 l $segment_l guard 0]
+    place $cell $x $shunt_y
+    set half [expr {$segment_l / 2 + 2.08}]
+    set yt [expr {$shunt_y + $half - 1.07}]
+    set yb [expr {$shunt_y - $half + 1.07}]
     if {$k < $segments - 1} {
         set y [expr {$k % 2 == 0 ? $yb : $yt}]
         rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 1.66}] [expr {$y + 0.16}]
     }
 }
-via1 32.0 $yt
-to_track 32.0 $yt nsh
-set x_end [expr {32.0 + 1.5 * ($segments - 1)}]
-via1 $x_end $yt
-to_track $x_end $yt vss
+stack 24.0 35.3
+stack 34.5 35.3
+rect metal3 34.33 35.13 36.2 35.47
 
-# MIM capacitors above the logic
-# The gate shunt MIM has its top plate on the gate and its bottom plate (nsh)
-# taken down on metal4. Every plate reaches its track on metal4.
-set shunt_cap [device_cell sky130_fd_pr__cap_mim_m3_1 w 15.5 l 15.5]
-set full_cap [device_cell sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
-set shunt_x 8.5
-place $shunt_cap $shunt_x 28.0
-set x [expr {$shunt_x + 7.75 + 0.67}]
-rect metal4 [expr {$x - 0.24}] $track_y(nsh) [expr {$x + 0.24}] 21.0
-via3 $x $track_y(nsh)
-lappend track_x(nsh) $x
-
-set vcb_x 36.0
-set vc3_x 70.0
+# cascode gate MIMs, bottom plates on vss
+set vcb_x 51.93
+set vc3_x 85.93
 place $full_cap $vcb_x 35.0
 place $full_cap $vc3_x 35.0
 rect metal3 [expr {$vcb_x + 15.9}] 19.8 [expr {$vc3_x - 15.9}] 50.2
@@ -226,9 +247,11 @@ foreach {net x} [list vcb [expr {$vcb_x - 14.75}] vc3 [expr {$vc3_x - 14.75}] vs
 # centroid with a two-finger dummy at each end. Sources on the vss strap, drains
 # on csw and rsw straps sized for 6.25, 5 and 1.25 mA. MSC gates join on
 # metal1 above the row (vdd), MSR gates below it (donen).
+# The rsw strap is a quarter of the csw strap's width, so that the two
+# straps, fed from the same end, keep the source networks at 1:4 too.
 set pattern D[string repeat CCRCC 5]D
-set row_y -24.0
-set strap [dict create vss {-2.35 -0.75} csw {-0.45 1.15} rsw {1.45 2.35}]
+set row_y -11.5
+set strap [dict create vss {-2.35 -0.75} csw {-0.45 1.15} rsw {1.45 1.85}]
 set unit [device_cell sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 8 m 1 guard 0 topc 1 botc 1 min_allc 0 viagate 0]
 set dummy [device_cell sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 m 1 guard 0 topc 1 botc 1 min_allc 0 viagate 0]
 set x -3.0
@@ -267,7 +290,7 @@ foreach letter [split $pattern ""] {
         set t1 [expr {min($y1 + 0.15, 2.5) + $row_y}]
         rect m2contact [expr {$sx - 0.13}] [expr {$t0 + 0.085}] [expr {$sx + 0.13}] [expr {$t1 - 0.085}]
         rect metal2 [expr {$sx - 0.14}] $t0 [expr {$sx + 0.14}] $t1
-        rect m3contact [expr {$sx - 0.14}] [expr {$row_y + $y0 + 0.1}] [expr {$sx + 0.14}] [expr {$row_y + $y1 - 0.1}]
+        rect m3contact [expr {$sx - 0.14}] [expr {$row_y + $y0 + 0.06}] [expr {$sx + 0.14}] [expr {$row_y + $y1 - 0.06}]
     }
     set x [expr {$x + $width + 0.27}]
 }
@@ -311,10 +334,10 @@ port_label vdd metal1 0.0 [expr {[lindex $vdd_rail 0] + 0.25}]
 port_label vss metal1 0.0 [expr {[lindex $vss_rail 0] + 0.25}]
 port_label low_gain metal3 -6.3 $track_y(low_gain)
 port_label done metal3 -6.3 $track_y(done)
-port_label gate metal4 [expr {$shunt_x - 4.0}] 28.0
+port_label gate metal4 [expr {$shunt_x - 4.0}] $shunt_y
 port_label vcb metal4 $vcb_x 35.0
 port_label vc3 metal4 $vc3_x 35.0
-port_label rsw metal3 [expr {$row_right + 0.5}] [expr {$row_y + 1.9}]
+port_label rsw metal3 [expr {$row_right + 0.5}] [expr {$row_y + 1.65}]
 port_label csw metal3 [expr {$row_right + 0.5}] [expr {$row_y + 0.35}]
 
 select top cell

@@ -71,7 +71,7 @@ C {lab_pin.sym} 620 -150 2 0 {name=l29 sig_type=std_logic lab=nsw}
 C {lab_pin.sym} 580 -120 0 0 {name=l30 sig_type=std_logic lab=sh}
 C {lab_pin.sym} 620 -90 2 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -120 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {W = 5 um: about 170 ohm on, and only a few fF off behind 2 pF in high gain} 640 -80 0 0 0.15 0.15 {}
+T {W = 5 um: about 130 ohm on, and only a few fF off behind the MIM in high gain} 640 -80 0 0 0.15 0.15 {}
 T {switched cascode gates} 1300 -560 0 0 0.3 0.3 {}
 T {each charged from vdd through its own resistor and MIM, so vcas never shares charge with them} 1300 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MPB W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
