@@ -155,4 +155,20 @@ signoff/rumba_front.toml now lists the layout key of mode_sw, so the whole IP si
 
 Every row of the sp bench is met at every corner. Against the schematic leaf (note *Low-gain input match below the band*), the drawn gate capacitance costs 0.10 to 0.15 dB of high-gain S21 and 1.9 to 2.6 dB of high-gain S11, and it moves both matches down in frequency. abs(Delta) in low gain rose from 0.94 to 0.96 to about 0.99 with the smaller CSH, about as close to 1 as it is in high gain (0.995).
 
+Other benches of the whole IP were run once on the same revision, each on the drawn leaf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Figures
+   * - ``signoff sim signoff/rumba_front.toml reset_code --corner tt``
+     - S21 15.74 dB, gain step 17.02 dB at the reset code
+   * - ``signoff sim signoff/rumba_front.toml mode --corner ss_cold,ss_hot -j 2``
+     - the same code (46) in both calibrations, 0 LSB of code hold and recalibration shift at both corners
+   * - ``signoff sim signoff/rumba_front.toml cal --corner tt,ss_cold -j 2``
+     - code 41 and 46, current error after calibration -0.41 % and -0.22 %, tone gain 15.83 and 16.12 dB, replica asleep at 0.004 and 0.003 uA, 9.85 mW at tt
+
+The drawn switches are a little stronger than the schematic's (3.8 against 4.5 ohm for MSR at ss_cold), so the calibrated code at tt fell from 42 to 41. The current error after calibration at tt moved from -0.04 % (run G) to -0.41 %, within the half LSB that the quantisation leaves.
+
 A first try of the narrower rsw strap failed LVS, because the via2 under a 0.4 um strap was drawn at 0.2 um, under Magic's smallest via2, and was dropped. The vias now fill the strap less 0.06 um each side.
