@@ -20,8 +20,8 @@ FIXED = {
     "cdeg": 9.84e-12,
     "ld": 4.6e-9,
     "rld": 2 * np.pi * CENTRE * 4.6e-9 / 8,
-    "csh": 2.07e-12,
-    "rsh": 306.0 + 126.0,
+    "csh": 0.49e-12,
+    "rsh": 460.0 + 126.0,
 }
 
 # high gain unless a bench selects the low-gain mode

@@ -190,15 +190,18 @@ set full_cap [device_cell sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
 set shunt_x 8.5
 set shunt_y 28.0
 place $shunt_cap $shunt_x $shunt_y
-set cell [device_cell sky130_fd_pr__res_generic_po w 1 l 11 guard 0]
-place $cell 19.0 $shunt_y
+set rsh_half [expr {9 / 2.0 + 2.15}]
+set rsh_y [expr {35.65 - $rsh_half}]
+set rsh_low [expr {$rsh_y - $rsh_half + 1.07}]
+set cell [device_cell sky130_fd_pr__res_generic_po w 1 l 9 guard 0]
+place $cell 19.0 $rsh_y
 stack 19.0 35.3
 rect metal3 17.0 35.13 24.17 35.93
 
 # switch with its own tap, the drain joined to the resistor's lower end
 set cell [device_cell sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0]
 place $cell 21.2 24.0
-rect metal1 19.0 21.4 21.095 21.74
+rect metal1 19.0 [expr {$rsh_low - 0.17}] 21.095 [expr {$rsh_low + 0.17}]
 rect psubstratepdiff 22.40 21.3 22.74 26.3
 rect psc 22.485 21.4 22.655 26.2
 rect locali 22.485 21.32 22.655 26.28

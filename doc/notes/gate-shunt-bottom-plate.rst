@@ -11,6 +11,6 @@ In high gain the shunt switch is open, so the gate sees the shunt MIM in series 
 Fix
 ---
 
-CSH is now one 15.5 um square MIM of 0.5 pF, whose bottom plate carries about 7 fF. The C sweep of the note *Low-gain input match below the band* showed that the shunt capacitance has little weight in the low-gain match, so no other size changed. The shunt is also drawn compact. The MIM, the 11 um poly resistor, the switch with its own tap and the bleed sit side by side above the logic, and the bottom plate meets the resistor and the bleed on one short metal3 strip. In the extraction nsh now carries 9.1 fF and nsw 2.6 fF, and the gate itself 1.6 fF.
+CSH is now one 15.5 um square MIM of 0.5 pF, whose bottom plate carries about 7 fF. The C sweep of the note *Low-gain input match below the band* showed that the shunt capacitance has little weight in the low-gain match, so no other size changed. The shunt is also drawn compact. The MIM, the poly resistor, the switch with its own tap and the bleed sit side by side above the logic, and the bottom plate meets the resistor and the bleed on one short metal3 strip. In the extraction nsh now carries 9.1 fF and nsw 2.5 fF, and the gate itself 1.6 fF.
 
-With this drawing the high-gain band maximum of S11 is -13.79 dB at tt and -12.99 dB at ff_cold. The drawn gate capacitance still pulls the match down in both modes, so the low-gain S11 minimum sits at 2.225 to 2.25 GHz on the extraction against 2.30 GHz on the schematic. The figures at every corner are in the note *mode_sw layout*.
+With this drawing the high-gain band maximum of S11 is -13.79 dB at tt and -12.99 dB at ff_cold. The drawn gate capacitance still pulls the match down in both modes, so the low-gain S11 minimum sits at 2.175 to 2.275 GHz on the extraction against 2.30 to 2.35 GHz on the schematic. The figures at every corner are in the note *mode_sw layout*.

@@ -17,7 +17,7 @@ RSH is now 11 um of res_generic_po instead of 6 um, about 550 ohm, so the shunt 
 
 The resonance still sits below the band at 2.30 to 2.35 GHz, but the low-gain band maximum is now -12.54 dB or lower at every corner.
 
-The drawing of mode_sw later shrank CSH to 0.5 pF, for the reason given in the note *Gate shunt capacitance in high gain*. The figures below are from the schematic with the 2 pF MIM, and the note *mode_sw layout* gives them on the drawn leaf.
+The drawing of mode_sw later shrank CSH to 0.5 pF, for the reason given in the note *Gate shunt capacitance in high gain*, and set RSH back to 9 um for the low-gain compression point (note *Gate shunt resistor against low-gain compression*). The figures below are from the schematic with the 2 pF MIM and RSH at 11 um, and the note *mode_sw layout* gives them on the drawn leaf.
 
 Figures
 -------

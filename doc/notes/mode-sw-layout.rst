@@ -8,7 +8,7 @@ Arrangement
 
 The cell has three bands.
 
-The upper band holds the MIMs. The gate shunt MIM CSH (15.5 um square, 0.5 pF) sits at the left, with its top plate on the gate. Its bottom plate (nsh) meets the 11 um poly resistor RSH and the 100 kohm bleed RBL on one short metal3 strip. The switch MSH sits at the lower end of RSH with its own substrate tap, and its gate line (sh) drops straight to the channel. RBL is eight segments of res_high_po_0p35, 13.5 um long, in series, and LVS merges them into the schematic's one resistor. CVB and CV3 (30 um square) follow to the right. Their bottom plates are joined on metal3 and go to vss, and each top plate reaches its track on metal4.
+The upper band holds the MIMs. The gate shunt MIM CSH (15.5 um square, 0.5 pF) sits at the left, with its top plate on the gate. Its bottom plate (nsh) meets the 9 um poly resistor RSH and the 100 kohm bleed RBL on one short metal3 strip. The switch MSH sits at the lower end of RSH with its own substrate tap, and its gate line (sh) drops straight to the channel. RBL is eight segments of res_high_po_0p35, 13.5 um long, in series, and LVS merges them into the schematic's one resistor. CVB and CV3 (30 um square) follow to the right. Their bottom plates are joined on metal3 and go to vss, and each top plate reaches its track on metal4.
 
 The middle band holds the logic and the cascode gate switches. The nine PMOS devices stand in one n-well above a channel of thirteen metal3 tracks, one for each net, with the vdd rail and its n-tap above them. The nine NMOS devices stand below the channel with the vss rail and its p-tap below them. Each device takes its gate and its drain to their tracks on metal2, and its source to its rail on metal1. The two series stacks of the NAND gates are joined on metal1 at the strip ends. RVB and RV3 stand beside the NMOS row.
 
@@ -72,9 +72,9 @@ Ports
 Sign-off
 --------
 
-``signoff run signoff/mode_sw.toml -j 2`` on this revision gives SIGNOFF PASS in 20.9 s wall time and 40 s of CPU, with zero DRC errors in KLayout's deck and in Magic's rules, an LVS match and the capacitance extraction.
+``signoff run signoff/mode_sw.toml -j 2`` on this revision gives SIGNOFF PASS in 23.7 s wall time and 46 s of CPU, with zero DRC errors in KLayout's deck and in Magic's rules, an LVS match and the capacitance extraction.
 
-The row sleep_switch_ratio is the magnitude of 4 R_MSC / R_MSR - 1 from benches/sleep_ratio.sp, with done low and the real drain currents, 5 mA in MSC and 1.25 mA in MSR. Over 40 fixed-seed mismatch samples at ss_cold the worst is 0.255 % (sample 20) and the mean 0.088 %, against the limit of 1.5 % derived in signoff/mode_sw.toml. That limit is the ratio error that would move the calibrated current by 0.1 %. Without mismatch (``signoff sim signoff/mode_sw.toml sleep_ratio --corner tt,ss_cold,ff_cold --samples 0``) the extraction gives these on-resistances.
+The row sleep_switch_ratio is the magnitude of 4 R_MSC / R_MSR - 1 from benches/sleep_ratio.sp, with done low and the real drain currents, 5 mA in MSC and 1.25 mA in MSR. Over 40 fixed-seed mismatch samples at ss_cold the worst is 0.285 % (sample 39) and the mean 0.096 %, against the limit of 1.5 % derived in signoff/mode_sw.toml. That limit is the ratio error that would move the calibrated current by 0.1 %. Without mismatch (``signoff sim signoff/mode_sw.toml sleep_ratio --corner tt,ss_cold,ff_cold --samples 0``) the extraction gives these on-resistances.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +92,7 @@ The row sleep_switch_ratio is the magnitude of 4 R_MSC / R_MSR - 1 from benches/
      - 0.598
      - 2.393
 
-In the extraction the gate carries 1.6 fF to vss and vdd, the shunt node nsh 9.1 fF and the resistor's lower node nsw 2.6 fF. In high gain these reach the gate through CSH, which is why CSH was shrunk (note *Gate shunt capacitance in high gain*).
+In the extraction the gate carries 1.6 fF to vss and vdd, the shunt node nsh 9.1 fF and the resistor's lower node nsw 2.5 fF. In high gain these reach the gate through CSH, which is why CSH was shrunk (note *Gate shunt capacitance in high gain*).
 
 Whole IP on the drawn leaf
 --------------------------
@@ -110,12 +110,12 @@ signoff/rumba_front.toml now lists the layout key of mode_sw, so the whole IP si
    * - S21 band minimum, high gain (dB)
      - 15.74
      - 15.97
-     - 14.17
+     - 14.18
      - 17.47
    * - S11 band maximum, high gain (dB)
      - -13.79
      - -16.05
-     - -14.34
+     - -14.33
      - -12.99
    * - NF at 2.44 GHz, high gain (dB)
      - 1.27
@@ -124,38 +124,38 @@ signoff/rumba_front.toml now lists the layout key of mode_sw, so the whole IP si
      - 0.79
    * - K minimum, high gain
      - 4.16
-     - 5.08
-     - 3.18
+     - 5.07
+     - 3.16
      - 2.12
    * - S11 band maximum, low gain (dB)
-     - -12.78
-     - -13.80
-     - -14.49
-     - -11.95
+     - -11.65
+     - -12.52
+     - -13.38
+     - -10.65
    * - S11 lowest in low gain at (GHz)
+     - 2.225
      - 2.250
      - 2.275
-     - 2.300
-     - 2.225
+     - 2.175
    * - Gain step (dB)
-     - 17.04
-     - 16.76
-     - 16.40
-     - 18.07
+     - 17.42
+     - 17.13
+     - 16.72
+     - 18.51
    * - K minimum and abs(Delta) maximum, low gain
-     - 58.5, 0.990
-     - 91.2, 0.989
-     - 129, 0.988
-     - 26.4, 0.992
+     - 53.4, 0.991
+     - 82.4, 0.990
+     - 117, 0.989
+     - 24.4, 0.993
    * - Mode settling (ns)
      - 23.5
      - 30.9
      - 30.0
      - 18.2
 
-Every row of the sp bench is met at every corner. Against the schematic leaf (note *Low-gain input match below the band*), the drawn gate capacitance costs 0.10 to 0.15 dB of high-gain S21 and 1.9 to 2.6 dB of high-gain S11, and it moves both matches down in frequency. abs(Delta) in low gain rose from 0.94 to 0.96 to about 0.99 with the smaller CSH, about as close to 1 as it is in high gain (0.995).
+Every row of the sp bench is met at every corner. Against the schematic leaf (note *Low-gain input match below the band*), the drawn gate capacitance costs 0.10 to 0.15 dB of high-gain S21 and 1.9 to 2.6 dB of high-gain S11, and it moves both matches down in frequency. abs(Delta) in low gain rose from 0.94 to 0.96 to about 0.99 with the smaller CSH, about as close to 1 as it is in high gain (0.995). The low-gain S11 keeps -10.65 dB at ff_cold, less than the -12.54 dB of the schematic note, because RSH was shortened for the compression point (note *Gate shunt resistor against low-gain compression*).
 
-Other benches of the whole IP were run once on the same revision, each on the drawn leaf.
+Other benches of the whole IP were run once on the drawn leaf.
 
 .. list-table::
    :header-rows: 1
@@ -163,12 +163,16 @@ Other benches of the whole IP were run once on the same revision, each on the dr
    * - Command
      - Figures
    * - ``signoff sim signoff/rumba_front.toml reset_code --corner tt``
-     - S21 15.74 dB, gain step 17.02 dB at the reset code
-   * - ``signoff sim signoff/rumba_front.toml mode --corner ss_cold,ss_hot -j 2``
-     - the same code (46) in both calibrations, 0 LSB of code hold and recalibration shift at both corners
-   * - ``signoff sim signoff/rumba_front.toml cal --corner tt,ss_cold -j 2``
+     - S21 15.74 dB, gain step 17.40 dB at the reset code
+   * - ``signoff sim signoff/rumba_front.toml mode --corner ss_cold``
+     - the same code (46) in both calibrations, 0 LSB of code hold and of recalibration shift
+   * - ``signoff sim signoff/rumba_front.toml iip3 --corner tt``
+     - see below
+   * - ``signoff sim signoff/rumba_front.toml cal --corner tt,ss_cold -j 2``, with RSH at 11 um
      - code 41 and 46, current error after calibration -0.41 % and -0.22 %, tone gain 15.83 and 16.12 dB, replica asleep at 0.004 and 0.003 uA, 9.85 mW at tt
 
-The drawn switches are a little stronger than the schematic's (3.8 against 4.5 ohm for MSR at ss_cold), so the calibrated code at tt fell from 42 to 41. The current error after calibration at tt moved from -0.04 % (run G) to -0.41 %, within the half LSB that the quantisation leaves.
+The cal run came before RSH went from 11 to 9 um. The shunt switch is closed throughout the calibration and the resistor sits behind the MIM, so it does not bear on any DC level that cal reads. The printed lines are in runs/mode-sw-layout/. The drawn switches are a little stronger than the schematic's (3.8 against 4.5 ohm for MSR at ss_cold), so the calibrated code at tt fell from 42 to 41. The current error after calibration at tt moved from -0.04 % (run G) to -0.41 %, within the half LSB that the quantisation leaves.
+
+The iip3 run gives IIP3 -4.58 dBm in high gain and +0.16 dBm in low gain, and input 1 dB compression points of -14.70 and -10.34 dBm, so p1db_gain_tt is 4.36 dB against its 4 dB. With RSH at 11 um it read 3.94 dB, which is why RSH is 9 um.
 
 A first try of the narrower rsw strap failed LVS, because the via2 under a 0.4 um strap was drawn at 0.2 um, under Magic's smallest via2, and was dropped. The vias now fill the strap less 0.06 um each side.
