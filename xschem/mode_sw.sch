@@ -47,31 +47,31 @@ C {lab_pin.sym} 180 -260 0 0 {name=l22 sig_type=std_logic lab=lgn}
 C {lab_pin.sym} 220 -230 2 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -260 2 0 {name=l24 sig_type=std_logic lab=vss}
 T {gate shunt, on in low gain} 500 -560 0 0 0.3 0.3 {}
-T {MIM in series because the gate carries the bias from Rb; about 470 ohm in all takes 4 dB ahead of M1} 500 -530 0 0 0.2 0.2 {}
+T {MIM in series because the gate carries the bias from Rb; about 590 ohm in all takes about 3 dB ahead of M1} 500 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=CSH
 model=cap_mim_m3_1
-W=32
-L=32
+W=15.5
+L=15.5
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 600 -430 0 0 {name=l25 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 600 -370 0 0 {name=l26 sig_type=std_logic lab=nsh}
-T {2 pF, 33 ohm at 2.44 GHz; top plate on the gate, so its bottom plate hangs on the switch side} 640 -410 0 0 0.15 0.15 {}
+T {15.5 um square, 0.5 pF: its bottom plate's 7 fF to substrate sits on the gate in high gain, so it is kept small; the 130 ohm it adds at 2.44 GHz costs little match in low gain} 640 -410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 600 -260 0 0 {name=RSH
 W=1
-L=6
+L=9
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 600 -290 2 0 {name=l27 sig_type=std_logic lab=nsh}
 C {lab_pin.sym} 600 -230 2 0 {name=l28 sig_type=std_logic lab=nsw}
-T {290 ohm of poly, the corner-stable part of the shunt} 640 -270 0 0 0.15 0.15 {}
+T {L = 9 um, about 460 ohm of poly, the corner-stable part of the shunt: longer holds low-gain S11 better at ff_cold but takes less ahead of M1, and less low-gain compression point with it} 640 -270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -120 0 0 {name=MSH W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -150 2 0 {name=l29 sig_type=std_logic lab=nsw}
 C {lab_pin.sym} 580 -120 0 0 {name=l30 sig_type=std_logic lab=sh}
 C {lab_pin.sym} 620 -90 2 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -120 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {W = 5 um: about 170 ohm on, and only a few fF off behind 2 pF in high gain} 640 -80 0 0 0.15 0.15 {}
+T {W = 5 um: about 130 ohm on, and only a few fF off behind the MIM in high gain} 640 -80 0 0 0.15 0.15 {}
 T {switched cascode gates} 1300 -560 0 0 0.3 0.3 {}
 T {each charged from vdd through its own resistor and MIM, so vcas never shares charge with them} 1300 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MPB W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
