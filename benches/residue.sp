@@ -5,8 +5,9 @@ vsupply vdd 0 {vdd}
 
 * inputs through the cal_loads impedances
 * R_L (five kit poly units in parallel) and R_ref (five in series), each node with its 2 pF MIM to vdd,
-* fed with the bench currents of cal_loads. The replica current steps the difference by 0.3 mV per
-* clock cycle at tt, from +9 to -9 mV with swap low and back with swap high.
+* fed with the bench currents of cal_loads. The replica current steps the difference by 0.375 mV per
+* clock cycle at tt, from +15 to -15 mV with swap low and back with swap high. At ff_cold
+* the low poly resistance shrinks that to about +-13 mV.
 xrl1 inp vdd 0 sky130_fd_pr__res_high_po_2p85 l=9.28 mult=1 m=1
 xrl2 inp vdd 0 sky130_fd_pr__res_high_po_2p85 l=9.28 mult=1 m=1
 xrl3 inp vdd 0 sky130_fd_pr__res_high_po_2p85 l=9.28 mult=1 m=1
@@ -21,7 +22,7 @@ xcrep inp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mf=2 m=2
 xcref inn vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mf=2 m=2
 iref inn 0 50u
 rrefpar inn 0 10meg
-irep inp 0 pwl(0 1.2125m 0.3u 1.2125m 6.3u 1.2875m 6.5u 1.2875m 12.5u 1.2125m)
+irep inp 0 pwl(0 1.1875m 0.3u 1.1875m 8.3u 1.3125m 8.5u 1.3125m 16.5u 1.1875m)
 rreppar inp 0 1meg
 
 * clock source and inverter pair
@@ -33,22 +34,27 @@ xclkp2 clk clock_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.
 xclkn2 clk clock_b 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.223 nrs=0.223 sa=0 sb=0 sd=0 mult=1 m=1
 
 * swap high for the second ramp, changed while clk is low
-vswap swap_source 0 pwl(0 0 6.38u 0 6.39u {vdd})
+vswap swap_source 0 pwl(0 0 8.42u 0 8.43u {vdd})
 rswap swap_source swap 1k
 
 xcmp vdd 0 inp inn clk swap out strongarm
 cwire out 0 5f
 
+* Integrate with gear and a tight truncation tolerance. With the default trapezoidal rule the latch
+* regenerates within two or three 0.2 ns steps at ff_cold, and the rule's ringing decides inputs of
+* several mV at random.
+.option method=gear trtol=1
+
 .control
 set num_threads=1
 save v(vdd) v(inp) v(inn) v(out)
-tran 1n 12.5u 0 10n
+tran 1n 16.5u 0 10n
 let half = v(vdd)[0]/2
 let difference = v(inp) - v(inn)
 
 * find the first decision of each polarity
 meas tran tflip when v(out)=$&half fall=1 td=0.35u
-meas tran tflip_swap when v(out)=$&half rise=1 td=6.55u
+meas tran tflip_swap when v(out)=$&half rise=1 td=8.55u
 let edge = 50.5n + floor((tflip - 50.5n)/100n)*100n
 let edge_swap = 50.5n + floor((tflip_swap - 50.5n)/100n)*100n
 let before = edge - 1n

@@ -59,31 +59,35 @@ The note *Clock coupling into the latch* tells why this matters.
 Residue row
 -----------
 
-The row swap_residue is the magnitude of half the sum of the offsets with swap low and with swap high, as the calibration's mean of its two codes takes it. The bench benches/residue.sp holds strongarm alone. It feeds inp and inn from the cal_loads impedances, built from the same kit poly units and MIMs as cal_loads and fed with the bench currents, and clocks the comparator at 10 MHz through a kit inverter pair. The replica current steps the input difference by 0.3 mV per clock cycle from +9 to -9 mV with swap low and back with swap high. Each offset is the mean of the differences before the last two decisions around the flip. A run takes 12.5 us with a 10 ns step limit.
+The row swap_residue is the magnitude of half the sum of the offsets with swap low and with swap high, as the calibration's mean of its two codes takes it. The bench benches/residue.sp holds strongarm alone. It feeds inp and inn from the cal_loads impedances, built from the same kit poly units and MIMs as cal_loads and fed with the bench currents, and clocks the comparator at 10 MHz through a kit inverter pair. The replica current steps the input difference by 0.375 mV per clock cycle from +15 to -15 mV with swap low and back with swap high. Each offset is the mean of the differences before the last two decisions around the flip. A run takes 16.5 us with a 10 ns step limit, integrated with gear and trtol=1, since the default trapezoidal rule decides the latch at random at ff_cold (note *Swap residue at ff_cold*).
 
-The architecture budgets the comparator residue at 0.2 % of the current at one sigma, which is 0.6 mV of the 0.3 V load drop. The row holds every one of 40 samples at ss_cold to 3 sigma of that, 1.8 mV. It runs at ss_cold because the calibration's mismatch row runs there and the swap switches and the latch are slowest there. On the schematic the residue sigma was 0.57 mV at ss_cold, which is what the switch width was raised for (note *Swap switch width*). The note *Swap residue at ff_cold* gives the same bench at tt and ff_cold, where the row does not run and ff_cold misses the limit.
+The architecture budgets the comparator residue at 0.2 % of the current at one sigma, which is 0.6 mV of the 0.3 V load drop. The row holds every one of 40 samples to 3 sigma of that, 1.8 mV, at each of tt, ss_cold and ff_cold. On the schematic the residue sigma was 0.57 mV at ss_cold, which is what the switch width was raised for (note *Swap switch width*).
 
-Results on the extraction at ss_cold, 40 samples, from ``signoff run signoff/strongarm.toml -j 2`` on this revision:
+Results on the extraction, 40 samples at each corner, from ``signoff run signoff/strongarm.toml -j 2`` on this revision:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Worst of 40
-     - Mean
-     - Sigma
-   * - residue_mv (row, at most 1.8 mV)
-     - 1.485 mV
-     - -0.83 mV
-     - 0.27 mV
-   * - offset_mv, swap low alone (stated)
-     - 
-     - -1.85 mV
-     - 2.45 mV
+   * - Corner
+     - residue_mv, worst of 40 (at most 1.8 mV)
+     - residue_mv, mean and sigma
+     - offset_mv, swap low alone (stated), mean and sigma
+   * - tt
+     - 1.105 mV
+     - 0.87 mV, 0.10 mV
+     - -2.34 mV, 2.70 mV
+   * - ss_cold
+     - 1.221 mV
+     - 0.70 mV, 0.26 mV
+     - -1.68 mV, 2.27 mV
+   * - ff_cold
+     - 0.898 mV
+     - 0.72 mV, 0.09 mV
+     - -2.52 mV, 3.07 mV
 
-The mean residue of about -0.8 mV is not mismatch. It follows from the different source impedances of the two inputs (240 ohm on the replica side, 6 kohm on the reference side, each with 2 pF): the tail's kick at the start of each decision recovers on the replica side within half a nanosecond and stays on the reference side, and the swap does not move it. With both inputs fed through 240 ohm, the mean falls to 0.05 mV on the schematic.
+The residue of 0.7 to 0.9 mV is not mismatch. It follows from the different source impedances of the two inputs (240 ohm on the replica side, 6 kohm on the reference side, each with 2 pF): the tail's kick at the start of each decision recovers on the replica side within half a nanosecond and stays on the reference side, and the swap does not move it.
 
-The run took 1 minute 14 seconds and 2.4 CPU-minutes on 2 cores (DRC, LVS and extraction 6 s, 40 residue runs 73 s).
+The run took 12 minutes 28 seconds and 24.7 CPU-minutes on 2 cores (DRC, LVS and extraction 6 s, 120 residue runs 748 s).
 
 Whole IP
 --------
