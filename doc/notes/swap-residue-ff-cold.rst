@@ -102,6 +102,22 @@ With the old bench, ss_cold gave 1.485 mV and ff_cold 2.145 mV with 35 of 40 sam
 
 The run took 12 minutes 28 seconds and 24.7 CPU-minutes on 2 cores (DRC, LVS and extraction 6 s, 120 residue runs 748 s). Each residue run costs about 12 CPU-seconds, three times the old bench's, for the longer ramp and the smaller steps.
 
-The whole-IP bench benches/cmp.sp uses the same trapezoidal rule with no step limit.
+The circuit is unchanged, so its decision delay and supply current are as before. The whole-IP bench still runs on the extraction, from ``signoff sim signoff/rumba_front.toml cmp --corner tt -j 2`` and ``--corner ff_cold -j 2`` on this revision, 40 samples each.
 
-CMP
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - offset_mv, sigma
+     - delay_ns
+     - supply_ua
+   * - tt
+     - 2.33 mV
+     - 2.67 to 3.37 ns
+     - 3.50 to 3.55 uA
+   * - ff_cold
+     - 2.56 mV
+     - 1.68 to 2.08 ns
+     - 3.91 to 3.96 uA
+
+benches/cmp.sp still integrates with the default trapezoidal rule. Its offsets at ff_cold have not been checked against small steps.
