@@ -94,7 +94,7 @@ Operating conditions
      - 50 ohm
      -
 
-The four corners of every figure below are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -40 C, low). The figures, tables and plots below come from run G, ``signoff run signoff/rumba_front.toml`` on this revision, unless they name another run.
+The four corners of every figure below are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -40 C, low). The figures, tables and plots below come from run H, ``.ci/run`` on a clean clone of this revision, whose ``signoff run signoff/rumba_front.toml`` simulates every leaf from its extracted layout, unless they name another run.
 
 Start-up and calibration
 ------------------------
@@ -136,7 +136,7 @@ Modes
 
 High gain is the default mode, and every row of the specification is stated in it. You select the low-gain mode for strong blockers by setting low_gain high. The mode acts only while done is high. A change of low_gain during a calibration is held off until done rises, and a falling en returns the IP to high gain with the rest of the reset. The mode bench checks both cases at every corner. It changes low_gain twice after done, and it drops en with low_gain high and changes low_gain shortly before a comparator decision in each search of the next calibration. The electrical tables give the code change in each case, and the open items at the end give what run G found for the second and how it was mended.
 
-The gain step is taken in two places, because the amplifier compresses at M1 and no change behind M1 can move that point. At the input, a switch in mode_sw connects a shunt of a 2 pF MIM and 290 ohm of poly from the gate to vss, which takes about 4 dB ahead of M1. The switch is also closed whenever done is low, and a 100 kohm bleed holds the shunt node at vss in high gain, so that neither the start-up nor a change of mode disturbs the gate bias. In the cascode, M2 is split into M2a (8 fingers, on in both modes) and M2b (32 fingers, off in low gain). The steering cascode M3 (32 fingers, on in low gain only) takes the rest of M1's signal current into its own drain node d3, which has its own 9.8 pF MIM and 10 ohm to core_feed. M1 sees the same cascode width and current in both modes, so its drain voltage and the input match do not move with the steering. The gates of M2b and M3 are charged from vdd through their own resistor and MIM and emptied by an NMOS switch, to avoid sharing charge with vcas.
+The gain step is taken in two places, because the amplifier compresses at M1 and no change behind M1 can move that point. At the input, a switch in mode_sw connects a shunt of a 0.5 pF MIM and about 460 ohm of poly from the gate to vss, which takes part of the step ahead of M1. The switch is also closed whenever done is low, and a 100 kohm bleed holds the shunt node at vss in high gain, so that neither the start-up nor a change of mode disturbs the gate bias. In the cascode, M2 is split into M2a (8 fingers, on in both modes) and M2b (32 fingers, off in low gain). The steering cascode M3 (32 fingers, on in low gain only) takes the rest of M1's signal current into its own drain node d3, which has its own 9.8 pF MIM and 10 ohm to core_feed. M1 sees the same cascode width and current in both modes, so its drain voltage and the input match do not move with the steering. The gates of M2b and M3 are charged from vdd through their own resistor and MIM and emptied by an NMOS switch, to avoid sharing charge with vcas.
 
 The settling time in the tables runs from the low_gain edge (half vdd) to the last tone period whose gain lies more than 0.5 dB from the final gain, which is the mean over the last 20 ns of a 145 ns window after the edge. The figure below is the sp bench at tt with the calibrated code held, a -30 dBm tone at 2.44 GHz, low_gain rising about 40 ns into the run and falling at about 190 ns, lna_core and bias_dac extracted. The feed from d3 to its MIM (about 60 um of met3) is entered as a lumped 60 pH, because the extraction holds capacitance only. The lower plots widen the time around each edge, and the dotted line marks the settling time.
 
@@ -147,7 +147,7 @@ Once done is high, the replica has no task. A switch in mode_sw opens the bottom
 Electrical characteristics
 --------------------------
 
-Each figure is the least, typical and greatest over the four corners, with the corner in parentheses. A row that is run at tt alone gives its figure under Typ and a dash under Min and Max. The source column says where a figure comes from and names its run. Extracted means lna_core and bias_dac are simulated from their drawn layouts (capacitance only), while cal_loads, strongarm, enable_sw and mode_sw are schematic transistors, with estimated wire loads on cal_loads and strongarm. Model means the Verilog-A model lna_model, fitted at each corner to those transistors (the document *The behavioural model lna_model*).
+Each figure is the least, typical and greatest over the four corners, with the corner in parentheses. A row that is run at tt alone gives its figure under Typ and a dash under Min and Max. The source column says where a figure comes from and names its run. Extracted means every leaf is simulated from its drawn layout (capacitance only), with the passives of the analog top and the lumped Ls and Ld from their netlist, since the top is not drawn yet. Model means the Verilog-A model lna_model, fitted at each corner to those transistors (the document *The behavioural model lna_model*).
 
 .. include:: figures/electrical.rst
 
@@ -182,28 +182,56 @@ While en is low, enable_sw opens the iref path and holds the iref pin at vdd. A 
 Layout and area
 ---------------
 
-lna_core and bias_dac are drawn in Magic with the kit's device generators and pass DRC, LVS against their schematics and capacitance extraction in their own configurations, signoff/lna_core.toml and signoff/bias_dac.toml. The bias_dac figures are from run F, and the lna_core ones from ``signoff run signoff/lna_core.toml`` on this revision, which draws the split cascode and M3. The rest of the IP is not drawn yet. Its largest parts are the MIM capacitors of the analog top, cal_loads and mode_sw, whose plates add up to about 0.036 mm2 in their netlists, and sar_cal, which the stock flow places and routes on a 75.06 x 75.06 um die (flow bench, run G).
+Every leaf of the IP is drawn in Magic by one script under layout/, with the kit's device generators and hand-drawn wiring, and passes DRC (KLayout and Magic), LVS against its schematic and capacitance extraction in its own configuration of kind analog (signoff/NAME.toml). Each configuration also holds one row on its leaf alone. Every bench of the whole IP simulates all six leaves from their extraction. The analog top (Cdc, Rb, the source degeneration, Cout and the decoupling) and sar_cal's routed block are not yet assembled into one layout, so the area below is the sum of the leaves and the IP's own area is not measured. The figures come from run H, ``.ci/run`` on this revision.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 25 55
+   :widths: 14 18 40 28
 
    * - Cell
      - Size
      - Contents
+     - Row on the leaf alone
    * - lna_core
      - 41.5 x 25.9 um
-     - three rows of fingers: M1 with the 1:4 replica interdigitated on a common centroid in the middle, M2a, M2b and M2r above, M3 and dummies below, end dummies, guard ring
+     - three rows of fingers, M1 with the 1:4 replica interdigitated on a common centroid in the middle, M2a, M2b and M2r above, M3 and dummies below, end dummies, guard ring
+     - replica_ratio, core against four times the replica at equal bias, at most 6 %, 40 samples at ss_cold: ROW_LNA
    * - bias_dac
      - 136.0 x 81.4 um
      - 5 x 32 PMOS unit array with dummy ring, mirrors, MB and the bit switches
+     - reference_copy, error of the cascoded iref copy, at most 6 %, 40 samples: ROW_DAC
+   * - cal_loads
+     - 191.0 x 67.5 um
+     - 47 equal res_high_po units in one mirror-symmetric interleaved row (R_L 5, R_ref 20 as ten series pairs, R_D 20, dummies at both ends), four equal MIM units of the two 2 pF capacitors
+     - load_ratio, R_ref / R_L against 25, at most 0.9 %, 40 samples at ss_cold: ROW_LOADS
+   * - strongarm
+     - 46.2 x 43.9 um
+     - input pair as AABB over BBAA on a common centroid, latch and swap switches mirrored about the tail device, logic at one end
+     - swap_residue, half the sum of the offsets with swap low and high, at most 1.8 mV, 40 samples at tt, ss_cold and ff_cold: ROW_ARM
+   * - enable_sw
+     - 542 um2
+     - PMOS and NMOS rows about a channel of metal3 tracks, two-stage iref switch with its parks
+     - iref_park, current into iref with en low, at most 0.1 uA, also at fs, 85 C, 1.62 V: ROW_EN
+   * - mode_sw
+     - 117.4 x 65.5 um
+     - MSR and MSC as 25 units of eight 5 um fingers, CCRCC five times between dummies, gate shunt drawn compact, cascode gate switches with their MIMs
+     - sleep_switch_ratio, 4 R_MSC / R_MSR against 1, at most 1.5 %, 40 samples at ss_cold: ROW_MODE
    * - sar_cal
      - 75.06 x 75.06 um
      - stock OpenROAD flow on sky130hd, routed with no violation
+     - flow rows of signoff/rumba_front.toml
 
 .. image:: layout/lna_core.png
 
 .. image:: layout/bias_dac.png
+
+.. image:: layout/cal_loads.png
+
+.. image:: layout/strongarm.png
+
+.. image:: layout/enable_sw.png
+
+.. image:: layout/mode_sw.png
 
 Model
 -----
@@ -215,8 +243,8 @@ Open items
 
 The datasheet states what the runs above measured. These points are open:
 
-- Only lna_core and bias_dac are drawn. The other leaves, the analog top and sar_cal's routed block are not assembled into one layout, so the IP's area is not measured.
-- The crossings (run C, document *Crossings and long mismatch run*) were run before the modes and the retuned output network, so the low-gain mode has not been run at them. On that revision K fell to 1.22 below 1 GHz at the crossing of fast transistors, 85 C, 1.62 V and high passives, above the specification's 1.
-- The inductance of the d3 feed is an estimate entered by hand (see Modes), not an extraction.
-- In run G the mode bench's second calibration, after an en drop with low_gain high, ended 1 LSB below the first at ss_cold and 0.5 LSB below at ss_hot, whatever low_gain did. The open gate shunt node, pulled below vss by the gate clamp, still moved the gate at the first decisions. The shunt switch is now closed whenever done is low, and the mode bench on this revision gives the same code in both calibrations at every corner (design review, finding Y1). The other figures of run G predate that change, which touches only the time before done.
+- The analog top and sar_cal's routed block are not assembled into one layout, so the IP has no measured area, no pin placement and no extraction as a whole. The passives of the analog top, the gate line and the feed of d3 (a lumped 60 pH estimate) enter the benches from their netlist, not from a drawing.
+- The drawn leaves add capacitance at the core gate (9.4 fF of enable_sw wiring, the gate shunt's switch and MIM in mode_sw), which moved the high-gain input match by about 2 dB against run G. The input design of the assembled macro has to count it, with its own gate line.
+- The low-gain input match is still centred below the band (its S11 minimum lies at 2.175 to 2.275 GHz on the extraction), although its band maximum is -10 dB or lower at every corner. A resistive shunt behind a capacitor cannot add the inductive susceptance that would move the resonance up (note *Low-gain input match below the band*).
+- The comparator's decisions inside the calibration transients and the cmp bench are simulated with ngspice's default trapezoidal rule. The leaf's own residue bench showed that this rule can shift a decision by several millivolts at ff_cold (note *Swap residue at ff_cold*). The calibrated current errors at every corner stay within 1 LSB, but the effect of the integration rule on them has not been run.
 - Noise figures come from the .sp analysis without flicker noise, and the calibration transient carries no device noise, since ngspice's devices are silent in transient.

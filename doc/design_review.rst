@@ -183,3 +183,93 @@ The findings below come from the review of the modes and macro plan (M1 to M3) a
      - After a 100 ns en drop the next calibration ended 1 LSB below the first at ss_cold and 0.5 LSB below at ss_hot (run G), with or without low_gain changes: the open shunt node, pulled below vss by the gate clamp, still drove the gate through its MIM at the first decisions.
      - The shunt switch is closed whenever done is low (note Recalibration moved by the gate shunt node).
      - mode bench at every corner, row mode_recalibration: 0 LSB at tt, ss_cold, ss_hot and ff_cold (codes 42, 46, 48, 27 in both calibrations, ``signoff sim signoff/rumba_front.toml mode`` on this revision).
+
+Review of milestone 4 and milestone 5
+-------------------------------------
+
+Z1 to Z6 come from the review of the landed modes (milestone 4). N1 to N6 were found while the last four leaves were drawn. M4, M5 and L1 to L5 come from the reviews of the macro plan and the on-chip gate inductor plan, and wait for milestones 6 and 7. Run H is ``.ci/run`` on a clean clone of the submitted revision, in which every bench of signoff/rumba_front.toml simulates all six leaves from their extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 25 33
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Z1
+     - medium
+     - reset_gain_tt named the gain of an IP whose calibration never ends, but reset_code held done high. With done low the gate shunt is closed and S21 at tt is about 12 dB, not 15.85 dB.
+     - reset_code runs first with done low, then with done high in both modes. reset_gain_tt (at least 11 dB, tt) now takes the done-low figure, and reset_gain_stalled and reset_gain_done state both at every corner. The datasheet gives the gain during a calibration.
+     - reset_code at every corner, run H: Z1_FIGURES. The circuit faults cout_side and ls_decade are caught by reset_gain_tt and cascode_phase by reset_step_tt (run H).
+   * - Z2
+     - low
+     - The low-gain input match was centred 150 to 300 MHz below the band, with a band maximum of -8.98 dB at ff_cold.
+     - The gate shunt resistor is longer (9 um of poly, about 460 ohm) and its MIM is 0.5 pF. An RC shunt adds no inductive susceptance, so the resistance is the only knob, and it trades the match against the low-gain compression point (notes Low-gain input match below the band and Gate shunt resistor against low-gain compression).
+     - sp at every corner, run H: Z2_FIGURES. The match is still centred below the band, which the datasheet lists as open.
+   * - Z3
+     - low
+     - The README's results came from a run before the last change.
+     - The README's results table is taken from run H, the CI run of the submitted revision.
+     - Reading.
+   * - Z4
+     - medium
+     - The model bench took 43 and the iip3 bench 24 CPU-minutes of a CI run of 221 on the developers' machine.
+     - The two-tone runs of both benches take a 4 ps step over 70 ns, the transistor intercept moving by 0.003 dB (note Time step of the two-tone runs). The model's IIP3 is still fitted to the transistors' at every corner and printed beside it.
+     - Run H, timed, with the CPU time of each bench in the README: Z4_FIGURES.
+   * - Z5
+     - low
+     - The 200-sample mismatch record was not rerun after milestone 4.
+     - The review's ``make mismatch`` on revision f4d1767 is recorded in the document Crossings and long mismatch run (worst 3.14 %, mean 0.96 %, standard deviation 0.72 %). It is rerun on the macro.
+     - Reading; the rerun on the macro is not yet made.
+   * - Z6
+     - medium
+     - At fs, 85 C and 1.62 V with en low, the leakage of the open iref switch pulled the pin 2.3 mV under vdd and the reference delivered 2.3 uA into the IP.
+     - The iref switch is two transmission gates in series, and the node between them is parked at vdd by a 4 um PMOS, so the pin-side gate has no voltage to leak across (note iref park against switch leakage). The skewed corners fs and sf at 85 C and 1.62 V are added to ``make crossings``.
+     - enable_sw's own configuration, row iref_park at tt, ss_cold, ff_cold and fs_hot: Z6_LEAF. cal at every corner, row iref_low_current, run H: Z6_IP. ``make crossings`` at the skewed corners: Z6_CROSS.
+   * - N1
+     - medium
+     - The drawn 2 pF MIM of the gate shunt put 23 fF from its bottom plate to vss, about 30 fF at the gate in high gain, and the high-gain S11 at tt rose from -15.85 to -11.01 dB.
+     - The shunt MIM is 0.5 pF and the shunt is drawn compact (note Gate shunt capacitance in high gain).
+     - sp at every corner on the drawn mode_sw, run H (S11 band maximum in the README).
+   * - N2
+     - medium
+     - With 8 um PMOS swap switches the comparator's residue after the two searches reached 1.99 mV at ss_cold on the schematic: the tail's kick current through mismatched switches leaves a voltage on the gates that the swap does not cancel.
+     - The four PMOS swap switches are 16 um (note Swap switch width).
+     - strongarm's own configuration, row swap_residue (at most 1.8 mV, 40 samples at tt, ss_cold and ff_cold): N2_FIGURE.
+   * - N3
+     - low
+     - In the first strongarm drawing the latch nodes of one side coupled twice as much to the clock as the other, an offset beyond 9 mV.
+     - The clock track lies away from both latch nodes and the tail gate takes a via on each side of the axis (note Clock coupling into the latch).
+     - strongarm's own configuration, row swap_residue (run H).
+   * - N4
+     - low
+     - With R_ref as five units in series, the ratio R_ref / R_L spread by 0.33 % over 300 samples, over the 0.3 % budget, and one of 300 samples exceeded 0.9 %.
+     - R_ref is ten series pairs of the same unit (note cal_loads ratio spread).
+     - cal_loads' own configuration, row load_ratio (at most 0.9 %, 40 samples at ss_cold): N4_FIGURE. 300 samples: worst 0.775 %, sigma 0.267 % (``signoff sim signoff/cal_loads.toml loads_ratio --corner ss_cold --samples 300``).
+   * - N5
+     - medium
+     - The residue bench's comparator decisions at ff_cold leaned against the previous decision by about 6 mV. The cause was ngspice's trapezoidal rule with a 10 ns step limit across a 0.5 ns decision, not the comparator. The cmp bench and the calibration transients use the same rule.
+     - The residue bench integrates with the gear rule and a tight truncation tolerance (note Swap residue at ff_cold).
+     - strongarm's own configuration at three corners (run H). The effect on the cmp bench and the calibration transients is not yet run, and the datasheet lists it as open.
+   * - N6
+     - low
+     - The drawn enable_sw puts 9.4 fF of wiring on the core gate, which moved the high-gain S11 at tt by about 1.8 dB.
+     - Counted, not mended: the macro's input design must take it with its own gate line (note enable_sw layout).
+     - sp at every corner on the drawn leaves, run H.
+   * - M4
+     - medium
+     - Routes in series with Ls that no bench sees shift S21 and, in the core's source alone, the calibrated current.
+     - Milestone 6 draws the inductor pins over the straps and enters each remaining route as a lumped element.
+     - not yet (milestone 6).
+   * - M5
+     - low
+     - About 44 fF of wiring at rf_in uses the whole S11 margin to the -10 dB budget.
+     - Milestone 6 draws rf_in and the gate short and narrow on top metal, counted in the input design.
+     - not yet (milestone 6).
+   * - L1 to L5
+     - high to medium
+     - The on-chip gate inductor's loss, capacitance, extraction, the replica source resistor and the CPU time of its spreads.
+     - As fixed in the plan of the on-chip gate inductor.
+     - not yet (milestone 7).
