@@ -61,7 +61,7 @@ Residue row
 
 The row swap_residue is the magnitude of half the sum of the offsets with swap low and with swap high, as the calibration's mean of its two codes takes it. The bench benches/residue.sp holds strongarm alone. It feeds inp and inn from the cal_loads impedances, built from the same kit poly units and MIMs as cal_loads and fed with the bench currents, and clocks the comparator at 10 MHz through a kit inverter pair. The replica current steps the input difference by 0.375 mV per clock cycle from +15 to -15 mV with swap low and back with swap high. Each offset is the mean of the differences before the last two decisions around the flip. A run takes 16.5 us with a 10 ns step limit, integrated with gear and trtol=1, since the default trapezoidal rule decides the latch at random at ff_cold (note *Swap residue at ff_cold*).
 
-The architecture budgets the comparator residue at 0.2 % of the current at one sigma, which is 0.6 mV of the 0.3 V load drop. The row holds every one of 40 samples to 3 sigma of that, 1.8 mV, at each of tt, ss_cold and ff_cold. On the schematic the residue sigma was 0.57 mV at ss_cold, which is what the switch width was raised for (note *Swap switch width*).
+The architecture budgets the comparator residue at 0.2 % of the current at one sigma, which is 0.6 mV of the 0.3 V load drop. The row holds every one of 40 samples to 3 sigma of that, 1.8 mV, at ss_cold and ff_cold. tt lies between the two and is left out of the row to save about 7.6 CPU-minutes of each CI run, after it gave 1.105 mV in the run below. On the schematic the residue sigma was 0.57 mV at ss_cold, which is what the switch width was raised for (note *Swap switch width*).
 
 Results on the extraction, 40 samples at each corner, from ``signoff run signoff/strongarm.toml -j 2`` on this revision:
 

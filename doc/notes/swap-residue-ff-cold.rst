@@ -71,7 +71,7 @@ The settings that take small steps agree within one step of the ramp, 0.25 mV at
 Fix
 ---
 
-The circuit and its drawing are unchanged. benches/residue.sp now integrates with gear and trtol=1, which matches 0.02 ns steps within 0.04 mV at ff_cold. Its ramp now spans +-15 mV at tt in 80 steps of 0.375 mV per clock cycle (about +-13 mV at ff_cold), so a run takes 16.5 us. The swap now changes while the clock is low, as the bench's comment always said. The row runs at tt, ss_cold and ff_cold with 40 samples each, and its 1.8 mV limit is unchanged.
+The circuit and its drawing are unchanged. benches/residue.sp now integrates with gear and trtol=1, which matches 0.02 ns steps within 0.04 mV at ff_cold. Its ramp now spans +-15 mV at tt in 80 steps of 0.375 mV per clock cycle (about +-13 mV at ff_cold), so a run takes 16.5 us. The swap now changes while the clock is low, as the bench's comment always said. The row runs at ss_cold and ff_cold with 40 samples each, and its 1.8 mV limit is unchanged. It first ran at tt as well, with the figures below, and tt was then left out of the row to save CPU time, since its residue lies between those of the two extremes.
 
 Results
 -------

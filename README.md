@@ -171,16 +171,28 @@ The flow also times the enable of the comparator clock gate against the clock. O
 
 ## Layout
 
-lna_core and bias_dac are drawn by one Magic Tcl script each, with the kit's device generators, and pass DRC (KLayout and Magic), LVS and capacitance extraction in their own configurations of kind analog (run F, which also reports the bias_dac area below). The lna_core area comes from `signoff run signoff/lna_core.toml` on this revision, which draws the split cascode and the steering cascode. The pictures below are generated from the built GDS by layout/render.py (`make layout-png`).
+Every leaf is drawn by one Magic Tcl script under layout/, with the kit's device generators and hand-drawn wiring, and passes DRC (KLayout and Magic), LVS and capacitance extraction in its own configuration of kind analog, which also holds one row on that leaf alone. The sizes below are signoff's area figures of run H. The pictures are generated from the built GDS by layout/render.py (`make layout-png`). The analog top and sar_cal are not yet assembled into one drawn macro, which signoff/pending lists.
 
-| Cell | Size | Contents |
-|---|---|---|
-| lna_core | 41.5 x 25.9 um (1073 um2) | three rows of 5 um fingers in the same columns, M1 with M1r in the middle, M2a, M2b and M2r above, M3 and dummies below, replica fingers spread mirror-symmetric through the core fingers on a common centroid, end dummies, p+ guard ring |
-| bias_dac | 136.0 x 81.4 um (11 071 um2) | 5 x 32 PMOS unit array, each weight, the half unit, MPD and the start-up detector point-symmetric about the centre, dummy ring; bit slices, mirrors, MB and its source resistor in a PMOS and an NMOS row below |
+| Cell | Size | Contents | Row of its own configuration |
+|---|---|---|---|
+| lna_core | 41.5 x 25.9 um (1073 um2) | three rows of 5 um fingers in the same columns, M1 with M1r in the middle, M2a, M2b and M2r above, M3 and dummies below, replica fingers spread mirror-symmetric through the core fingers on a common centroid, end dummies, p+ guard ring | replica_ratio (locked) |
+| bias_dac | 136.0 x 81.4 um (11 071 um2) | 5 x 32 PMOS unit array, each weight, the half unit, MPD and the start-up detector point-symmetric about the centre, dummy ring; bit slices, mirrors, MB and its source resistor in a PMOS and an NMOS row below | reference_copy (locked) |
+| cal_loads | 191.0 x 67.5 um (12 921 um2) | 47 equal res_high_po units in one mirror-symmetric row that interleaves R_L, R_ref (ten series pairs) and R_D with dummies at both ends, four equal MIM units of the two 2 pF capacitors | load_ratio, R_ref / R_L against 25, at most 0.9 % |
+| strongarm | 46.2 x 43.9 um (2032 um2) | input pair AABB over BBAA on a common centroid, latch, precharge devices and swap switches mirrored about the tail device, logic at one end | swap_residue, the offset left after the two searches, at most 1.8 mV |
+| enable_sw | 542 um2 | PMOS and NMOS rows about a channel of metal3 tracks, gate clamp, Rb bypass and the two-stage iref switch with its parks | iref_park (at most 0.1 uA with en low) and rb_bypass (at most 2 kohm) |
+| mode_sw | 117.4 x 65.5 um (7685 um2) | MSR and MSC as 25 units of eight fingers (CCRCC five times between dummies), gate shunt, cascode gate switches with their MIMs, select logic | sleep_switch_ratio, 4 R_MSC / R_MSR against 1, at most 1.5 % |
 
 ![lna_core layout](doc/layout/lna_core.png)
 
 ![bias_dac layout](doc/layout/bias_dac.png)
+
+![cal_loads layout](doc/layout/cal_loads.png)
+
+![strongarm layout](doc/layout/strongarm.png)
+
+![enable_sw layout](doc/layout/enable_sw.png)
+
+![mode_sw layout](doc/layout/mode_sw.png)
 
 ## Commands
 
