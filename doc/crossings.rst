@@ -132,6 +132,61 @@ Every row of the specification that these benches measure holds at the three cro
 
 The smallest DAC step is the half unit, as it must be without mismatch. No block stopped working and no row was missed, so no crossing is kept as a row of the sign-off configuration.
 
+Skewed process corners
+----------------------
+
+The kit's skewed corners pair fast NMOS with slow PMOS (fs) and the reverse (sf). crossings/crossings.toml adds each at 85 C, 1.62 V and high passives, where NMOS leakage is largest (fs) and the core has the least gm (sf), and ``make crossings`` runs them with the other crossings. cal, sp and mode were run there once on revision dfddf3e, with every leaf extracted (``signoff sim crossings/crossings.toml cal sp mode --corner fs_hot_lv_high,sf_hot_lv_high --samples 0``, whole output in runs/crossings/skewed-corners.txt). Every measured row holds at both.
+
+.. list-table:: Skewed corners, revision dfddf3e
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - fs_hot_lv_high
+     - sf_hot_lv_high
+   * - Calibrated code, code_margin_lsb
+     - at least 2 LSB
+     - 50.5, 13
+     - 46, 17
+   * - Core current error before and after calibration
+     - stated
+     - -15.01 %, -0.35 %
+     - -11.94 %, -0.63 %
+   * - M2a and M2r Vds - Vdsat
+     - 0.15 V or more
+     - 0.398 V, 0.461 V
+     - 0.325 V, 0.388 V
+   * - done_us, tone_gain_db, tone_error_db
+     - at most 3 us, at least 11 dB, at most 0.5 dB
+     - 2.053, 13.93, 0.0013
+     - 2.053, 14.11, 0.0004
+   * - Current into iref with en low
+     - -0.1 to 0.1 uA
+     - 0.027 uA
+     - 0.000004 uA
+   * - Supply current with en low, reference apart
+     - stated
+     - 3.86 uA
+     - 0.17 uA
+   * - s21_min_db, s11_max_db, nf_db
+     - at least 11 dB, at most -7 dB, at most 4.0 dB
+     - 13.78, -12.34, 1.72
+     - 13.98, -12.17, 1.67
+   * - k_min, delta_max
+     - above 1, below 1
+     - 2.62, 0.9960
+     - 2.44, 0.9960
+   * - Low gain: S11 band maximum, gain step, settling
+     - at most -7 dB, 15 to 21 dB, at most 100 ns
+     - -12.17 dB, 16.65 dB, 28.0 ns
+     - -11.97 dB, 16.74 dB, 30.0 ns
+   * - mode: code hold, recalibration shift
+     - 0 LSB
+     - 0, 0
+     - 0, 0
+
+At fs_hot_lv_high the current from the supplies with en low is 3.86 uA, because the open DAC-side gate of the iref switch leaks from its parked middle node into the bias_dac input diode (note *iref park against switch leakage*). The reference itself delivers 0.027 uA there.
+
 Long mismatch run
 -----------------
 

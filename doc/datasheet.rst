@@ -96,6 +96,8 @@ Operating conditions
 
 The four corners of every figure below are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -40 C, low). The figures, tables and plots below come from run H, ``.ci/run`` on a clean clone of this revision, whose ``signoff run signoff/rumba_front.toml`` simulates every leaf from its extracted layout, unless they name another run.
 
+Beyond these corners, the benches of the calibration, the small-signal response and the modes were run once at the skewed process corners, fs and sf, each at 85 C, 1.62 V and high passives (revision dfddf3e, every leaf extracted). Every measured row holds there. The least margins are S21 13.78 dB and the tone gain 13.93 dB at fs, the cascode's Vds - Vdsat 0.325 V at sf, and the current into iref with en low, 0.027 uA at fs. The document *Crossings and long mismatch run* gives every figure, with the crossings of supply, temperature and passives run before the modes.
+
 Start-up and calibration
 ------------------------
 
@@ -127,18 +129,18 @@ While en is low, the core gate and vb are clamped to vss, the DAC and the iref p
      - 1
      - done rises, fast falls, the comparator clock stops and the code is frozen
 
-done rises on the 21st rising clk edge after en, and the electrical tables give the time at each corner. Every calibration runs in high gain with the replica awake, whatever low_gain is. The amplifier works from the reset code while a calibration runs, so an IP whose calibration never finishes still amplifies. The figure below comes from the cal bench at tt, with lna_core and bias_dac extracted.
+done rises on the 21st rising clk edge after en, and the electrical tables give the time at each corner. Every calibration runs in high gain with the replica awake, whatever low_gain is. The amplifier works from the reset code while a calibration runs, with the gate shunt closed because done is low. S21 at 2.44 GHz during a calibration is then 12.77 dB at tt and 11.62 dB at ss_hot, the least of the four corners, so an IP whose calibration never finishes still amplifies, with less margin than after done (reset_code bench, run H; the electrical tables give both states). The figure below comes from the cal bench at tt, with every leaf extracted.
 
 .. image:: figures/calibration.png
 
 Modes
 -----
 
-High gain is the default mode, and every row of the specification is stated in it. You select the low-gain mode for strong blockers by setting low_gain high. The mode acts only while done is high. A change of low_gain during a calibration is held off until done rises, and a falling en returns the IP to high gain with the rest of the reset. The mode bench checks both cases at every corner. It changes low_gain twice after done, and it drops en with low_gain high and changes low_gain shortly before a comparator decision in each search of the next calibration. The electrical tables give the code change in each case, and the open items at the end give what run G found for the second and how it was mended.
+High gain is the default mode, and every row of the specification is stated in it. You select the low-gain mode for strong blockers by setting low_gain high. The mode acts only while done is high. A change of low_gain during a calibration is held off until done rises, and a falling en returns the IP to high gain with the rest of the reset. The mode bench checks both cases at every corner. It changes low_gain twice after done, and it drops en with low_gain high and changes low_gain shortly before a comparator decision in each search of the next calibration. The electrical tables give the code change in each case.
 
 The gain step is taken in two places, because the amplifier compresses at M1 and no change behind M1 can move that point. At the input, a switch in mode_sw connects a shunt of a 0.5 pF MIM and about 460 ohm of poly from the gate to vss, which takes part of the step ahead of M1. The switch is also closed whenever done is low, and a 100 kohm bleed holds the shunt node at vss in high gain, so that neither the start-up nor a change of mode disturbs the gate bias. In the cascode, M2 is split into M2a (8 fingers, on in both modes) and M2b (32 fingers, off in low gain). The steering cascode M3 (32 fingers, on in low gain only) takes the rest of M1's signal current into its own drain node d3, which has its own 9.8 pF MIM and 10 ohm to core_feed. M1 sees the same cascode width and current in both modes, so its drain voltage and the input match do not move with the steering. The gates of M2b and M3 are charged from vdd through their own resistor and MIM and emptied by an NMOS switch, to avoid sharing charge with vcas.
 
-The settling time in the tables runs from the low_gain edge (half vdd) to the last tone period whose gain lies more than 0.5 dB from the final gain, which is the mean over the last 20 ns of a 145 ns window after the edge. The figure below is the sp bench at tt with the calibrated code held, a -30 dBm tone at 2.44 GHz, low_gain rising about 40 ns into the run and falling at about 190 ns, lna_core and bias_dac extracted. The feed from d3 to its MIM (about 60 um of met3) is entered as a lumped 60 pH, because the extraction holds capacitance only. The lower plots widen the time around each edge, and the dotted line marks the settling time.
+The settling time in the tables runs from the low_gain edge (half vdd) to the last tone period whose gain lies more than 0.5 dB from the final gain, which is the mean over the last 20 ns of a 145 ns window after the edge. The figure below is the sp bench at tt with the calibrated code held, a -30 dBm tone at 2.44 GHz, low_gain rising about 40 ns into the run and falling at about 190 ns, every leaf extracted. The feed from d3 to its MIM (about 60 um of met3) is entered as a lumped 60 pH, because the extraction holds capacitance only. The lower plots widen the time around each edge, and the dotted line marks the settling time.
 
 .. image:: figures/mode_timing.png
 
@@ -161,14 +163,14 @@ The S-parameters and the noise figure below are taken at the code that the calib
 Linearity
 ---------
 
-IIP3 is taken on the transistors at tt with two tones of -25 dBm at 2.440 and 2.460 GHz, and the 1 dB compression point with one tone at 2.44 GHz stepped from -30 to -6 dBm, both in each mode at the calibrated code (iip3 bench). The electrical tables give both. The low-gain mode compresses at a higher input level because its gate shunt takes part of the step ahead of M1. At the other corners the tables give the model's IIP3 and compression point in high gain, whose cubic term is fitted to a short two-tone run of the transistors at that corner. At tt the model compresses at -14.28 dBm against -14.80 dBm for the transistors (run G), so its compression points are about 0.5 dB optimistic there. The figure below shows the model at every corner, with the transistor staircase at tt in both modes.
+IIP3 is taken on the transistors at tt with two tones of -25 dBm at 2.440 and 2.460 GHz, and the 1 dB compression point with one tone at 2.44 GHz stepped from -30 to -6 dBm, both in each mode at the calibrated code (iip3 bench). The electrical tables give both. The low-gain mode compresses at a higher input level because its gate shunt takes part of the step ahead of M1. At the other corners the tables give the model's IIP3 and compression point in high gain, whose cubic term is fitted to a short two-tone run of the transistors at that corner. At tt the model compresses at -14.00 dBm against -14.63 dBm for the transistors (run H), so its compression points are about 0.6 dB optimistic there. The figure below shows the model at every corner, with the transistor staircase at tt in both modes.
 
 .. image:: figures/compression.png
 
 Calibration accuracy
 --------------------
 
-The core current after calibration lies within 3.01 % of its 5.0 mA target on 40 fixed-seed mismatch samples at ss_cold (cal_mc bench, lna_core and bias_dac extracted, run G), against the specification's 6 %. The comparator's input-referred offset has a standard deviation of 2.59 mV over 40 samples at tt (cmp bench, schematic strongarm and cal_loads, run G), which the two searches of opposite polarity cancel. A longer run of 200 samples at ss_cold, made before the modes were added, stayed within 3.60 % (mean magnitude 1.02 %, run D in the document *Crossings and long mismatch run*).
+The core current after calibration lies within 3.38 % of its 5.0 mA target on 40 fixed-seed mismatch samples at ss_cold (cal_mc bench, every leaf extracted, run H), against the specification's 6 %. The comparator's input-referred offset has a standard deviation of 2.57 mV over 40 samples at tt (cmp bench, strongarm and cal_loads extracted, run H), which the two searches of opposite polarity cancel. What they leave, on strongarm alone, is at most 1.22 mV over 40 samples at ss_cold and at ff_cold (swap_residue, run H). A longer run of 200 samples at ss_cold on the milestone 4 revision, before the last four leaves were drawn, stayed within 3.14 % (mean magnitude 0.96 %, document *Crossings and long mismatch run*).
 
 .. image:: figures/mismatch.png
 
@@ -195,27 +197,27 @@ Every leaf of the IP is drawn in Magic by one script under layout/, with the kit
    * - lna_core
      - 41.5 x 25.9 um
      - three rows of fingers, M1 with the 1:4 replica interdigitated on a common centroid in the middle, M2a, M2b and M2r above, M3 and dummies below, end dummies, guard ring
-     - replica_ratio, core against four times the replica at equal bias, at most 6 %, 40 samples at ss_cold: ROW_LNA
+     - replica_ratio, core against four times the replica at equal bias, at most 6 %, 40 samples at ss_cold: 5.68 % (run H)
    * - bias_dac
      - 136.0 x 81.4 um
      - 5 x 32 PMOS unit array with dummy ring, mirrors, MB and the bit switches
-     - reference_copy, error of the cascoded iref copy, at most 6 %, 40 samples: ROW_DAC
+     - reference_copy, error of the cascoded iref copy, at most 6 %, 40 samples: 0.60 % (run H)
    * - cal_loads
      - 191.0 x 67.5 um
      - 47 equal res_high_po units in one mirror-symmetric interleaved row (R_L 5, R_ref 20 as ten series pairs, R_D 20, dummies at both ends), four equal MIM units of the two 2 pF capacitors
-     - load_ratio, R_ref / R_L against 25, at most 0.9 %, 40 samples at ss_cold: ROW_LOADS
+     - load_ratio, R_ref / R_L against 25, at most 0.9 %, 40 samples at ss_cold: 0.668 % (run H)
    * - strongarm
      - 46.2 x 43.9 um
      - input pair as AABB over BBAA on a common centroid, latch and swap switches mirrored about the tail device, logic at one end
-     - swap_residue, half the sum of the offsets with swap low and high, at most 1.8 mV, 40 samples at tt, ss_cold and ff_cold: ROW_ARM
+     - swap_residue, half the sum of the offsets with swap low and high, at most 1.8 mV, 40 samples at ss_cold and at ff_cold: 1.221 mV (run H)
    * - enable_sw
      - 542 um2
      - PMOS and NMOS rows about a channel of metal3 tracks, two-stage iref switch with its parks
-     - iref_park, current into iref with en low, at most 0.1 uA, also at fs, 85 C, 1.62 V: ROW_EN
+     - iref_park, current into iref with en low, at most 0.1 uA, also at fs, 85 C, 1.62 V: 0.020 uA at fs_hot (run H)
    * - mode_sw
      - 117.4 x 65.5 um
      - MSR and MSC as 25 units of eight 5 um fingers, CCRCC five times between dummies, gate shunt drawn compact, cascode gate switches with their MIMs
-     - sleep_switch_ratio, 4 R_MSC / R_MSR against 1, at most 1.5 %, 40 samples at ss_cold: ROW_MODE
+     - sleep_switch_ratio, 4 R_MSC / R_MSR against 1, at most 1.5 %, 40 samples at ss_cold: 0.285 % (run H)
    * - sar_cal
      - 75.06 x 75.06 um
      - stock OpenROAD flow on sky130hd, routed with no violation

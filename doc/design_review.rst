@@ -202,12 +202,12 @@ Z1 to Z6 come from the review of the landed modes (milestone 4). N1 to N6 were f
      - medium
      - reset_gain_tt named the gain of an IP whose calibration never ends, but reset_code held done high. With done low the gate shunt is closed and S21 at tt is about 12 dB, not 15.85 dB.
      - reset_code runs first with done low, then with done high in both modes. reset_gain_tt (at least 11 dB, tt) now takes the done-low figure, and reset_gain_stalled and reset_gain_done state both at every corner. The datasheet gives the gain during a calibration.
-     - reset_code at every corner, run H: Z1_FIGURES. The circuit faults cout_side and ls_decade are caught by reset_gain_tt and cascode_phase by reset_step_tt (run H).
+     - reset_code at every corner, run H: S21 at the reset code with done low 12.77 dB at tt and 11.62 dB at worst (ss_hot), with done high 15.66 dB at tt and 14.03 dB at ss_hot. The circuit faults cout_side and ls_decade are caught by reset_gain_tt and cascode_phase by reset_step_tt (run H).
    * - Z2
      - low
      - The low-gain input match was centred 150 to 300 MHz below the band, with a band maximum of -8.98 dB at ff_cold.
      - The gate shunt resistor is longer (9 um of poly, about 460 ohm) and its MIM is 0.5 pF. An RC shunt adds no inductive susceptance, so the resistance is the only knob, and it trades the match against the low-gain compression point (notes Low-gain input match below the band and Gate shunt resistor against low-gain compression).
-     - sp at every corner, run H: Z2_FIGURES. The match is still centred below the band, which the datasheet lists as open.
+     - sp at every corner, run H: low-gain S11 band maximum -11.12 dB at tt and -10.27 dB at worst (ff_cold), against -10.40 and -8.98 dB in run G; gain step 16.68 to 18.46 dB; high-gain S11 -12.34 dB at tt, S21 band minimum 14.08 dB at ss_hot, with the drawn gate capacitance of N1 and N6 included. The match is still centred below the band, which the datasheet lists as open.
    * - Z3
      - low
      - The README's results came from a run before the last change.
@@ -217,7 +217,7 @@ Z1 to Z6 come from the review of the landed modes (milestone 4). N1 to N6 were f
      - medium
      - The model bench took 43 and the iip3 bench 24 CPU-minutes of a CI run of 221 on the developers' machine.
      - The two-tone runs of both benches take a 4 ps step over 70 ns, the transistor intercept moving by 0.003 dB (note Time step of the two-tone runs). The model's IIP3 is still fitted to the transistors' at every corner and printed beside it.
-     - Run H, timed, with the CPU time of each bench in the README: Z4_FIGURES.
+     - Run H, timed, with the CPU time of each bench in the README: 23.6 minutes and 140.6 CPU-minutes on 8 cores, of which model 15.4 and iip3 9.0.
    * - Z5
      - low
      - The 200-sample mismatch record was not rerun after milestone 4.
@@ -227,7 +227,7 @@ Z1 to Z6 come from the review of the landed modes (milestone 4). N1 to N6 were f
      - medium
      - At fs, 85 C and 1.62 V with en low, the leakage of the open iref switch pulled the pin 2.3 mV under vdd and the reference delivered 2.3 uA into the IP.
      - The iref switch is two transmission gates in series, and the node between them is parked at vdd by a 4 um PMOS, so the pin-side gate has no voltage to leak across (note iref park against switch leakage). The skewed corners fs and sf at 85 C and 1.62 V are added to ``make crossings``.
-     - enable_sw's own configuration, row iref_park at tt, ss_cold, ff_cold and fs_hot: Z6_LEAF. cal at every corner, row iref_low_current, run H: Z6_IP. ``make crossings`` at the skewed corners: Z6_CROSS.
+     - enable_sw's own configuration, row iref_park at tt, ss_cold, ff_cold and fs_hot: 0.020 uA at fs_hot, under 0.000002 uA elsewhere (run H). cal at every corner, row iref_low_current, run H: at most 0.000007 uA (ss_hot). ``make crossings`` at the skewed corners: 0.027 uA at fs, 85 C, 1.62 V and 0.000004 uA at sf, 85 C, 1.62 V, with every row of cal, sp and mode met there (document Crossings and long mismatch run).
    * - N1
      - medium
      - The drawn 2 pF MIM of the gate shunt put 23 fF from its bottom plate to vss, about 30 fF at the gate in high gain, and the high-gain S11 at tt rose from -15.85 to -11.01 dB.
@@ -237,7 +237,7 @@ Z1 to Z6 come from the review of the landed modes (milestone 4). N1 to N6 were f
      - medium
      - With 8 um PMOS swap switches the comparator's residue after the two searches reached 1.99 mV at ss_cold on the schematic: the tail's kick current through mismatched switches leaves a voltage on the gates that the swap does not cancel.
      - The four PMOS swap switches are 16 um (note Swap switch width).
-     - strongarm's own configuration, row swap_residue (at most 1.8 mV, 40 samples at tt, ss_cold and ff_cold): N2_FIGURE.
+     - strongarm's own configuration, row swap_residue (at most 1.8 mV, 40 samples at tt, ss_cold and ff_cold): 1.221 mV at worst (ss_cold), 0.898 mV at ff_cold (run H).
    * - N3
      - low
      - In the first strongarm drawing the latch nodes of one side coupled twice as much to the clock as the other, an offset beyond 9 mV.
@@ -247,7 +247,7 @@ Z1 to Z6 come from the review of the landed modes (milestone 4). N1 to N6 were f
      - low
      - With R_ref as five units in series, the ratio R_ref / R_L spread by 0.33 % over 300 samples, over the 0.3 % budget, and one of 300 samples exceeded 0.9 %.
      - R_ref is ten series pairs of the same unit (note cal_loads ratio spread).
-     - cal_loads' own configuration, row load_ratio (at most 0.9 %, 40 samples at ss_cold): N4_FIGURE. 300 samples: worst 0.775 %, sigma 0.267 % (``signoff sim signoff/cal_loads.toml loads_ratio --corner ss_cold --samples 300``).
+     - cal_loads' own configuration, row load_ratio (at most 0.9 %, 40 samples at ss_cold): 0.668 % (run H). 300 samples: worst 0.775 %, sigma 0.267 % (``signoff sim signoff/cal_loads.toml loads_ratio --corner ss_cold --samples 300``).
    * - N5
      - medium
      - The residue bench's comparator decisions at ff_cold leaned against the previous decision by about 6 mV. The cause was ngspice's trapezoidal rule with a 10 ns step limit across a 0.5 ns decision, not the comparator. The cmp bench and the calibration transients use the same rule.

@@ -50,95 +50,114 @@ The design of the input match and its noise budget are worked by hand in the doc
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives every figure over the four corners, with its curves, the start-up sequence, the layout and the area. The table below holds the specification's rows.
+The datasheet (doc/datasheet.rst) gives every figure over the four corners, with its curves, the start-up sequence, the layout and the areas. The tables below hold the specification's rows and the project's own.
 
-Every figure below comes from run G, `signoff run signoff/rumba_front.toml` on revision 8594e52 on 8 cores (33.8 minutes and 194 CPU-minutes), and the lna_core and bias_dac rows from `signoff run signoff/lna_core.toml` on the redrawn core and from run F. Run G came before the shunt select of finding Y1 in the design review, which changes only the transients before done; the CI run of the submitted revision repeats every row. In signoff/rumba_front.toml every bench simulates lna_core and bias_dac from their extracted layouts (capacitance only), and cal_loads, strongarm, enable_sw and mode_sw from their schematics. signoff's own table therefore marks every rumba_front row "met on the schematic", because four leaves are still schematic, although the drawn lna_core and bias_dac are extracted in each of them. The Netlist column says which. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
+Every figure below comes from run H, `.ci/run` on a clean clone of revision dfddf3e with ../shared beside it and an empty HOME (the commits after it change documents only). In it every bench of signoff/rumba_front.toml simulates all six leaves (lna_core, bias_dac, cal_loads, strongarm, enable_sw and mode_sw) from their extracted layouts, capacitance only. The passives of the analog top and the lumped Ls and Ld come from spice/rumba_front.spice, because the top is not drawn yet. signoff's own table marks these rows "met". It marks core_current_mismatch and en_drop_done "met on the schematic", because the decks of cal_mc and cal_drop also hold the kit's sky130_fd_sc_hd__buf_2 cells of the logic interface, which have no layout here. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
 
-| Row | Limit | tt | Worst corner | Netlist | Status |
-|---|---|---|---|---|---|
-| tone_gain_tt | at least 11 dB | 15.96 dB | | lna_core and bias_dac extracted | met |
-| tone_gain | at least 11 dB | 15.96 dB | 14.43 dB (ss_hot) | lna_core and bias_dac extracted | met |
-| s21_band_min | at least 11 dB | 15.88 dB | 14.32 dB (ss_hot) | lna_core and bias_dac extracted | met |
-| s11_band_max | at most -7 dB | -15.84 dB | -14.88 dB (ff_cold) | lna_core and bias_dac extracted | met |
-| nf_2g44 | at most 4.0 dB | 1.22 dB | 1.65 dB (ss_hot) | lna_core and bias_dac extracted | met |
-| k_min | at least 1 | 4.07 | 1.86 (ss_hot) | lna_core and bias_dac extracted | met |
-| delta_max | at most 1 | 0.9954 | 0.9959 (ss_hot) | lna_core and bias_dac extracted | met |
-| core_current_mismatch | at most 6 % | | 3.01 % (ss_cold, worst of 40) | lna_core and bias_dac extracted | met |
-| cal_done | at most 3 us | 2.053 us | 2.053 us | lna_core and bias_dac extracted | met |
-| cal_tone_settled | at most 0.5 dB | 0.0006 dB | 0.0006 dB (ss_cold) | lna_core and bias_dac extracted | met |
-| dac_range | at least 2 LSB | 21 LSB | 15 LSB (ss_hot, code 48) | lna_core and bias_dac extracted | met |
-| power_tt | at most 20 mW | 9.88 mW | | lna_core and bias_dac extracted | met |
-| replica_ratio | at most 6 % | | 5.68 % (ss_cold, worst of 40) | lna_core extracted | met |
-| current_error_before | stated | -10.22 % | -15.29 to +3.12 % | lna_core and bias_dac extracted | stated |
-| current_error_after | stated | -0.04 % | -0.31 to +0.77 % | lna_core and bias_dac extracted | stated |
-| comparator_offset | stated | 2.59 mV (sigma of 40) | | schematic (strongarm, cal_loads) | stated |
-| iip3_tt (stretch) | at least -10 dBm | -4.72 dBm | | lna_core and bias_dac extracted | met |
-| nf_tt_stretch (stretch) | at most 3.0 dB | 1.22 dB | | lna_core and bias_dac extracted | met |
-| model_s21 | at most 0.5 dB | 0.003 dB | 0.026 dB (ff_cold) | model against lna_core and bias_dac extracted | met |
-| sar_bench, sar_reset | 0 | 0 | | sar_cal RTL in Icarus | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 25.55 ns, 0.092 ns | | routed sar_cal, worst of slow and fast | met |
-| flow_violations | at most 0 | 0 | | routed sar_cal | met |
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| tone_gain_tt | at least 11 dB | 15.75 dB | | met |
+| tone_gain | at least 11 dB | 15.75 dB | 14.22 dB (ss_hot) | met |
+| s21_band_min | at least 11 dB | 15.64 dB | 14.08 dB (ss_hot) | met |
+| s11_band_max | at most -7 dB | -12.34 dB | -11.72 dB (ff_cold) | met |
+| nf_2g44 | at most 4.0 dB | 1.28 dB | 1.74 dB (ss_hot) | met |
+| k_min | at least 1 | 4.17 | 2.12 (ff_cold) | met |
+| delta_max | at most 1 | 0.9955 | 0.9960 (ss_hot) | met |
+| core_current_mismatch | at most 6 % | | 3.38 % (ss_cold, worst of 40) | met |
+| cal_done | at most 3 us | 2.053 us | 2.053 us | met |
+| cal_tone_settled | at most 0.5 dB | 0.0007 dB | 0.0007 dB (tt) | met |
+| dac_range | at least 2 LSB | 22 LSB | 17 LSB (ss_hot) | met |
+| power_tt | at most 20 mW | 9.85 mW | | met |
+| current_error_before | stated | -7.97 % | -12.15 to +4.76 % | stated |
+| current_error_after | stated | -0.41 % | -0.67 to -0.18 % | stated |
+| comparator_offset | stated | 2.57 mV (sigma of 40) | | stated |
+| iip3_tt (stretch) | at least -10 dBm | -4.47 dBm | | met |
+| nf_tt_stretch (stretch) | at most 3.0 dB | 1.28 dB | | met |
+| model_s21 | at most 0.5 dB | 0.010 dB | 0.013 dB (ff_cold) | met |
+| sar_bench, sar_reset | 0 | 0 | | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 25.55 ns, 0.092 ns | | met |
+| flow_violations | at most 0 | 0 | | met |
 
 The rows below are the project's own, for the modes and the repairs, in signoff/rumba_front.toml.
 
-| Row | Limit | tt | Worst corner | Netlist | Status |
-|---|---|---|---|---|---|
-| gain_step | 15 to 21 dB | 18.31 dB | 17.45 dB (ss_hot), 19.72 dB (ff_cold) | lna_core and bias_dac extracted | met |
-| s11_band_max_low | at most -7 dB | -10.40 dB | -8.98 dB (ff_cold) | lna_core and bias_dac extracted | met |
-| k_min_low, delta_max_low | above 1, below 1 | 135, 0.955 | 104 (ff_cold), 0.968 (ff_cold) | lna_core and bias_dac extracted | met |
-| nf_2g44_low | stated | 10.53 dB | 9.28 to 11.27 dB | lna_core and bias_dac extracted | stated |
-| mode_settle | at most 100 ns | 23.5 ns | 30.9 ns (ss_cold) | lna_core and bias_dac extracted | met |
-| mode_code_hold | 0 LSB | 0 | 0 | lna_core and bias_dac extracted | met |
-| mode_recalibration | 0 LSB | 0 | 0 at every corner after Y1 (1 LSB at ss_cold in run G) | lna_core and bias_dac extracted | met (`signoff sim signoff/rumba_front.toml mode` on this revision) |
-| iip3_low_tt (stated) | | +1.40 dBm | | lna_core and bias_dac extracted | stated |
-| p1db_gain_tt (stretch) | at least 4 dB | 5.38 dB (-14.80 to -9.43 dBm) | | lna_core and bias_dac extracted | met |
-| power_after_done_tt | at most 10.5 mW | 9.88 mW | | lna_core and bias_dac extracted | met |
-| replica_sleep | at most 1 uA | 0.0026 uA | 0.0036 uA (ss_hot) | lna_core and bias_dac extracted | met |
-| enable_low_current (stated) | | 0.141 uA | 0.151 uA (ff_cold) | lna_core and bias_dac extracted | stated |
-| iref_low_current | -0.1 to 0.1 uA | 0.013 uA | 0.029 uA (ss_hot) | lna_core and bias_dac extracted | met |
-| model_s21_low | at most 0.5 dB | 0.111 dB | 0.111 dB (tt) | model against lna_core and bias_dac extracted | met |
-| reset_gain_tt, reset_step_tt | at least 11 dB, 15 to 21 dB | 15.85 dB, 18.29 dB | | lna_core and bias_dac extracted | met |
-| en_drop_done | at most 3 us | 2.073 us | | lna_core and bias_dac extracted | met |
-| flow_gating_slack | at least 0 ns | 0.269 ns | | routed sar_cal, worst of slow and fast | met |
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| gain_step | 15 to 21 dB | 17.38 dB | 16.68 dB (ss_hot), 18.46 dB (ff_cold) | met |
+| s11_band_max_low | at most -7 dB | -11.12 dB | -10.27 dB (ff_cold) | met |
+| k_min_low, delta_max_low | above 1, below 1 | 53.4, 0.9912 | 24.4 (ff_cold), 0.9927 (ff_cold) | met |
+| nf_2g44_low | stated | 9.83 dB | 8.34 to 10.71 dB | stated |
+| mode_settle | at most 100 ns | 23.5 ns | 30.9 ns (ss_cold) | met |
+| mode_code_hold | 0 LSB | 0 | 0 | met |
+| mode_recalibration | 0 LSB | 0 | 0 | met |
+| iip3_low_tt (stated) | | +0.16 dBm | | stated |
+| p1db_gain_tt (stretch) | at least 4 dB | 4.30 dB (-14.63 to -10.33 dBm) | | met |
+| power_after_done_tt | at most 10.5 mW | 9.85 mW | | met |
+| replica_sleep | at most 1 uA | 0.0041 uA | 0.0053 uA (ss_hot) | met |
+| enable_low_current (stated) | | 0.154 uA | 0.090 to 0.155 uA | stated |
+| iref_low_current | -0.1 to 0.1 uA | 0.000003 uA | 0.000007 uA (ss_hot) | met |
+| model_s21_low | at most 0.5 dB | 0.121 dB | 0.121 dB (tt) | met |
+| reset_gain_tt (done low, a stalled calibration), reset_step_tt | at least 11 dB, 15 to 21 dB | 12.77 dB, 17.36 dB | | met |
+| reset_gain_stalled, reset_gain_done (stated) | | 12.77 dB, 15.66 dB | 11.62 dB and 14.03 dB (ss_hot) | stated |
+| en_drop_done | at most 3 us | 2.073 us | | met |
+| flow_gating_slack | at least 0 ns | 0.269 ns | | met |
+
+Each drawn leaf has its own configuration of kind analog with one row on the leaf alone. These rows are also from run H, on each leaf's extraction.
+
+| Configuration | Row | Limit | Worst | Status |
+|---|---|---|---|---|
+| signoff/lna_core.toml | replica_ratio | at most 6 % | 5.68 % (ss_cold, worst of 40) | met |
+| signoff/bias_dac.toml | reference_copy | at most 6 % | 0.60 % (ss_cold, worst of 40) | met |
+| signoff/cal_loads.toml | load_ratio | at most 0.9 % | 0.668 % (ss_cold, worst of 40) | met |
+| signoff/strongarm.toml | swap_residue | at most 1.8 mV | 1.221 mV (ss_cold and ff_cold, worst of 40 at each) | met |
+| signoff/enable_sw.toml | iref_park, rb_bypass | -0.1 to 0.1 uA, at most 2 kohm | 0.020 uA (fs_hot), 1216 ohm (ss_cold) | met |
+| signoff/mode_sw.toml | sleep_switch_ratio | at most 1.5 % | 0.285 % (ss_cold, worst of 40) | met |
 
 replica_ratio is the lna_core alone at equal gate voltage, without the source degeneration of the analog top, so it shows the bare replica against core mismatch that the degeneration divides by about 1.8 in the calibrated IP.
 
-The specification states core_current_mismatch on schematic transistors. It is run here on the extracted lna_core and bias_dac, which is the harder case, and the same bench on the schematic leaves is one `signoff sim signoff/rumba_front.toml cal_mc --corner ss_cold --schematic` away.
+The specification states core_current_mismatch on schematic transistors. It is run here on the extracted leaves, which is the harder case, and the same bench on the schematic leaves is one `signoff sim signoff/rumba_front.toml cal_mc --corner ss_cold --schematic` away.
 
 Every NF figure includes the gate resistance of the drawn M1 and M2 as kit poly resistors at the level above the drawn core, because the kit's transistor card has none. The .sp analysis passes no flicker noise into its noise figure, so the .noise figure of the input_terms bench is slightly higher. Both points are worked in the document *Input match and noise of the degenerated input*.
 
-The shortest benches were also run at the crossings of the specification's ranges (run C), where every measured row holds, and cal_mc on 200 mismatch samples (run D). Run D holds every one of 200 samples within the 6 % limit (worst 3.60 %, mean 1.02 %). Before the DC source degeneration of M1 and M1r it found 4 of 200 samples over 6 % (worst 8.81 %). The two design attempts are recorded under runs/r3/, and the note *Calibration error beyond 40 samples* tells how it was closed. Both records are in the document *Crossings and long mismatch run*.
+The drawn leaves put capacitance on the core gate that their schematics did not hold (the wiring of enable_sw and the gate shunt of mode_sw), so S11 at tt moved from -15.84 dB (run G) to -12.34 dB and S21 at ss_hot from 14.32 dB to 14.08 dB. The notes *Gate shunt capacitance in high gain* and *enable_sw layout* give the figures, and the macro's input design has to count them.
 
-Five planted faults are rerun by the sign-off, each a patch applied to a copy of the project. Run G caught all of those of signoff/rumba_front.toml, and `signoff run signoff/lna_core.toml` caught its layout fault.
+The shortest benches were also run at the crossings of the specification's ranges (run C, before the modes), and cal, sp and mode at the two skewed process corners that milestone 5 added to `make crossings`. cal_mc was run on 200 mismatch samples on revision f4d1767 (worst 3.14 %). Both records are in the document *Crossings and long mismatch run*.
+
+Five planted faults are rerun by the sign-off, each a patch applied to a copy of the project. Run H caught all four of signoff/rumba_front.toml and the layout fault of signoff/lna_core.toml.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | tests/faults/cout_side.patch | the output capacitor's side entered a decade small | reset_gain_tt in signoff/rumba_front.toml |
 | tests/faults/ls_decade.patch | the source inductor entered a decade large (16 nH); the model's S21 at 2.44 GHz follows the transistors' from 15.97 to -1.07 dB against -1.03 dB (runs/model/ls-decade-tt.txt, an earlier revision) | reset_gain_tt in signoff/rumba_front.toml |
-| tests/faults/cascode_phase.patch | the M3 gate switches driven from the phase of the M2b gate switches, so M3 steers in high gain | reset_step_tt in signoff/rumba_front.toml |
+| tests/faults/cascode_phase.patch | the M3 gate switches driven from the phase of the M2b gate switches, in the mode_sw schematic and its layout script alike, so M3 steers in high gain | reset_step_tt in signoff/rumba_front.toml |
 | tests/faults/search_b_sign.patch | search B inverts the comparator's decision a second time | sar_bench in signoff/rumba_front.toml |
 | tests/faults/d1r_bus_on_d1.patch | the replica's d1r bus drawn at the height of the core's d1 bus in the lna_core script | lvs in signoff/lna_core.toml |
 
 ## CPU time
 
-The whole of .ci/run on a clean clone of revision 5d482b3 (the commits after it change documents only), with ../shared beside it and an empty HOME, took 42.6 minutes and 221 CPU-minutes on 8 cores, with SIGNOFF PASS for bias_dac, lna_core and rumba_front (33 of 33 rows, 4 of 4 faults). The table gives each rumba_front bench of that run, as the run time of its runs summed (each run is one ngspice thread, so this is close to its CPU time). signoff/lna_core.toml took about 4 CPU-minutes, and make test, bias_dac and the faults the rest.
+Run H took 23.6 minutes and 140.6 CPU-minutes (user and system time of the whole .ci/run) on 8 cores, with SIGNOFF PASS for all seven configurations (rumba_front 33 of 33 rows and 4 of 4 faults). The table gives each bench of that run as the run time of its runs summed, each run being one ngspice thread, so it is close to its CPU time. make test, the DRC, LVS and extraction of the leaves, and the faults make up the rest. CPU time differs up to threefold between machines, and on a 2-core machine this run would take a little over an hour.
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| cal_mc | 40 | 62.6 |
-| model | 4 | 43.0 |
-| cal | 4 | 32.4 |
-| iip3 | 1 | 24.2 |
-| sp | 4 | 16.8 |
-| mode | 4 | 14.4 |
-| cmp | 40 | 9.7 |
-| flow | 1 | 4.1 |
-| cal_drop | 1 | 2.4 |
-| reset_code, sar | 2 | under 0.2 |
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| rumba_front | cal_mc | 40 | 38.7 |
+| rumba_front | cal | 4 | 21.3 |
+| rumba_front | model | 4 | 15.4 |
+| rumba_front | sp | 4 | 11.4 |
+| rumba_front | iip3 | 1 | 9.0 |
+| rumba_front | mode | 4 | 8.5 |
+| rumba_front | cmp | 40 | 8.1 |
+| rumba_front | flow | 1 | 1.9 |
+| rumba_front | cal_drop | 1 | 1.5 |
+| rumba_front | reset_code, sar | 5 | 0.4 |
+| strongarm | residue | 80 | 16.1 |
+| lna_core | ratio | 40 | 2.6 |
+| bias_dac | copy | 40 | 2.1 |
+| mode_sw | sleep_ratio | 40 | 0.7 |
+| cal_loads | loads_ratio | 40 | 0.2 |
+| enable_sw | enable | 4 | under 0.1 |
 
-The run is over the aim of 150 CPU-minutes. On a 2-core machine it would take about 110 minutes, close to CI's limit. cal_mc's 40 locked samples at about 94 s each are the largest part.
+The two-tone runs of the model and iip3 benches now take a 4 ps step over 70 ns (note *Time step of the two-tone runs*), which cut the iip3 bench from 8.9 to 5.2 CPU-minutes at the same figures when it ran alone. The minutes above were taken with eight runs sharing the machine, which makes each run slower than alone.
 
-Open items would be listed with their reasons in signoff/pending, which CI prints. It is empty on this revision. Run G gave SIGNOFF FAIL for rumba_front on mode_recalibration alone, which finding Y1 mended. The points that no run covers are listed at the end of the datasheet.
+Open items are listed with their reasons in signoff/pending, which CI prints. On this revision it names the drawn macro and the variant with the gate inductor on chip, which are not built yet. The points that no run covers are listed at the end of the datasheet.
 
 ## Model
 
