@@ -136,7 +136,7 @@ The findings below come from the review of the modes and macro plan (M1 to M3) a
    * - M1
      - high
      - At the 1 dB point M1's signal current swings by its whole bias in either mode, so a gain step taken only behind M1 cannot raise the compression point.
-     - About 4 dB ahead of M1 by a switched shunt at the gate (2 pF MIM, 290 ohm poly, 5 um NMOS switch, 100 kohm bleed, in mode_sw), the rest by steering: M2 split into M2a (8 fingers) and M2b (32), a steering cascode M3 (32 fingers) into its own drain node.
+     - About 4 dB ahead of M1 by a switched shunt at the gate (2 pF MIM, 290 ohm poly, 5 um NMOS switch, 100 kohm bleed, in mode_sw; since Z2 and N1 a 0.5 pF MIM and about 460 ohm), the rest by steering: M2 split into M2a (8 fingers) and M2b (32), a steering cascode M3 (32 fingers) into its own drain node.
      - iip3 bench at tt, run G: P1dB -14.80 dBm in high gain and -9.43 dBm in low gain (p1db_gain_db 5.38 dB against the 4 dB budget), IIP3 -4.72 dBm and +1.40 dBm. sp in low gain at every corner, run G: S11 at most -8.98 dB (ff_cold), K at least 104, abs(Delta) at most 0.968, NF 9.3 to 11.3 dB (stated).
    * - M2
      - medium
