@@ -248,5 +248,5 @@ The datasheet states what the runs above measured. These points are open:
 - The analog top and sar_cal's routed block are not assembled into one layout, so the IP has no measured area, no pin placement and no extraction as a whole. The passives of the analog top, the gate line and the feed of d3 (a lumped 60 pH estimate) enter the benches from their netlist, not from a drawing.
 - The drawn leaves add capacitance at the core gate (9.4 fF of enable_sw wiring, the gate shunt's switch and MIM in mode_sw), which moved the high-gain input match by about 2 dB against run G. The input design of the assembled macro has to count it, with its own gate line.
 - The low-gain input match is still centred below the band (its S11 minimum lies at 2.175 to 2.275 GHz on the extraction), although its band maximum is -10 dB or lower at every corner. A resistive shunt behind a capacitor cannot add the inductive susceptance that would move the resonance up (note *Low-gain input match below the band*).
-- The comparator's decisions inside the calibration transients and the cmp bench are simulated with ngspice's default trapezoidal rule. The leaf's own residue bench showed that this rule can shift a decision by several millivolts at ff_cold (note *Swap residue at ff_cold*). The calibrated current errors at every corner stay within 1 LSB, but the effect of the integration rule on them has not been run.
+- The comparator's decisions inside the calibration transients and the cmp bench are simulated with ngspice's default trapezoidal rule. The leaf's own residue bench showed that this rule can shift a decision by several millivolts at ff_cold (note *Swap residue at ff_cold*). The calibration run again with the gear rule at the four corners gave the same code at tt, ss_hot and ff_cold and half a unit higher at ss_cold (runs/integration/calibration-gear.txt), so the calibrated current errors carry up to about 0.4 % from the integration rule.
 - Noise figures come from the .sp analysis without flicker noise, and the calibration transient carries no device noise, since ngspice's devices are silent in transient.

@@ -252,7 +252,7 @@ Z1 to Z6 come from the review of the landed modes (milestone 4). N1 to N6 were f
      - medium
      - The residue bench's comparator decisions at ff_cold leaned against the previous decision by about 6 mV. The cause was ngspice's trapezoidal rule with a 10 ns step limit across a 0.5 ns decision, not the comparator. The cmp bench and the calibration transients use the same rule.
      - The residue bench integrates with the gear rule and a tight truncation tolerance (note Swap residue at ff_cold).
-     - strongarm's own configuration at three corners (run H). The effect on the cmp bench and the calibration transients is not yet run, and the datasheet lists it as open.
+     - strongarm's own configuration at ss_cold and ff_cold (run H). The calibration run with gear at the four corners: the same code at tt, ss_hot and ff_cold, half a unit higher at ss_cold (runs/integration/calibration-gear.txt). The cmp bench and the calibration benches keep the trapezoidal rule, which the datasheet lists as open.
    * - N6
      - low
      - The drawn enable_sw puts 9.4 fF of wiring on the core gate, which moved the high-gain S11 at tt by about 1.8 dB.

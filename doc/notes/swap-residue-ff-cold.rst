@@ -121,3 +121,8 @@ The circuit is unchanged, so its decision delay and supply current are as before
      - 3.91 to 3.96 uA
 
 benches/cmp.sp still integrates with the default trapezoidal rule. Its offsets at ff_cold have not been checked against small steps.
+
+The calibration
+---------------
+
+The cmp bench and the calibration transients of the whole IP still use the trapezoidal rule. The calibration run of the model bench at each corner was run again outside the sign-off with ``.option method=gear trtol=1`` added (runs/integration/calibration-gear.txt, decks of run H). The code was the same at tt (41), ss_hot (46) and ff_cold (26.5), and half a unit higher at ss_cold (46 against 45.5), about 0.4 % of the core current. The calibrated current errors of the sign-off therefore carry up to half a unit from the integration rule, which the datasheet lists as open.
