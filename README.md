@@ -155,6 +155,8 @@ Run H took 23.6 minutes and 140.6 CPU-minutes (user and system time of the whole
 | cal_loads | loads_ratio | 40 | 0.2 |
 | enable_sw | enable | 4 | under 0.1 |
 
+The same .ci/run on a clean clone of revision c0bedd8, whose commits after run H change documents and run records only, was green in 19.4 minutes and 116.9 CPU-minutes on the same machine, with every figure equal to run H. Its benches took cal_mc 33.0, cal 16.2, strongarm residue 15.8, model 13.1, cmp 8.6, iip3 7.5, sp 6.8 and mode 6.7 minutes, the rest under 2 each. The two runs show how much CPU time varies on one machine.
+
 The two-tone runs of the model and iip3 benches now take a 4 ps step over 70 ns (note *Time step of the two-tone runs*), which cut the iip3 bench from 8.9 to 5.2 CPU-minutes at the same figures when it ran alone. The minutes above were taken with eight runs sharing the machine, which makes each run slower than alone.
 
 Open items are listed with their reasons in signoff/pending, which CI prints. On this revision it names the drawn macro and the variant with the gate inductor on chip, which are not built yet. The points that no run covers are listed at the end of the datasheet.
