@@ -1,6 +1,7 @@
 * cal bench: whole IP, calibration then tone bursts
 .include "$ROOT/spice/inductor_q.spice"
-.include "$ROOT/spice/rumba_front.spice"
+.include "$ROOT/spice/strip.spice"
+.include "$ROOT/spice/rumba_front_lumped.spice"
 .include "$ROOT/spice/rumba_front_cal.spice"
 .include "$ROOT/benches/fixture.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -21,10 +22,10 @@ Brf rf_drive 0 v = 0.02 * v(envelope) * sin(2 * 3.14159265 * 2.44e9 * time)
 .control
 set num_threads=1
 save v(supply) v(xip.en) v(done) v(rf_out) i(vsupply_rf) i(vsupply) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
-+ v(xip.xdut.half) v(xip.xdut.xana.vb) v(xip.xdut.xana.xcore.d1) v(xip.xdut.xana.xcore.d1r)
-+ @m.xip.xdut.xana.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xip.xdut.xana.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xip.xdut.xana.xcore.xm2r.msky130_fd_pr__nfet_01v8[vds] @m.xip.xdut.xana.xcore.xm2r.msky130_fd_pr__nfet_01v8[vdsat]
-+ @r.xip.xdut.xana.xrdegr1.rsky130_fd_pr__res_generic_po[i] i(v.xip.viref) v(xip.iref)
++ v(xip.xdut.half) v(xip.xdut.xana.xcell.vb) v(xip.xdut.xana.xcell.xcore.d1) v(xip.xdut.xana.xcell.xcore.d1r)
++ @m.xip.xdut.xana.xcell.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xip.xdut.xana.xcell.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xip.xdut.xana.xcell.xcore.xm2r.msky130_fd_pr__nfet_01v8[vds] @m.xip.xdut.xana.xcell.xcore.xm2r.msky130_fd_pr__nfet_01v8[vdsat]
++ @r.xip.xdut.xana.xcell.xrdegr1.rsky130_fd_pr__res_generic_po[i] i(v.xip.viref) v(xip.iref)
 tran 0.5n 8.26u 0 10n
 meas tran vdd_level find v(supply) at=10n
 let vdd = vdd_level
@@ -37,7 +38,7 @@ let done_us = (t_done - t_en) * 1e6
 echo "done_us = $&done_us"
 
 * lowest vb during start-up and calibration
-meas tran vb_low min v(xip.xdut.xana.vb) from=$&t_en to=$&t_done
+meas tran vb_low min v(xip.xdut.xana.xcell.vb) from=$&t_en to=$&t_done
 echo "vb_min_v = $&vb_low"
 
 * final code
@@ -82,16 +83,16 @@ echo "error_after_pct = $&error_after"
 * The replica sleeps once done rises, so it is read just before.
 let t_hold_from = t_done - 0.15e-6
 let t_hold_to = t_done - 0.05e-6
-meas tran vd1 avg v(xip.xdut.xana.xcore.d1) from=$&t_from to=$&t_to
-meas tran vd1r avg v(xip.xdut.xana.xcore.d1r) from=$&t_hold_from to=$&t_hold_to
+meas tran vd1 avg v(xip.xdut.xana.xcell.xcore.d1) from=$&t_from to=$&t_to
+meas tran vd1r avg v(xip.xdut.xana.xcell.xcore.d1r) from=$&t_hold_from to=$&t_hold_to
 echo "m1_drain_v = $&vd1"
 echo "m1r_drain_v = $&vd1r"
 
 * cascode headroom, Vds - Vdsat of M2a and M2r
-meas tran m2_vds avg @m.xip.xdut.xana.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] from=$&t_from to=$&t_to
-meas tran m2_vdsat avg @m.xip.xdut.xana.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat] from=$&t_from to=$&t_to
-meas tran m2r_vds avg @m.xip.xdut.xana.xcore.xm2r.msky130_fd_pr__nfet_01v8[vds] from=$&t_hold_from to=$&t_hold_to
-meas tran m2r_vdsat avg @m.xip.xdut.xana.xcore.xm2r.msky130_fd_pr__nfet_01v8[vdsat] from=$&t_hold_from to=$&t_hold_to
+meas tran m2_vds avg @m.xip.xdut.xana.xcell.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] from=$&t_from to=$&t_to
+meas tran m2_vdsat avg @m.xip.xdut.xana.xcell.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat] from=$&t_from to=$&t_to
+meas tran m2r_vds avg @m.xip.xdut.xana.xcell.xcore.xm2r.msky130_fd_pr__nfet_01v8[vds] from=$&t_hold_from to=$&t_hold_to
+meas tran m2r_vdsat avg @m.xip.xdut.xana.xcell.xcore.xm2r.msky130_fd_pr__nfet_01v8[vdsat] from=$&t_hold_from to=$&t_hold_to
 let m2_headroom = m2_vds - m2_vdsat
 let m2r_headroom = m2r_vds - m2r_vdsat
 echo "m2_headroom_v = $&m2_headroom"
@@ -103,8 +104,8 @@ let power = -(core_after + supply_after) * vdd * 1e3
 echo "power_mw = $&power"
 
 * replica current in the hold phase and asleep after done
-meas tran replica_hold avg @r.xip.xdut.xana.xrdegr1.rsky130_fd_pr__res_generic_po[i] from=$&t_hold_from to=$&t_hold_to
-meas tran replica_after avg @r.xip.xdut.xana.xrdegr1.rsky130_fd_pr__res_generic_po[i] from=$&t_from to=$&t_to
+meas tran replica_hold avg @r.xip.xdut.xana.xcell.xrdegr1.rsky130_fd_pr__res_generic_po[i] from=$&t_hold_from to=$&t_hold_to
+meas tran replica_after avg @r.xip.xdut.xana.xcell.xrdegr1.rsky130_fd_pr__res_generic_po[i] from=$&t_from to=$&t_to
 let replica_hold_ma = abs(replica_hold) * 1e3
 let replica_sleep_ua = abs(replica_after) * 1e6
 echo "replica_hold_ma = $&replica_hold_ma"
@@ -132,6 +133,6 @@ echo "tone_gain_early_db = $&gain_early"
 echo "tone_error_db = $&tone_error"
 
 * calibration record for the datasheet
-wrdata cal_record.txt v(xip.en) v(done) i(vsupply_rf) v(xip.xdut.xana.vb)
+wrdata cal_record.txt v(xip.en) v(done) i(vsupply_rf) v(xip.xdut.xana.xcell.vb)
 .endc
 .end

@@ -1,6 +1,7 @@
 * cal_mc bench: core current after calibration, no tone
 .include "$ROOT/spice/inductor_q.spice"
-.include "$ROOT/spice/rumba_front.spice"
+.include "$ROOT/spice/strip.spice"
+.include "$ROOT/spice/rumba_front_lumped.spice"
 .include "$ROOT/spice/rumba_front_cal.spice"
 .include "$ROOT/benches/fixture.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -24,4 +24,4 @@ Ccmp cmp 0 5f
 Vdone done 0 {done_level * vdd}
 
 * the analog top
-Xdut rf_in rf_out vdd_rf vdd_ip 0 iref en fast swap clk_cmp half c0 c1 c2 c3 c4 c5 cmp done low_gain rumba_front
+Xdut rf_in rf_out vdd_rf vdd_ip 0 iref en fast swap clk_cmp half c0 c1 c2 c3 c4 c5 cmp done low_gain rumba_front_lumped

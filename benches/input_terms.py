@@ -17,27 +17,28 @@ HELD = ".param code0=0 code1=0 code2=0 code3=0 code4=0 code5=1 half=0"
 
 # Noise sources by group, first match wins. M1 and the cascodes are BSIM4 instances, whose
 # sources are id (channel), 1overf, rd and rs, rg, the body network rb* and the gate currents.
-M1 = r"m\.xdut\.xcore\.xm1\.[^.]+\."
+M1 = r"m\.xdut\.xcell\.xcore\.xm1\.[^.]+\."
 GROUPS = [
     ("source", r"rsource"),
     ("lg_loss", r"r\.xboard\.rlg"),
     ("ls_loss", r"r\.xdut\.xls\."),
-    ("degeneration", r"r\.xdut\.xrdeg\d\."),
-    ("rb", r"r\.xdut\.xrb\."),
+    ("degeneration", r"r\.xdut\.xcell\.xrdeg\d\."),
+    ("rb", r"r\.xdut\.xcell\.xrb\."),
     ("m1_gate", r"r\.xdut\.xrg1\.|" + M1 + r"(rg|igs|igd|igb)$"),
     ("m1_channel", M1 + r"id$"),
     ("m1_flicker", M1 + r"1overf$"),
     ("m1_source_drain", M1 + r"(rs|rd)$"),
     ("m1_body", M1 + r"rb\w+$"),
-    ("m2_cascode", r"m\.xdut\.xcore\.xm(2a|2b|3)\.|r\.xdut\.xrg(2|2b|3)\."),
-    ("mode_switches", r"[rm]\.xdut\.xmode\."),
-    ("output_side", r"r\.(xdut\.xld\.|xdut\.xloads\.xrd\d+\.|xdut\.xrd3\.|xdut\.rfeed|xbond_rf\.)"),
+    ("m2_cascode", r"m\.xdut\.xcell\.xcore\.xm(2a|2b|3)\.|r\.xdut\.xrg(2|2b|3)\."),
+    ("mode_switches", r"[rm]\.xdut\.xcell\.xmode\."),
+    ("output_side", r"r\.(xdut\.xld\.|xdut\.xcell\.xloads\.xrd\d+\.|xdut\.xcell\.xrd3\.|xdut\.xcell\.rfeed|xbond_rf\.)"),
 ]
 REQUIRED = ("source", "lg_loss", "ls_loss", "rb", "m1_gate", "m1_channel", "m2_cascode")
 
 # operating point of the core for the hand calculation
-DEVICES = {"m1": "m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8", "m2a": "m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8",
-           "m2b": "m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8"}
+DEVICES = {"m1": "m.xdut.xcell.xcore.xm1.msky130_fd_pr__nfet_01v8",
+           "m2a": "m.xdut.xcell.xcore.xm2a.msky130_fd_pr__nfet_01v8",
+           "m2b": "m.xdut.xcell.xcore.xm2b.msky130_fd_pr__nfet_01v8"}
 QUANTITIES = ("gm", "gmbs", "gds", "id", "vdseff", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbs", "capbd")
 
 
@@ -51,7 +52,7 @@ def noise_control():
         # KLU gives wrong .noise results
         "option sparse",
         "op", *operating,
-        "let cdc = @c.xdut.xcdc.c1[capacitance]",
+        "let cdc = " + " + ".join(f"@c.xdut.xcell.xcdc{unit}.c1[capacitance]" for unit in range(1, 7)),
         'echo "input_terms: cdc_f = $&cdc"',
         f"noise v(rf_out) vsource lin 1 {CENTRE:g} {CENTRE:g} 1",
         "setplot noise1",

@@ -1,6 +1,7 @@
 * Noise of the degenerated input at a held code
 .include "$ROOT/spice/inductor_q.spice"
-.include "$ROOT/spice/rumba_front.spice"
+.include "$ROOT/spice/strip.spice"
+.include "$ROOT/spice/rumba_front_lumped.spice"
 .include "$ROOT/benches/fixture.spice"
 .include "$ROOT/benches/held_code.spice"
 

@@ -3,7 +3,7 @@
 .subckt rumba_front_cal rf_in rf_out vdd_rf vdd vss iref en clk done
 + code0 code1 code2 code3 code4 code5 low_gain
 Xana rf_in rf_out vdd_rf vdd vss iref en fast swap clk_cmp half
-+ code0 code1 code2 code3 code4 code5 cmp done low_gain rumba_front
++ code0 code1 code2 code3 code4 code5 cmp done low_gain rumba_front_lumped
 
 * comparator and controls into the logic
 Ccmp_wire cmp vss 5f

@@ -1,0 +1,36 @@
+* rumba_front with its lumped inductors and routes
+
+.subckt rumba_front_lumped rf_in rf_out vdd_rf vdd vss iref en fast swap clk_cmp half
++ code0 code1 code2 code3 code4 code5 cmp done low_gain
+Xcell rf_in rf_out vdd_rf vdd vss iref en fast swap clk_cmp half
++ code0 code1 code2 code3 code4 code5 cmp done low_gain
++ s1 sdeg d2 core_feed d3 d3_feed gate g1 vcas g2 vcb g2b vc3 g3 rumba_front
+
+* source inductor, Q = 10
+* Ls is 1.6 nH, not 0.88 nH, because the degeneration below it leaves about
+* 6 ohm and -j5 ohm in the band, which lower the input resistance. Its metal
+* is 1.6 um wide like the drawn replica source Rsr, which has four times its
+* squares.
+.param ls_l = 1.6n
+Xls s1 ls_return inductor_q l={ls_l} q=10 fsr=40g w=1.6
+
+* drawn source route between the sdeg pin and Rdeg
+Xls_route ls_return sdeg strip_m5 len=10 w=3
+
+* drain inductor, Q = 8
+* 4.6 nH with the 0.65 pF Cout centres S22 on the band with the drawn d2.
+Xld core_feed d2 inductor_q l=4.6n q=8 fsr=14g w=6
+
+* steering drain feed from the d3 strap to Cd3, as drawn
+Xd3_feed d3 d3_feed strip_m3 len=40 w=3.2
+
+* gate resistance of the drawn M1 and cascodes
+* The kit's transistor card has no gate resistance, so each gate gets it here.
+* M1 is 40 fingers of 5 um contacted at both ends: 48.2 x 5 / (12 x 0.15 x 40)
+* = 3.35 ohm in the poly, 1.9 ohm in 80 poly contacts and about 0.5 ohm of feed.
+* The cascodes scale with their finger counts: M2a 8, M2b and M3 32.
+XRg1 g1 gate sky130_fd_pr__res_generic_po w=10 l=1.2
+XRg2 g2 vcas sky130_fd_pr__res_generic_po w=2 l=1.2
+XRg2b g2b vcb sky130_fd_pr__res_generic_po w=8 l=1.2
+XRg3 g3 vc3 sky130_fd_pr__res_generic_po w=8 l=1.2
+.ends
