@@ -33,6 +33,10 @@ $(BUILD)/layout/%.gds: layout/$$(notdir $$*).tcl
 	@! grep -n -i -E "^(error|.*: error)|can't read|invalid command" $(@D)/magic.log
 	@test -s $@ || { echo "layout: $@ was not written, see $(@D)/magic.log"; exit 1; }
 
+# the analog cell reads the leaves' GDS
+LEAVES := lna_core bias_dac cal_loads strongarm enable_sw mode_sw
+$(BUILD)/layout/rumba_front/rumba_front.gds: $(foreach cell,$(LEAVES),$(BUILD)/layout/$(cell)/$(cell).gds)
+
 # render the committed layout pictures
 layout-png: layout
 	@mkdir -p doc/layout

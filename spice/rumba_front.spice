@@ -23,20 +23,22 @@ XCdeg5 sdeg vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58 mf=1
 XCdeg6 sdeg vss sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58 mf=1
 
 * replica source, met5 with four times the squares of Ls at the same width
-* 356.8 squares of 1.6 um, 9.81 ohm at 0.0275 ohm per square.
-Rsr s1r sdegr sky130_fd_pr__res_generic_m5 w=1.6 l=570.9
+* 356.8 squares of 1.6 um, 9.81 ohm at 0.0275 ohm per square. The drawn rm5
+* pieces hold 563.22 um. Its three plain met5 jogs hold the other 4.8 squares.
+Rsr s1r sdegr sky130_fd_pr__res_generic_m5 w=1.6 l=563.22
 
 * replica degeneration, four times the core's
 XRdegr1 sdegr sdegr_mid sky130_fd_pr__res_generic_po w=30 l=20
 XRdegr2 sdegr_mid rsw sky130_fd_pr__res_generic_po w=30 l=20
 
 * input DC block, 9.8 pF, bottom plate on the pad side
-XCdc1 gate rf_in sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58 mf=1
-XCdc2 gate rf_in sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58 mf=1
-XCdc3 gate rf_in sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58 mf=1
-XCdc4 gate rf_in sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58 mf=1
-XCdc5 gate rf_in sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58 mf=1
-XCdc6 gate rf_in sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58 mf=1
+* The metal4 and metal5 MIM keeps the rf_in plate a level higher above the substrate.
+XCdc1 gate rf_in sky130_fd_pr__cap_mim_m3_2 w=28.58 l=28.58 mf=1
+XCdc2 gate rf_in sky130_fd_pr__cap_mim_m3_2 w=28.58 l=28.58 mf=1
+XCdc3 gate rf_in sky130_fd_pr__cap_mim_m3_2 w=28.58 l=28.58 mf=1
+XCdc4 gate rf_in sky130_fd_pr__cap_mim_m3_2 w=28.58 l=28.58 mf=1
+XCdc5 gate rf_in sky130_fd_pr__cap_mim_m3_2 w=28.58 l=28.58 mf=1
+XCdc6 gate rf_in sky130_fd_pr__cap_mim_m3_2 w=28.58 l=28.58 mf=1
 
 * gate bias resistor, about 30 kohm
 XRb vb gate vss sky130_fd_pr__res_high_po w=0.69 l=63
