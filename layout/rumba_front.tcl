@@ -118,9 +118,9 @@ proc cal {x y} { global CX CY; return [at $CX $CY $x $y] }
 proc tap1 {x y} {
     r metal1 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    r metal2 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    r metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
     r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    r metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    r metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     tap3 $x $y
 }
 
@@ -165,7 +165,7 @@ place [device sky130_fd_pr__res_generic_m1 w 2 l 160] 104.0 -29.5 90
 # ---- rf_in, Cdc and the gate
 r metal5 0.85 224.4 2.46 228.4
 # The gate pad joins Cdc's top plate directly, so the gate line is the pad.
-r metal5 32.0 224.4 39.5 228.4
+r metal5 28.0 224.4 39.5 228.4
 r metal2 44.0 225.8 49.0 227.0
 stack 2 5 44.0 225.0 46.8 227.8
 r metal5 41.5 224.4 47.5 228.4
@@ -253,9 +253,9 @@ v4 71.0 158.2
 v4 308.0 158.2
 
 # ---- output capacitor and drain damping
-r metal3 90.49 237.65 97.5 240.85
-stack 3 4 94.5 237.85 97.3 240.65
-r metal4 94.5 237.65 100.0 240.85
+r metal3 90.49 237.65 96.5 240.85
+stack 3 4 93.5 237.85 96.3 240.65
+r metal4 93.5 237.65 100.0 240.85
 r metal3 117.0 243.0 310.0 245.0
 stack 1 4 92.2 247.0 93.8 248.6
 r metal4 92.2 246.6 100.0 248.6
@@ -388,7 +388,7 @@ lassign [cal 13.3 19.2] x y
 stack 3 5 [expr {$x - 1.3}] [expr {$y - 0.8}] [expr {$x + 1.3}] [expr {$y + 0.8}]
 r metal5 [expr {$x - 1.3}] 61.2 [expr {$x + 1.3}] $y
 # cal_loads vss from its east edge
-r metal1 250.5 90.2 255.2 91.8
+r metal1 250.35 90.2 255.2 91.8
 stack 1 5 252.4 90.2 255.2 91.8
 r metal5 253.0 90.2 310.0 91.8
 v4 308.0 91.0
