@@ -1,10 +1,19 @@
 # rumba_front layout
 
-# route strips that the level above enters as lumped R and L: {layer width length}
-set strip(s1)      {metal5 3.2 0.0}
-set strip(sdeg)    {metal5 3.0 14.0}
-set strip(d3)      {metal5 3.2 0.0}
-set strip(d3_feed) {metal5 3.2 6.5}
+# route strips that the level above enters as lumped R and L, in um
+# The s1, d2 and d3 pads sit on via stacks straight over their straps, so
+# those strips have no length. sdeg's strip runs from the Rdeg top contact
+# through the pad to the first Cdeg contact, d3_feed's from its pad to Cd3.
+set strip_layer metal5
+set s1_length 0.0
+set s1_width 3.2
+set d3_length 0.0
+set d3_width 3.2
+set d3_feed_length 3.5
+set d3_feed_width 3.2
+set sdeg_rdeg_length 2.4
+set sdeg_cdeg_length 7.0
+set sdeg_width 3.0
 
 # Remove cells of an earlier run, because magic loads a cell from disk in place of drawing it.
 foreach stale [glob -nocomplain *.mag *.ext] { file delete $stale }
@@ -163,7 +172,7 @@ place [device sky130_fd_pr__res_generic_m1 w 10 l 80] 225.0 18.0
 place [device sky130_fd_pr__res_generic_m1 w 2 l 160] 104.0 -29.5 90
 
 # ---- rf_in, Cdc and the gate
-r metal5 0.85 224.4 2.46 228.4
+r metal5 0.0 224.4 2.46 228.4
 # The gate pad joins Cdc's top plate directly, so the gate line is the pad.
 r metal5 28.0 224.4 39.5 228.4
 r metal2 44.0 225.8 49.0 227.0
@@ -226,11 +235,14 @@ stack 3 5 74.0 237.85 82.0 240.65
 r metal5 84.0 219.15 90.49 222.35
 stack 3 5 84.5 219.35 90.3 222.15
 r metal5 92.5 219.15 98.0 222.35
-r metal5 98.0 219.15 216.0 222.35
+set cd3_contact [expr {98.0 + $d3_feed_length}]
+r $strip_layer 98.0 [expr {220.75 - $d3_feed_width / 2}] $cd3_contact [expr {220.75 + $d3_feed_width / 2}]
+v4 $cd3_contact 220.75
+# join the other Cd3 columns beyond the strip
+r metal5 $cd3_contact 219.15 216.0 222.35
 foreach i {0 1 2} {
     v4 [mim_x 28.58 3 $cd3_x $i] 220.75
 }
-v4 101.5 220.75
 # Rd3 from d3_feed to core_feed
 r metal5 208.0 216.3 216.0 222.35
 stack 1 5 208.0 216.3 216.0 217.9
@@ -319,10 +331,13 @@ foreach i {0 1 2} {
 r metal4 161.5 318.5 258.86 320.8
 # sdeg: Rdeg tops, the pad and Cdeg tops
 r metal1 165.0 310.06 227.0 312.1
+set rdeg_contact 311.1
 stack 1 5 170.0 310.2 173.0 312.0
-r metal5 170.0 310.2 173.0 326.0
-v4 171.5 324.5
-r metal5 173.0 313.5 178.0 317.5
+set sdeg_low [expr {$rdeg_contact + $sdeg_rdeg_length}]
+set cdeg_contact [expr {$sdeg_low + 4.0 + $sdeg_cdeg_length}]
+r $strip_layer [expr {171.5 - $sdeg_width / 2}] $rdeg_contact [expr {171.5 + $sdeg_width / 2}] [expr {$cdeg_contact + 1.5}]
+v4 171.5 $cdeg_contact
+r metal5 173.0 $sdeg_low 178.0 [expr {$sdeg_low + 4.0}]
 r metal5 165.0 376.0 258.0 379.0
 foreach i {0 1 2} { v4 [mim_x 28.58 3 $cdeg_x $i] 377.5 }
 r metal5 170.0 324.5 173.0 379.0
@@ -431,7 +446,7 @@ r metal4 306.0 -36.0 310.0 478.0
 r metal4 300.0 -36.0 304.0 470.5
 r metal5 0.0 -36.0 310.0 -32.0
 v4 308.0 -34.0
-r metal5 6.0 467.5 304.0 470.5
+r metal5 0.0 467.5 304.0 470.5
 v4 302.0 469.0
 r metal5 0.0 474.0 310.0 478.0
 v4 308.0 476.0
@@ -528,7 +543,7 @@ foreach {name local ly} {clk_cmp -7.0 0.0 swap 20.0 -3.5 cmp 29.5 -11.2} {
 array set pin {}
 foreach {name x} $logic { set pin($name) [list metal4 $x [expr {$north - 0.3}]] }
 array set pin {
-    rf_in     {metal5 1.65 226.4}
+    rf_in     {metal5 1.2 226.4}
     rf_out    {metal3 309.5 244.0}
     vdd_rf    {metal5 0.5 108.5}
     vdd       {metal4 302.0 300.0}
