@@ -258,10 +258,12 @@ foreach i {0 1 2} {
     v4 $x 158.2
 }
 r metal5 70.0 157.4 310.0 159.0
-r metal1 70.0 214.2 72.0 217.57
-stack 1 4 70.0 212.6 72.0 214.6
-r metal4 70.0 157.4 72.0 214.6
-v4 71.0 158.2
+foreach x {70.0 80.0} {
+    r metal1 $x 214.2 [expr {$x + 2.0}] 217.57
+    stack 1 4 $x 212.6 [expr {$x + 2.0}] 214.6
+    r metal4 $x 157.4 [expr {$x + 2.0}] 214.6
+    v4 [expr {$x + 1.0}] 158.2
+}
 v4 308.0 158.2
 
 # ---- output capacitor and drain damping
@@ -452,7 +454,7 @@ r metal5 0.0 474.0 310.0 478.0
 v4 308.0 476.0
 
 # bias_dac supplies
-foreach local {16.0 24.0} {
+foreach local {8.0 16.0 24.0} {
     lassign [dac $local 49.32] x y
     tap1 $x $y
     v4s $x 468.4
@@ -472,8 +474,11 @@ stack 1 4 155.6 424.4 157.2 426.0
 r metal4 155.6 424.4 157.2 476.0
 v4 156.4 476.0
 # mode_sw supplies
-lassign [msw 8.0 16.305] x y
-tap1 $x $y
+foreach local {0.0 8.0 16.0} {
+    lassign [msw $local 16.305] x y
+    tap1 $x $y
+}
+r metal4 40.0 [expr {$y - 0.25}] 56.0 [expr {$y + 0.25}]
 r metal4 47.9 $y 48.4 469.0
 v4s 48.4 469.0
 lassign [msw 0.0 -7.2] x y
