@@ -485,15 +485,15 @@ lassign [msw 0.0 -7.2] x y
 tap1 $x $y
 r metal4 39.75 $y 40.25 476.0
 v4s 40.0 476.0
-# enable_sw supplies
-r metal1 33.0 365.58 36.1 365.91
-stack 1 4 32.0 365.0 33.6 366.5
-r metal4 32.55 365.0 33.05 469.0
-v4s 32.8 469.0
-r metal1 33.0 350.0 36.0 351.0
-stack 1 4 32.0 349.7 33.6 351.3
-r metal4 32.55 336.95 33.05 351.3
-r metal4 32.55 336.95 40.25 337.45
+# enable_sw supplies, east of the gate branch so that no supply runs under it
+r metal1 34.0 365.58 36.1 365.91
+stack 1 4 34.0 365.0 35.6 366.5
+r metal4 34.55 365.0 35.05 469.0
+v4s 34.8 469.0
+r metal1 34.0 350.0 36.0 351.0
+stack 1 4 34.0 349.7 35.6 351.3
+r metal4 34.55 336.95 35.05 351.3
+r metal4 34.55 336.95 40.25 337.45
 
 # ---- logic pins to the north edge
 set north 480.0
