@@ -331,6 +331,9 @@ foreach i {0 1 2} {
     r metal4 [expr {$x - 0.26}] 318.5 [expr {$x + 0.26}] 322.0
 }
 r metal4 161.5 318.5 258.86 320.8
+# take that point up to the north vss strap, since the core current returns through it
+r metal4 161.5 343.85 163.1 476.0
+v4 162.3 476.0
 # sdeg: Rdeg tops, the pad and Cdeg tops
 r metal1 165.0 310.06 227.0 312.1
 set rdeg_contact 311.1

@@ -16,7 +16,7 @@ lna_core sits east of the gate pad. The s1 and d2 pads are metal5 over the east 
 
 The three cascode gate pairs sit in the band between lna_core and mode_sw. g2, g2b and g3 rise on metal4 from lna_core's west exits to metal5 pads, and vcas, vcb and vc3 face them 2.0 um further east. vcas runs to Ccas and Rcas, and vcb and vc3 drop onto mode_sw's MIM top plates. Cout, Rst and Cst sit east of lna_core on the d2 strap's extension, and rf_out leaves Cout's bottom plate on metal3 to the east edge.
 
-mode_sw is mirrored top to bottom above the band, so that its gate shunt MIM is next to Cdc's top plate, which reaches it through a 12 um metal5 bridge. enable_sw and Rb sit above mode_sw, bias_dac and strongarm along the north edge. The degeneration group (Rdeg1, Rdeg2, Rdegr1, Rdegr2 and Cdeg as three by two units) sits east of mode_sw next to its csw and rsw straps. Cdeg's bottom plates join mode_sw's vss strap at one point, which is where the switches of both degenerations return. cal_loads, Cvdd, Cfeed, Rvdd and Rfeed fill the south part.
+mode_sw is mirrored top to bottom above the band, so that its gate shunt MIM is next to Cdc's top plate, which reaches it through a 12 um metal5 bridge. enable_sw and Rb sit above mode_sw, bias_dac and strongarm along the north edge. The degeneration group (Rdeg1, Rdeg2, Rdegr1, Rdegr2 and Cdeg as three by two units) sits east of mode_sw next to its csw and rsw straps. Cdeg's bottom plates join mode_sw's vss strap at one point, which is where the switches of both degenerations return, and a 1.6 um metal4 line takes that point to the north vss strap. cal_loads, Cvdd, Cfeed, Rvdd and Rfeed fill the south part.
 
 The logic pins and iref leave on metal4 lines to the north edge, in one row at y = 479.7 um, with a pitch of 2.08 um or more. vss runs as a 4 um metal4 trunk along the east edge and as metal5 straps along the south and north edges, vdd as a 4 um metal4 trunk beside it and a metal5 strap along the north edge, and vdd_rf as a 4 um metal5 strap to the west edge below Cdc. The west side has no vss strap, because the spiral of the variant needs it clear.
 
@@ -62,7 +62,7 @@ Extracted capacitance
 
 From ``signoff extract signoff/rumba_front_macro.toml rumba_front`` on this revision, build/extracted/rumba_front.spice gives 71.5 fF from rf_in to vss and 21.7 fF from gate to vss. Most of rf_in's is Cdc's metal4 bottom plate. The extraction also holds 373 fF between gate and rf_in beside the Cdc devices, from the overlap of the two plates outside the MIM's own area.
 
-The gate branches to enable_sw (about 40 um of 3 um metal5 and 15 um over enable_sw) and to mode_sw's shunt MIM are part of the gate net. The branch to enable_sw crosses about 9 um of enable_sw's own wiring before it reaches the gate track, which adds about 3 fF to fast and enable_sw's inner nodes.
+The gate branches to enable_sw (40 um of 3 um metal5 up beside Cdc and 16 um across) and to mode_sw's shunt MIM are part of the gate net. The branch to enable_sw crosses about 9 um of enable_sw's own wiring before it reaches the gate track, which adds about 3 fF to fast and enable_sw's inner nodes.
 
 Ports
 -----
@@ -164,4 +164,4 @@ Ports
 Checks run
 ----------
 
-``make netlist layout`` builds the leaves and the cell; build/layout/rumba_front/rumba_front.gds depends on the six leaf GDS files. ``signoff run signoff/rumba_front_macro.toml --only drc,lvs -j 2`` passes DRC (KLayout and Magic) and LVS for the six leaves and rumba_front, in 32 s of wall time and 63 s of CPU time. The whole ``signoff run signoff/rumba_front_macro.toml -j 2`` also passes lock and pex. Its spec group fails because the configuration has no row yet. No bench has been run on the extraction.
+``make netlist layout`` builds the leaves and the cell; build/layout/rumba_front/rumba_front.gds depends on the six leaf GDS files. ``signoff run signoff/rumba_front_macro.toml --only drc,lvs -j 2`` passes DRC (KLayout and Magic) and LVS for the six leaves and rumba_front, in 31 s of wall time and 58 s of CPU time. The whole ``signoff run signoff/rumba_front_macro.toml -j 2`` also passes lock and pex. Its spec group fails because the configuration has no row yet. No bench has been run on the extraction.
