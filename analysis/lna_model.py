@@ -8,10 +8,10 @@ from analysis.rf import MeasurementError
 Z0 = 50.0
 CENTRE = 2.44e9
 
-# drawn passives, as in rumba_front
+# drawn passives, as in rumba_front; cbot is rf_in to vss in its extraction
 # rsh is RSH with the on-resistance of MSH at tt; at other corners the share takes up its change.
 FIXED = {
-    "cbot": 60e-15,
+    "cbot": 71.5e-15,
     "cdc": 9.84e-12,
     "rb": 30.2e3,
     "rg": 5.75,
@@ -39,7 +39,7 @@ FITTED = {
 }
 
 # board ahead of rf_in
-BOARD = {"lg": 10.1e-9, "lg_q": 40.0, "cpad": 100e-15}
+BOARD = {"lg": 9.1e-9, "lg_q": 40.0, "cpad": 100e-15}
 
 # nodes of the admittance matrix
 PORT, RF_IN, GATE, INNER, SOURCE, DRAIN, RF_OUT = range(7)

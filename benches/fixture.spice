@@ -1,7 +1,9 @@
 * Bench fixture for rumba-front
 
 * off-chip gate inductor, Q = 40, and the pad
-.subckt board_input port rf_in vss lg=10.1n cpad=100f
+* 9.1 nH centres the match on the band with the drawn cell's gate and rf_in
+* wiring; 10.1 nH put it at 2.28 GHz.
+.subckt board_input port rf_in vss lg=9.1n cpad=100f
 Lg port lg_loss {lg}
 Rlg lg_loss rf_in {2 * 3.14159265 * 2.44e9 * lg / 40}
 Cpad rf_in vss {cpad}

@@ -11,7 +11,7 @@ import pya
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # drawing layers shown, as GDS layer/datatype
-SHOWN = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (64, 20), (94, 20), (65, 44), (66, 44)}
+SHOWN = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (64, 20), (89, 44), (94, 20), (65, 44), (66, 44)}
 
 print(f"render: {gds} to {png}", flush=True)  # noqa: F821 (set by -rd)
 view = pya.LayoutView()

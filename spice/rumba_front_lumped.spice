@@ -14,15 +14,23 @@ Xcell rf_in rf_out vdd_rf vdd vss iref en fast swap clk_cmp half
 .param ls_l = 1.6n
 Xls s1 ls_return inductor_q l={ls_l} q=10 fsr=40g w=1.6
 
-* drawn source route between the sdeg pin and Rdeg
-Xls_route ls_return sdeg strip_m5 len=10 w=3
+* drawn source route from the sdeg pin to Cdeg
+* The pin joins Rdeg and Cdeg between them, so the longer branch, to Cdeg,
+* stands for both; its 0.064 ohm is also in the DC path, where the drawn
+* branch to Rdeg has 0.022 ohm. The s1 pin sits on the strap.
+Xstrip_sdeg_cdeg ls_return sdeg strip_m5 len=7.0 w=3.0
 
 * drain inductor, Q = 8
 * 4.6 nH with the 0.65 pF Cout centres S22 on the band with the drawn d2.
 Xld core_feed d2 inductor_q l=4.6n q=8 fsr=14g w=6
 
-* steering drain feed from the d3 strap to Cd3, as drawn
-Xd3_feed d3 d3_feed strip_m3 len=40 w=3.2
+* steering drain feed from M3 to Cd3, as drawn
+* The drain current enters the 35.9 um strap along its length, so half of it
+* is in series. The d3 pin sits on the strap's end, and the top cell bridges
+* the 2 um gap to the d3_feed pin.
+Xstrap_d3 d3 d3_strap_end strip_m3 len=18 w=3.2
+Xbridge_d3 d3_strap_end d3_bridge strip_m5 len=2.0 w=3.2
+Xstrip_d3_feed d3_bridge d3_feed strip_m5 len=3.5 w=3.2
 
 * gate resistance of the drawn M1 and cascodes
 * The kit's transistor card has no gate resistance, so each gate gets it here.

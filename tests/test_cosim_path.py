@@ -36,12 +36,13 @@ def test_calibration_under_capitals(tmp_path):
     folder = checkout / "build" / "Run"
     folder.mkdir()
 
-    # models and leaves as the sign-off command would give them
+    # models, leaves and the analog cell as the sign-off command would give them
     header = folder / "header.spice"
     header.write_text(f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
                       ".option seed=1\n.temp 27\n.param vdd=1.8\n")
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(path.read_text() for path in sorted((checkout / "build/netlist").glob("*.spice"))))
+    cells = [*sorted((checkout / "build/netlist").glob("*.spice")), checkout / "spice/rumba_front.spice"]
+    netlist.write_text("".join(path.read_text() for path in cells))
 
     environment = os.environ | {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
     script = f"from pathlib import Path; from benches import calibrate; print(calibrate.run(Path({str(folder)!r})))"
