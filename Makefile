@@ -7,9 +7,11 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
-LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(filter-out rumba_front_top,$(basename $(notdir $(wildcard layout/*.tcl))))
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/sar_cal/base
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlist cosim model layout sar-test test signoff crossings mismatch layout-png flow plots linearity clean
+.PHONY: all netlist cosim model layout top sar-test test signoff crossings mismatch layout-png flow plots linearity clean
 
 all: netlist cosim model layout
 
@@ -66,7 +68,7 @@ sar-test: $(BUILD)/sar/sar_cal_tb.vvp $(BUILD)/sar/sar_reset_tb.vvp
 test: all sar-test
 	python3 -m pytest -v tests
 
-signoff: all
+signoff: all top
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
@@ -92,6 +94,32 @@ mismatch: all
 flow:
 	flow/sar_cal.sh $(BUILD)/flow
 	python3 benches/flow.py --read $(BUILD)/flow
+
+# rerun the flow only when its sources change
+# The flow takes minutes, so only the top cell and sar_cal's netlist wait for it.
+$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.odb &: rtl/sar_cal.sv $(wildcard flow/*)
+	flow/sar_cal.sh $(BUILD)/flow
+
+# write sar_cal's routed netlist with the kit's cell ports
+# write_cdl escapes the brackets of internal nets, which netgen would keep in their names.
+$(BUILD)/netlist/sar_cal.spice: $(FLOW_RESULTS)/6_final.odb flow/spice.tcl
+	@mkdir -p $(@D)
+	SAR_CAL_ODB=$< SAR_CAL_MASTERS=$(KIT_CELLS) SAR_CAL_SPICE=$@.cdl \
+	    openroad -no_init -exit flow/spice.tcl > $(@D)/sar_cal.log 2>&1
+	sed -e 's/\\//g' $@.cdl > $@
+	rm $@.cdl
+
+# make the routed block's pin labels ports, then merge its implants
+$(BUILD)/layout/sar_cal/sar_cal.gds: $(FLOW_RESULTS)/6_final.gds flow/ports.tcl flow/implants.py
+	@mkdir -p $(@D)
+	cd $(@D) && SAR_CAL_GDS=$(CURDIR)/$< magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/flow/ports.tcl > magic.log 2>&1 < /dev/null
+	@! grep -n -i -E "^(error|.*: error)|can't read|invalid command" $(@D)/magic.log
+	python3 flow/implants.py $(@D)/sar_cal_ports.gds $@
+
+# top cell with the analog cell and sar_cal
+top: $(BUILD)/layout/rumba_front_top/rumba_front_top.gds $(BUILD)/netlist/sar_cal.spice
+
+$(BUILD)/layout/rumba_front_top/rumba_front_top.gds: $(BUILD)/layout/rumba_front/rumba_front.gds $(BUILD)/layout/sar_cal/sar_cal.gds
 
 clean:
 	rm -rf $(BUILD)

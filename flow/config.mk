@@ -38,3 +38,15 @@ export PRE_DETAIL_PLACE_TCL = $(SAR_CAL_FLOW_DIR)/padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(SAR_CAL_FLOW_DIR)/padding.tcl
 export PRE_CTS_TCL = $(SAR_CAL_FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(SAR_CAL_FLOW_DIR)/padding.tcl
+
+# pins on the south edge, toward the analog cell
+export IO_CONSTRAINTS = $(SAR_CAL_FLOW_DIR)/io_pins.tcl
+
+# cells that the kit's own rules refuse
+# Magic's full rules find licon.8a in clkdlybuf4s15 and a2111oi_0, and the KLayout deck finds npc.2
+# inside o2bb2ai_1 and fa_1, so the flow does without them and maps no adders.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
+    sky130_fd_sc_hd__a2111oi_0 sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__a2111oi_2 sky130_fd_sc_hd__a2111oi_4 \
+    sky130_fd_sc_hd__o2bb2ai_1 sky130_fd_sc_hd__o2bb2ai_2 sky130_fd_sc_hd__o2bb2ai_4 \
+    sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__fa_2 sky130_fd_sc_hd__fa_4
+export ADDER_MAP_FILE =
