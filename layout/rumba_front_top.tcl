@@ -30,10 +30,11 @@ proc wv {layer x y1 y2 w} { r $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2
 proc wh {layer y x1 x2 w} { r $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}] }
 
 # one via between metal level and the level above, centred on x, y
-# The pads are square and large enough for the minimum area of each metal.
+# The pads are square and large enough for the minimum area of each metal. Each contact is drawn
+# 10 nm over its minimum, since one rounded below it to an odd grid point writes no cut.
 proc via {level x y} {
     set cut [dict get {1 m2contact 2 m3contact 3 via3 4 via4} $level]
-    set half [dict get {1 0.13 2 0.14 3 0.16 4 0.6} $level]
+    set half [dict get {1 0.14 2 0.15 3 0.17 4 0.6} $level]
     set pad [dict get {1 0.3 2 0.3 3 0.3 4 0.8} $level]
     r metal$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     r metal[expr {$level + 1}] [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
@@ -81,25 +82,19 @@ proc place {cell x y} {
 # sar_cal sits north of the analog cell across a channel of metal3 tracks.
 lassign [bounds rumba_front] ax1 ay1 ax2 ay2
 lassign [bounds sar_cal] sx1 sy1 sx2 sy2
-set logic {cmp en clk done clk_cmp fast swap half code5 code4 code3 code2 code1 code0}
+set logic {iref low_gain en clk cmp done clk_cmp fast swap half code5 code4 code3 code2 code1 code0}
 set block_pin {code0 code[0] code1 code[1] code2 code[2] code3 code[3] code4 code[4] code5 code[5]}
 foreach net $logic {
     set name [expr {[dict exists $block_pin $net] ? [dict get $block_pin $net] : $net}]
-    set at_sar($net) [pin sar_cal $name]
-}
-foreach net {iref en fast swap clk_cmp half code0 code1 code2 code3 code4 code5 cmp done low_gain vdd vss} {
-    set at_front($net) [pin rumba_front $net]
+    if {$net ni {iref low_gain}} { set at_sar($net) [pin sar_cal $name] }
+    if {$net ne "clk"} { set at_front($net) [pin rumba_front $net] }
 }
 
-# channel tracks from south to north: {net width}
-# vss and vdd carry the analog cell's supply current, so their tracks are wide.
-set tracks {vss 2.0 iref 0.3 low_gain 0.3 en 0.3 clk 0.3 cmp 0.3 done 0.3 clk_cmp 0.3
-    fast 0.3 swap 0.3 half 0.3 code5 0.3 code4 0.3 code3 0.3 code2 0.3 code1 0.3 code0 0.3 vdd 2.0}
+# channel tracks from south to north
 set y [expr {$ay2 + 2.0}]
-foreach {net w} $tracks {
-    set track_y($net) [expr {$y + $w / 2}]
-    set track_w($net) $w
-    set y [expr {$y + $w + 0.6}]
+foreach net $logic {
+    set track_y($net) [expr {$y + 0.15}]
+    set y [expr {$y + 0.9}]
 }
 set channel_top [expr {$y + 2.0}]
 
@@ -107,82 +102,97 @@ set channel_top [expr {$y + 2.0}]
 set sar_pins {}
 set front_pins {}
 foreach net $logic {
-    lappend sar_pins [lindex $at_sar($net) 0]
+    if {[info exists at_sar($net)]} { lappend sar_pins [lindex $at_sar($net) 0] }
     if {[info exists at_front($net)]} { lappend front_pins [lindex $at_front($net) 0] }
 }
 set SX [expr {([tcl::mathfunc::min {*}$front_pins] + [tcl::mathfunc::max {*}$front_pins]) / 2 \
     - ([tcl::mathfunc::min {*}$sar_pins] + [tcl::mathfunc::max {*}$sar_pins]) / 2}]
-set SY [expr {$channel_top - $sy1}]
+set SX [expr {round($SX / 0.46) * 0.46}]
+set SY [expr {round(($channel_top - $sy1) / 0.46) * 0.46}]
 place rumba_front 0 0
 place sar_cal $SX $SY
 
-# ground ring outline
+# ground ring outline, with room east of the analog cell for the vdd trunk
 set gap 4.0
 set ring 3.0
+set trunk [expr {$ax2 + $gap}]
 set x1 [expr {min($ax1, $SX + $sx1) - $gap - $ring}]
-set x2 [expr {max($ax2, $SX + $sx2) + $gap + 8.0 + $ring}]
+set x2 [expr {max($trunk + 0.8, $SX + $sx2) + $gap + $ring}]
 set y1 [expr {$ay1 - $gap - $ring}]
 set y2 [expr {$SY + $sy2 + $gap + $ring}]
 
 # ---- channel
 # sar_cal's pins come down on metal2, the analog cell's go up on metal4, so only tracks cross.
-foreach {net w} $tracks {
+# Paint the vias after the tracks, since metal3 painted over a via3 breaks it.
+set vias {}
+foreach net $logic {
     set ends {}
     if {[info exists at_sar($net)]} {
         lassign $at_sar($net) px py
         set px [expr {$SX + $px}]
         wv metal2 $px $track_y($net) [expr {$SY + $py}] 0.28
-        via 2 $px $track_y($net)
+        lappend vias 2 $px $track_y($net)
         lappend ends $px
     }
     if {[info exists at_front($net)]} {
         lassign $at_front($net) px py level
-        wv metal4 $px $py $track_y($net) [expr {max($w, 0.6)}]
-        via 3 $px $track_y($net)
+        wv metal4 $px [expr {$py - 0.3}] $track_y($net) 0.5
+        lappend vias 3 $px $track_y($net)
         stack $level 4 $px $py
         lappend ends $px
     }
-    set track_x1($net) [expr {[tcl::mathfunc::min {*}$ends] - 0.5}]
-    set track_x2($net) [expr {[tcl::mathfunc::max {*}$ends] + 0.5}]
+    set track_x1($net) [expr {[tcl::mathfunc::min {*}$ends] - 0.3}]
+    set track_x2($net) [expr {[tcl::mathfunc::max {*}$ends] + 0.3}]
 }
 
-# take the ports to the ring's edge: inputs west, outputs and vdd east
-foreach net {iref low_gain en clk vss} { set track_x1($net) $x1 }
-foreach net {done code5 code4 code3 code2 code1 code0 vdd} { set track_x2($net) $x2 }
-foreach {net w} $tracks { wh metal3 $track_y($net) $track_x1($net) $track_x2($net) $w }
+# take the ports to the cell's edge: inputs west, outputs east
+foreach net {iref low_gain en clk} { set track_x1($net) $x1 }
+foreach net {done code5 code4 code3 code2 code1 code0} { set track_x2($net) $x2 }
+foreach net $logic { wh metal3 $track_y($net) $track_x1($net) $track_x2($net) 0.3 }
+foreach {level x y} $vias { via $level $x $y }
 
 # ---- supplies
-# vss ring on metal4, joined to the vss track on the west side
+# vss ring on metal4, joined to the analog cell's vss strap on its east side
 r metal4 $x1 $y1 $x2 [expr {$y1 + $ring}]
 r metal4 $x1 [expr {$y2 - $ring}] $x2 $y2
 r metal4 $x1 $y1 [expr {$x1 + $ring}] $y2
 r metal4 [expr {$x2 - $ring}] $y1 $x2 $y2
-foreach dx {0.75 2.25} { via 3 [expr {$x1 + $dx}] $track_y(vss) }
+lassign [pin rumba_front vss] vss_x
+foreach y {40.0 200.0 360.0} { wh metal4 $y $vss_x $x2 4.0 }
 
-# sar_cal's metal5 straps: VSS west onto the ring, VDD east onto a metal4 riser from the vdd track
-set riser [expr {$SX + $sx2 + $gap}]
-wv metal4 $riser $track_y(vdd) [expr {$SY + $sy2}] 1.6
-foreach dx {-0.5 0.5} { via 3 [expr {$riser + $dx}] $track_y(vdd) }
+# vdd trunk on metal5 from the analog cell's vdd strap up past sar_cal, and out east as the port
+# The strap already meets metal5 11 um below the north edge, so the trunk starts on that metal.
+lassign [pin rumba_front vdd] vdd_x
+set vdd_y [expr {$ay2 - 11.0}]
+wh metal5 $vdd_y $vdd_x $x2 3.0
+wv metal5 $trunk $vdd_y [expr {$SY + $sy2}] 1.6
+
+# sar_cal's metal5 straps: VSS west onto the ring, VDD east onto the trunk
 # findlabel lands on the lowest strap of each net, and the same net repeats every 27.2 um upward.
-foreach name {VSS VDD} x_end [list [expr {$x1 + $ring / 2}] $riser] {
+foreach name {VSS VDD} x_end [list [expr {$x1 + $ring / 2}] $trunk] {
     set strap_y [lindex [pin sar_cal $name] 1]
     for {set y [expr {$SY + $strap_y}]} {$y < $SY + $sy2} {set y [expr {$y + 27.2}]} {
         wh metal5 $y [expr {min($x_end, $SX + $sx1 + 1)}] [expr {max($x_end, $SX + $sx2 - 1)}] 1.6
-        via 4 $x_end $y
+        if {$name eq "VSS"} { via 4 $x_end $y }
     }
 }
 
 # ---- bridges
-# A metal patch over each pin pair's gap, as wide as the narrower of the two pins allows.
-foreach {a b} {gate g1 vcas g2 vcb g2b vc3 g3 d3 d3_feed} {
-    lassign [pin rumba_front $a] xa ya level
+# a metal5 patch over each pin pair's gap, as wide as the pads on either side: {pin pin width}
+foreach {a b w} {gate g1 4.0 vcas g2 4.0 vcb g2b 4.0 vc3 g3 4.0 d3 d3_feed 3.2} {
+    lassign [pin rumba_front $a] xa ya
     lassign [pin rumba_front $b] xb yb
-    if {abs($xa - $xb) > abs($ya - $yb)} {
-        wh metal$level [expr {($ya + $yb) / 2}] $xa $xb 2.0
-    } else {
-        wv metal$level [expr {($xa + $xb) / 2}] $ya $yb 2.0
-    }
+    wh metal5 [expr {($ya + $yb) / 2}] $xa $xb $w
 }
+
+# ---- edge ports
+# The analog cell's rf_in, vdd_rf, rf_out pins reach its edge, so each runs on straight to the cell's edge.
+foreach {net width} {rf_in 3.0 vdd_rf 4.0} {
+    lassign [pin rumba_front $net] x y level
+    wh metal$level $y $x1 $x $width
+}
+lassign [pin rumba_front rf_out] x y level
+wh metal$level $y $x $x2 4.0
 
 # ---- ports
 # label the ports on metal in the schematic's order
@@ -194,12 +204,19 @@ proc port_label {name layer x y} {
 set order {rf_in rf_out vdd_rf vdd vss iref en clk done code0 code1 code2 code3 code4 code5 low_gain s1 sdeg d2 core_feed}
 foreach net $order {
     if {[info exists track_y($net)]} {
-        set x [expr {$track_x1($net) == $x1 ? $x1 + 0.5 : $x2 - 0.5}]
-        if {$net eq "vss"} { set x [expr {$x1 + $ring / 2}] }
-        port_label $net [expr {$net eq "vss" ? "metal4" : "metal3"}] $x $track_y($net)
+        set x [expr {$track_x1($net) == $x1 ? $x1 + 0.3 : $x2 - 0.3}]
+        port_label $net metal3 $x $track_y($net)
+    } elseif {$net eq "vdd"} {
+        port_label vdd metal5 [expr {$x2 - 0.8}] $vdd_y
+    } elseif {$net eq "vss"} {
+        port_label vss metal4 [expr {$x1 + $ring / 2}] [expr {($y1 + $y2) / 2}]
     } else {
         lassign [pin rumba_front $net] x y level
-        r metal$level [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        if {$net in {rf_in vdd_rf}} { set x [expr {$x1 + 0.5}] }
+        if {$net eq "rf_out"} { set x [expr {$x2 - 0.5}] }
+        if {$net in {s1 sdeg d2 core_feed}} {
+            r metal$level [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        }
         port_label $net metal$level $x $y
     }
 }
