@@ -101,7 +101,9 @@ flow:
 
 # rerun the flow only when its sources change
 # The flow takes minutes, so only the top cell and sar_cal's netlist wait for it.
-$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.odb &: rtl/sar_cal.sv $(wildcard flow/*)
+FLOW_SOURCES := rtl/sar_cal.sv flow/sar_cal.sh flow/config.mk flow/constraint.sdc flow/comparator_gate.tcl \
+    flow/corner_slack.tcl flow/padding.tcl flow/post_cts.tcl flow/io_pins.tcl
+$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.odb &: $(FLOW_SOURCES)
 	flow/sar_cal.sh $(BUILD)/flow
 
 # write sar_cal's routed netlist with the kit's cell ports

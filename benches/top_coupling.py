@@ -1,0 +1,35 @@
+"""Coupling from the logic onto the RF nodes of rumba_front_top"""
+
+import os
+import sys
+from pathlib import Path
+
+RF_NETS = {"rf_in", "gate", "rf_out", "d2", "s1", "sdeg"}
+CLOCK_NETS = {"clk", "clk_cmp"}
+LOGIC_NETS = CLOCK_NETS | {"en", "done", "cmp", "fast", "swap", "half", "low_gain", "iref"} | {f"code{i}" for i in range(6)}
+
+
+def coupling(netlist, sources):
+    """sum of the extracted capacitors between any net of sources and any RF net, in fF"""
+    total = 0.0
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].upper().startswith("C"):
+            continue
+        ends = set(fields[1:3])
+        if ends & RF_NETS and ends & sources:
+            total += float(fields[3]) * 1e15
+    return total
+
+
+def main():
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not netlist.is_file():
+        print(f"top_coupling: no extracted netlist at '{netlist}'", flush=True)
+        sys.exit(1)
+    print(f"clock_rf_coupling_ff = {coupling(netlist, CLOCK_NETS):.4f}")
+    print(f"logic_rf_coupling_ff = {coupling(netlist, LOGIC_NETS):.4f}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
