@@ -24,12 +24,12 @@ Building it
    * - build/layout/rumba_front_top/rumba_front_top.gds and .lef
      - layout/rumba_front_top.tcl, which writes the LEF with ``lef write -hide``
 
-The flow now places all sixteen pins of sar_cal on its south edge (flow/io_pins.tcl), on metal2.
+The flow now places all fourteen signal pins of sar_cal on its south edge (flow/io_pins.tcl), on metal2. Its supplies are the grid's metal5 straps.
 
 Floorplan
 ---------
 
-sar_cal (67.2 x 71.0 um of drawn area) sits north of the analog cell, centred over the analog cell's logic pins, with a channel of sixteen metal3 tracks between them at a pitch of 0.9 um, from y = 482.15 um up. sar_cal's pins come down to their tracks on metal2, and the analog cell's logic pins and iref, which end at its north edge on metal4, go up to theirs on metal4, so only the tracks cross other wires. The inputs iref, low_gain, en and clk run on along their tracks to the west edge, and done and code5 to code0 to the east edge.
+sar_cal (a die of 76.0 x 76.0 um, 5770 um2) sits north of the analog cell, centred over the analog cell's logic pins, with a channel of sixteen metal3 tracks between them at a pitch of 0.9 um, from y = 482.15 um up. sar_cal's pins come down to their tracks on metal2, and the analog cell's logic pins and iref, which end at its north edge on metal4, go up to theirs on metal4, so only the tracks cross other wires. The inputs iref, low_gain, en and clk run on along their tracks to the west edge, and done and code5 to code0 to the east edge.
 
 A 3 um vss ring on metal4 surrounds both blocks 4 um outside them. It joins the analog cell's east vss trunk through three 4 um metal4 straps and sar_cal's two VSS metal5 straps through via4 on its west side. vdd leaves the analog cell's north-east vdd metal5 stub as a 3 um metal5 line to the east edge, and a 1.6 um metal5 trunk rises from it east of sar_cal to meet sar_cal's two VDD straps.
 
@@ -122,7 +122,7 @@ The four inductor pins stay on the analog cell's metal5 pads, so no route lies i
 Extracted capacitance
 ---------------------
 
-From ``signoff extract signoff/rumba_front_top.toml rumba_front_top rumba_front`` on this revision, the top cell adds 0.64 fF of wiring to rf_in (445.9 fF against 445.3 fF in the analog cell alone), the 9 um of metal5 from the analog cell's edge to the cell's edge. gate carries 474.0 fF, the analog cell's gate and g1 joined. The clocks clk and clk_cmp have no extracted capacitance to rf_in, gate, rf_out, d2, s1 or sdeg. All logic nets together have 2.0 fF to them, 1.6 fF of it from fast to gate inside enable_sw.
+From ``signoff extract signoff/rumba_front_top.toml rumba_front_top rumba_front`` on this revision, the top cell adds 0.64 fF of wiring to rf_in (445.9 fF against 445.3 fF in the analog cell alone), the 8 um of metal5 from the analog cell's edge to the cell's edge. gate carries 474.0 fF, the analog cell's gate and g1 joined. The clocks clk and clk_cmp have no extracted capacitance to rf_in, gate, rf_out, d2, s1 or sdeg. All logic nets together have 2.0 fF to them, 1.6 fF of it from fast to gate inside enable_sw.
 
 Checks
 ------
