@@ -47,12 +47,15 @@ proc stack {from to x y} {
 }
 
 # bounding box of a cell in um
+# A routed block's GDS gives its die as a boundary, which Magic keeps as FIXED_BBOX.
 proc bounds {cell} {
     global unit
     load $cell
     select top cell
+    set corners [box values]
+    if {![catch {property FIXED_BBOX} fixed] && [llength $fixed] == 4} { set corners $fixed }
     set values {}
-    foreach v [box values] { lappend values [expr {$v / $unit}] }
+    foreach v $corners { lappend values [expr {$v / $unit}] }
     load rumba_front_top
     return $values
 }

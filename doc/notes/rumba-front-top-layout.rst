@@ -1,7 +1,7 @@
 rumba_front_top layout
 ======================
 
-rumba_front_top is the cell that a chip places. layout/rumba_front_top.tcl reads the analog cell rumba_front (build/layout/rumba_front/rumba_front.gds) and sar_cal's routed block (build/layout/sar_cal/sar_cal.gds, from the stock flow), places them side by side and draws their connections, the five pin bridges, a vss ring and the ports by hand. The cell is 328.8 x 619.1 um (203573 um2, from ``signoff run signoff/rumba_front_top.toml -j 2`` on this revision). Its coordinates are the analog cell's, from x = -7.0 to 321.8 um and from y = -43.0 to 576.1 um.
+rumba_front_top is the cell that a chip places. layout/rumba_front_top.tcl reads the analog cell rumba_front (build/layout/rumba_front/rumba_front.gds) and sar_cal's routed block (build/layout/sar_cal/sar_cal.gds, from the stock flow), places them side by side and draws their connections, the five pin bridges, a vss ring and the ports by hand. The cell is 328.8 x 624.1 um (205217 um2, from ``signoff run signoff/rumba_front_top.toml -j 2`` on this revision). Its coordinates are the analog cell's, from x = -7.0 to 321.8 um and from y = -43.0 to 581.1 um.
 
 .. image:: ../layout/rumba_front_top.png
 
@@ -31,7 +31,7 @@ Floorplan
 
 sar_cal (a die of 76.0 x 76.0 um, 5770 um2) sits north of the analog cell, centred over the analog cell's logic pins, with a channel of sixteen metal3 tracks between them at a pitch of 0.9 um, from y = 482.15 um up. sar_cal's pins come down to their tracks on metal2, and the analog cell's logic pins and iref, which end at its north edge on metal4, go up to theirs on metal4, so only the tracks cross other wires. The inputs iref, low_gain, en and clk run on along their tracks to the west edge, and done and code5 to code0 to the east edge.
 
-A 3 um vss ring on metal4 surrounds both blocks 4 um outside them. It joins the analog cell's east vss trunk through three 4 um metal4 straps and sar_cal's two VSS metal5 straps through via4 on its west side. vdd leaves the analog cell's north-east vdd metal5 stub as a 3 um metal5 line to the east edge, and a 1.6 um metal5 trunk rises from it east of sar_cal to meet sar_cal's two VDD straps.
+A 3 um vss ring on metal4 surrounds both blocks 4 um outside them, outside sar_cal's die. It joins the analog cell's east vss trunk through three 4 um metal4 straps and sar_cal's two VSS metal5 straps through via4 on its west side. vdd leaves the analog cell's north-east vdd metal5 stub as a 3 um metal5 line to the east edge, and a 1.6 um metal5 trunk rises from it east of sar_cal to meet sar_cal's two VDD straps.
 
 Bridges
 -------
@@ -127,6 +127,6 @@ From ``signoff extract signoff/rumba_front_top.toml rumba_front_top rumba_front`
 Checks
 ------
 
-``signoff run signoff/rumba_front_top.toml -j 2`` on this revision gives SIGNOFF PASS in 71 s of wall time and 143 s of CPU time. KLayout and Magic DRC find no violation in any of the nine cells, LVS matches each of them with its schematic, the LEF is true of the layout, and the coupling bench (benches/top_coupling.py, which reads the top cell's extraction) gives 0 fF for clock_rf_coupling against its limit of 0.1 fF.
+``signoff run signoff/rumba_front_top.toml -j 2`` on this revision gives SIGNOFF PASS in 84 s of wall time and 170 s of CPU time. KLayout and Magic DRC find no violation in any of the nine cells, LVS matches each of them with its schematic, the LEF is true of the layout, and the coupling bench (benches/top_coupling.py, which reads the top cell's extraction) gives 0 fF for clock_rf_coupling against its limit of 0.1 fF.
 
 The ring's west side and the rf_in line to the west edge occupy the strip west of Cdc that the analog cell keeps clear for the on-chip spiral of the inductor variant. A top cell for that variant has to place the spiral inside the ring or open the ring there.
