@@ -31,7 +31,7 @@ Floorplan
 
 sar_cal (a die of 76.0 x 76.0 um, 5770 um2) sits north of the analog cell, centred over the analog cell's logic pins, with a channel of sixteen metal3 tracks between them at a pitch of 0.9 um, from y = 482.15 um up. sar_cal's pins come down to their tracks on metal2, and the analog cell's logic pins and iref, which end at its north edge on metal4, go up to theirs on metal4, so only the tracks cross other wires. The inputs iref, low_gain, en and clk run on along their tracks to the west edge, and done and code5 to code0 to the east edge.
 
-A 3 um vss ring on metal4 surrounds both blocks 4 um outside them, outside sar_cal's die. It joins the analog cell's east vss trunk through three 4 um metal4 straps and sar_cal's two VSS metal5 straps through via4 on its west side. vdd leaves the analog cell's north-east vdd metal5 stub as a 3 um metal5 line to the east edge, and a 1.6 um metal5 trunk rises from it east of sar_cal to meet sar_cal's two VDD straps.
+A 3 um vss ring on metal4 surrounds both blocks 4 um outside them, measured from sar_cal's die. It joins the analog cell's east vss trunk through three 4 um metal4 straps and sar_cal's two VSS metal5 straps through via4 on its west side. vdd leaves the analog cell's north-east vdd metal5 stub as a 3 um metal5 line to the east edge, and a 1.6 um metal5 trunk rises from it east of sar_cal to meet sar_cal's two VDD straps.
 
 Bridges
 -------
