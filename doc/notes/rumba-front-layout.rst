@@ -5,7 +5,7 @@ layout/rumba_front.tcl draws the analog cell rumba_front as one Magic cell. It r
 
 .. image:: ../layout/rumba_front.png
 
-The picture shows the layers up to metal3. The MIM arrays appear as their metal3 plates, and Cdc, whose plates are metal4 and metal5, does not appear.
+The picture shows the drawing layers up to metal5, with the MIM plates.
 
 Floorplan
 ---------
@@ -164,4 +164,4 @@ Ports
 Checks run
 ----------
 
-``make netlist layout`` builds the leaves and the cell; build/layout/rumba_front/rumba_front.gds depends on the six leaf GDS files. ``signoff run signoff/rumba_front_macro.toml --only drc,lvs -j 2`` passes DRC (KLayout and Magic) and LVS for the six leaves and rumba_front, in 31 s of wall time and 58 s of CPU time. The whole ``signoff run signoff/rumba_front_macro.toml -j 2`` also passes lock and pex. Its spec group fails because the configuration has no row yet. No bench has been run on the extraction.
+``make netlist layout`` builds the leaves and the cell; build/layout/rumba_front/rumba_front.gds depends on the six leaf GDS files. ``signoff run signoff/rumba_front_macro.toml --only drc,lvs -j 2`` passes DRC (KLayout and Magic) and LVS for the six leaves and rumba_front, in 31 s of wall time and 58 s of CPU time. The whole ``signoff run signoff/rumba_front_macro.toml -j 2`` also passes lock and pex. Those runs came before the configuration had its row, cell_gain_tt, and its fault; the datasheet gives the whole IP's figures on this extraction.

@@ -5,7 +5,7 @@ rumba_front_top is the cell that a chip places. layout/rumba_front_top.tcl reads
 
 .. image:: ../layout/rumba_front_top.png
 
-The picture shows the layers up to metal3, so the vss ring, the vdd trunk and the bridges, which are metal4 and metal5, do not appear.
+The picture shows the drawing layers up to metal5, so the vss ring, the vdd trunk and the bridges appear.
 
 Building it
 -----------
