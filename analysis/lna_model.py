@@ -21,7 +21,7 @@ FIXED = {
     "ld": 4.6e-9,
     "rld": 2 * np.pi * CENTRE * 4.6e-9 / 8,
     "csh": 0.49e-12,
-    "rsh": 460.0 + 126.0,
+    "rsh": 357.0 + 126.0,
 }
 
 # high gain unless a bench selects the low-gain mode

@@ -49,7 +49,7 @@ The source carries the whole i_d, because M1 sees the same cascode width and cur
      - Ld and its loss for Q = 8 at 2.44 GHz
    * - csh, rsh
      - 0.49 pF, 586 ohm
-     - CSH (15.5 x 15.5 um MIM) and RSH (460 ohm) in series with MSH on (126 ohm), from the kit's tt models (tests/cases/shunt_passives.sp, checked by tests/test_model.py)
+     - CSH (15.5 x 15.5 um MIM) and RSH (357 ohm) in series with MSH on (126 ohm), from the kit's tt models (tests/cases/shunt_passives.sp, checked by tests/test_model.py)
    * - low_gain
      - 0 or 1
      - selects the mode

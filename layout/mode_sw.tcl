@@ -190,10 +190,11 @@ set full_cap [device_cell sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
 set shunt_x 8.5
 set shunt_y 28.0
 place $shunt_cap $shunt_x $shunt_y
-set rsh_half [expr {9 / 2.0 + 2.15}]
+set rsh_length 7
+set rsh_half [expr {$rsh_length / 2.0 + 2.15}]
 set rsh_y [expr {35.65 - $rsh_half}]
 set rsh_low [expr {$rsh_y - $rsh_half + 1.07}]
-set cell [device_cell sky130_fd_pr__res_generic_po w 1 l 9 guard 0]
+set cell [device_cell sky130_fd_pr__res_generic_po w 1 l $rsh_length guard 0]
 place $cell 19.0 $rsh_y
 stack 19.0 35.3
 rect metal3 17.0 35.13 24.17 35.93

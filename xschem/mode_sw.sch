@@ -59,13 +59,13 @@ C {lab_pin.sym} 600 -370 0 0 {name=l26 sig_type=std_logic lab=nsh}
 T {15.5 um square, 0.5 pF: its bottom plate's 7 fF to substrate sits on the gate in high gain, so it is kept small; the 130 ohm it adds at 2.44 GHz costs little match in low gain} 640 -410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 600 -260 0 0 {name=RSH
 W=1
-L=9
+L=7
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 600 -290 2 0 {name=l27 sig_type=std_logic lab=nsh}
 C {lab_pin.sym} 600 -230 2 0 {name=l28 sig_type=std_logic lab=nsw}
-T {L = 9 um, about 460 ohm of poly, the corner-stable part of the shunt: longer holds low-gain S11 better at ff_cold but takes less ahead of M1, and less low-gain compression point with it} 640 -270 0 0 0.15 0.15 {}
+T {L = 7 um, about 360 ohm of poly, the corner-stable part of the shunt: longer holds low-gain S11 better at ff_cold but takes less ahead of M1, and less low-gain compression point with it} 640 -270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -120 0 0 {name=MSH W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -150 2 0 {name=l29 sig_type=std_logic lab=nsw}
 C {lab_pin.sym} 580 -120 0 0 {name=l30 sig_type=std_logic lab=sh}

@@ -10,7 +10,7 @@ XMSH nsw lg 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58
 
 * poly resistor and MIM
 Vpoly npoly 0 0.01
-XRSH npoly 0 sky130_fd_pr__res_generic_po w=1 l=9
+XRSH npoly 0 sky130_fd_pr__res_generic_po w=1 l=7
 Vmim nmim 0 dc 0 ac 1
 XCSH nmim 0 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mf=1
 
