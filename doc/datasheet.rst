@@ -30,7 +30,7 @@ Pins
      - Description and levels
    * - rf_in
      - input
-     - RF input at the gate side of the pad, after the off-chip Lg (10.1 nH, Q = 40); DC blocked on chip
+     - RF input at the gate side of the pad, after the off-chip Lg (9.1 nH, Q = 40); DC blocked on chip
    * - rf_out
      - output
      - RF output into 50 ohm, DC blocked on chip
@@ -61,6 +61,12 @@ Pins
    * - code[5:0]
      - output
      - calibrated DAC code, for test
+   * - s1, sdeg
+     - inductor
+     - the two ends of the source inductor Ls (1.6 nH, Q = 10), which the chip draws between these pads; s1 is M1's source
+   * - d2, core_feed
+     - inductor
+     - the two ends of the drain inductor Ld (4.6 nH, Q = 8); d2 is the cascode drain, core_feed the decoupled feed from vdd_rf
 
 Operating conditions
 --------------------
@@ -184,16 +190,28 @@ While en is low, enable_sw opens the iref path and holds the iref pin at vdd. A 
 Layout and area
 ---------------
 
-Every leaf of the IP is drawn in Magic by one script under layout/, with the kit's device generators and hand-drawn wiring, and passes DRC (KLayout and Magic), LVS against its schematic and capacitance extraction in its own configuration of kind analog (signoff/NAME.toml). Each configuration also holds one row on its leaf alone. Every bench of the whole IP simulates all six leaves from their extraction. The analog top (Cdc, Rb, the source degeneration, Cout and the decoupling) and sar_cal's routed block are not yet assembled into one layout, so the area below is the sum of the leaves and the IP's own area is not measured. The figures come from run H, ``.ci/run`` on this revision.
+The IP is drawn as two cells in Magic, each by one script under layout/ with the kit's device generators and hand-drawn wiring. rumba_front, the analog cell, holds the six leaves and every passive of the analog top (Cdc, Rb, the source degenerations, Rsr, Cd3 and Rd3, Ccas and Rcas, Cout, the drain damping and the damped decouplings). rumba_front_top, the cell that a chip places, holds rumba_front and sar_cal's routed block from the stock flow side by side, with their connections, the five bridges, a vss ring and the pins. Each leaf and both assembled cells pass DRC (KLayout and Magic), LVS against their schematics and capacitance extraction in their own configurations of kind analog, and each holds one row. The figures come from run I, ``.ci/run`` on this revision.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 18 40 28
+   :widths: 16 18 38 28
 
    * - Cell
      - Size
      - Contents
-     - Row on the leaf alone
+     - Row in its own configuration
+   * - rumba_front_top
+     - 328.8 x 624.1 um, 0.205 mm2
+     - rumba_front, sar_cal north of it with a channel of 16 metal3 tracks, a 3 um metal4 vss ring, the pins
+     - clock_rf_coupling, extracted capacitance from clk and clk_cmp to the RF nodes, at most 0.1 fF: 0 fF (run I)
+   * - rumba_front
+     - 310.0 x 516.0 um, 0.160 mm2
+     - the six leaves, Cdc at the rf_in pin on the west edge, the passives of the analog top, the inductor pads over the core straps
+     - cell_gain_tt, S21 at 2.44 GHz at the reset code with done high, at least 11 dB at tt: CELL_GAIN dB (run I)
+   * - sar_cal
+     - 76.0 x 76.0 um
+     - stock OpenROAD flow on sky130hd, its pins on the south edge, routed with no violation
+     - flow rows of signoff/rumba_front.toml
    * - lna_core
      - 41.5 x 25.9 um
      - three rows of fingers, M1 with the 1:4 replica interdigitated on a common centroid in the middle, M2a, M2b and M2r above, M3 and dummies below, end dummies, guard ring
@@ -218,10 +236,10 @@ Every leaf of the IP is drawn in Magic by one script under layout/, with the kit
      - 117.4 x 65.5 um
      - MSR and MSC as 25 units of eight 5 um fingers, CCRCC five times between dummies, gate shunt drawn compact, cascode gate switches with their MIMs
      - sleep_switch_ratio, 4 R_MSC / R_MSR against 1, at most 1.5 %, 40 samples at ss_cold: 0.285 % (run H)
-   * - sar_cal
-     - 75.06 x 75.06 um
-     - stock OpenROAD flow on sky130hd, routed with no violation
-     - flow rows of signoff/rumba_front.toml
+
+.. image:: layout/rumba_front_top.png
+
+.. image:: layout/rumba_front.png
 
 .. image:: layout/lna_core.png
 
@@ -234,6 +252,66 @@ Every leaf of the IP is drawn in Magic by one script under layout/, with the kit
 .. image:: layout/enable_sw.png
 
 .. image:: layout/mode_sw.png
+
+Pin placement and LEF
+~~~~~~~~~~~~~~~~~~~~~
+
+The pins of rumba_front_top lie as in the table below, in the cell's own coordinates, which run from x = -7.0 to 321.8 um and from y = -43.0 to 581.1 um. rf_in has nothing of the cell west of it but the ring, so that a spiral can later sit beside it. The four inductor pins are metal5 pads inside the cell, straight over the core's source and drain straps and beside Cdeg, so that no route lies in series with Ls or Ld. A chip joins them with its own drawing of the two inductors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 22 38
+
+   * - Pin
+     - Side
+     - Metal
+     - Position
+   * - rf_in
+     - west
+     - metal5, 3 um
+     - y = 226.4 um
+   * - vdd_rf
+     - west
+     - metal5, 4 um
+     - y = 108.5 um
+   * - iref, low_gain, en, clk
+     - west
+     - metal3, 0.3 um
+     - y = 482.15, 483.05, 483.95 and 484.85 um
+   * - rf_out
+     - east
+     - metal3, 4 um
+     - y = 244.0 um
+   * - vdd
+     - east
+     - metal5, 3 um
+     - y = 469.0 um
+   * - done
+     - east
+     - metal3, 0.3 um
+     - y = 486.65 um
+   * - code5 to code0
+     - east
+     - metal3, 0.3 um
+     - y = 491.15 to 495.65 um, 0.9 um apart
+   * - vss
+     - ring, west side in the LEF
+     - metal4, 3 um
+     - whole height
+   * - s1, d2
+     - inside
+     - metal5
+     - x = 78.0 um, y = 229.25 and 239.25 um
+   * - sdeg
+     - inside
+     - metal5
+     - x = 175.5 um, y = 315.5 um
+   * - core_feed
+     - inside
+     - metal5
+     - x = 215.7 um, y = 18.0 um
+
+``make top`` writes the LEF, build/layout/rumba_front_top/rumba_front_top.lef, with Magic's ``lef write -hide``. It is a CLASS BLOCK macro of 328.8 x 624.14 um with the 20 pins above and every other piece of metal as an obstruction. signoff's lef check in signoff/rumba_front_top.toml finds each pin on its own net's metal and all metal under a pin or an obstruction (run I). The xschem symbol xschem/rumba_front_top.sym has the same pins in the same order as spice/rumba_front_top.spice, and a script test netlists a schematic that places it.
 
 Model
 -----

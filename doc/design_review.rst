@@ -187,7 +187,7 @@ The findings below come from the review of the modes and macro plan (M1 to M3) a
 Review of milestone 4 and milestone 5
 -------------------------------------
 
-Z1 to Z6 come from the review of the landed modes (milestone 4). N1 to N6 were found while the last four leaves were drawn. M4, M5 and L1 to L5 come from the reviews of the macro plan and the on-chip gate inductor plan, and wait for milestones 6 and 7. Run H is ``.ci/run`` on a clean clone of the submitted revision, in which every bench of signoff/rumba_front.toml simulates all six leaves from their extracted layouts.
+Z1 to Z6 come from the review of the landed modes (milestone 4). N1 to N6 were found while the last four leaves were drawn. M4, M5 and L1 to L5 come from the reviews of the macro plan and the on-chip gate inductor plan. M4 and M5 are covered in the next section, and L1 to L5 wait for milestone 7. Run H is ``.ci/run`` on a clean clone of the submitted revision, in which every bench of signoff/rumba_front.toml simulates all six leaves from their extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -261,15 +261,70 @@ Z1 to Z6 come from the review of the landed modes (milestone 4). N1 to N6 were f
    * - M4
      - medium
      - Routes in series with Ls that no bench sees shift S21 and, in the core's source alone, the calibrated current.
-     - Milestone 6 draws the inductor pins over the straps and enters each remaining route as a lumped element.
-     - not yet (milestone 6).
+     - Taken up in milestone 6, see the next section.
+     - Review of milestone 6.
    * - M5
      - low
      - About 44 fF of wiring at rf_in uses the whole S11 margin to the -10 dB budget.
-     - Milestone 6 draws rf_in and the gate short and narrow on top metal, counted in the input design.
-     - not yet (milestone 6).
+     - Taken up in milestone 6, see the next section.
+     - Review of milestone 6.
    * - L1 to L5
      - high to medium
      - The on-chip gate inductor's loss, capacitance, extraction, the replica source resistor and the CPU time of its spreads.
      - As fixed in the plan of the on-chip gate inductor.
      - not yet (milestone 7).
+
+Review of milestone 6
+---------------------
+
+M4 and M5 come from the review of the macro plan. P1 to P6 were found while the IP was assembled as one drawn macro. Run I is ``.ci/run`` on a clean clone of the submitted revision, in which every bench of the whole IP simulates the drawn analog cell rumba_front from its extraction, with Ls, Ld, the gate resistance and the drawn route strips at the level above it (spice/rumba_front_lumped.spice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 25 33
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M4
+     - medium
+     - Routes in series with Ls that no bench sees shift S21 and, in the core's source alone, the calibrated current.
+     - The s1 and d2 pins are metal5 pads on via stacks straight over the core's straps, so those routes have no length, and sdeg is a pad beside Rdeg and Cdeg. Both degenerations return to one vss point at mode_sw's vss strap. The one route left in series with Ls, 7.0 um of 3 um metal5 from the sdeg pad to Cdeg (0.064 ohm, about 4 pH), is entered at the level above as a strip whose inductance follows Grover's expression and whose resistance is the kit's metal5 resistor. The d3 feed is entered the same way, from the half of the drawn strap that carries the drain current, the 2 um bridge and the 3.5 um strip to Cd3, in place of the earlier 60 pH estimate. Rsr is drawn as four rm5 pieces with 356.8 squares in all, the jogs counted, at the 1.6 um width that the Ls model now uses (notes rumba_front layout and Gate resistance and feed inductance at the drawn macro).
+     - tests/test_strips.py checks that the level above enters the drawn geometry and checks the strip model against Grover's value for a 1 mm bar. sp and cal_mc on the macro's extraction, run I: CURRENT_MISMATCH_I % worst of 40 at ss_cold; ``make mismatch`` on the macro, 200 samples: MISMATCH_200.
+   * - M5
+     - low
+     - About 44 fF of wiring at rf_in uses the whole S11 margin to the -10 dB budget.
+     - rf_in is a 3 um metal5 line at the west edge onto Cdc, which is drawn as cap_mim_m3_2 units so that its rf_in plate is metal4, with nothing under it. The gate line is Cdc's own metal5 top plate and a 4 um pad. The extraction gives 71.5 fF from rf_in to vss and 21.7 fF from the gate to vss, and this wiring moved the match to 2.28 GHz, which P1 takes up.
+     - sp on the macro's extraction at every corner with the 80 and 120 fF pad sweep at tt, run I: S11 band maximum S11_TT dB at tt and S11_WORST dB at worst, PAD80 and PAD120 dB with 80 and 120 fF.
+   * - P1
+     - medium
+     - With Lg at 10.1 nH the input match on the macro's extraction was centred at 2.28 GHz and S11 reached -8.90 dB at tt and -7.45 dB with a 120 fF pad, against -12.34 dB on the drawn leaves (run H).
+     - Lg is 9.1 nH, which centres the match on the band with the drawn input wiring. The first sweep moved the S11 minimum from 2.275 to 2.425 GHz between 10.1 and 9.0 nH (runs/macro-input/lg-ld-sweep.txt).
+     - sp at every corner, run I (row s11_band_max), and the pad sweep above.
+   * - P2
+     - low
+     - On the macro's extraction S21 at ss_hot is 13.73 dB, against the 14 dB that the budgets of the modes keep at the worst corner (14.08 dB on the drawn leaves, run H). The specification's 11 dB holds with 2.7 dB of margin.
+     - Three recorded attempts did not reach 14 dB: Lg at 8.5 and 8.8 nH (13.80 and 13.79 dB) and Ld at 4.3 and 4.0 nH (13.62 and 13.37 dB) at ss_hot (runs/macro-input/lg-ld-sweep.txt). The gain at ss_hot, not the centring of either network, sets the figure, so Lg stays at 9.1 nH and Ld at 4.6 nH, and the datasheet lists the figure as open.
+     - sp at every corner, run I (row s21_band_min).
+   * - P3
+     - medium
+     - With Lg at 9.1 nH on the macro, p1db_gain_tt fell to 3.83 dB against its 4 dB.
+     - The recentred low-gain match had moved the low-gain S11 at ff_cold to -12.53 dB, so the gate shunt resistor is 7 um again, about 360 ohm (note Gate shunt resistor against low-gain compression).
+     - iip3 at tt and sp at every corner, run I (rows p1db_gain_tt, s11_band_max_low and gain_step).
+   * - P4
+     - medium
+     - A drawn analog top loses the gate resistance of the fingers, which was a kit poly resistor at each gate, and the inductance of the d3 feed, since the extraction holds capacitance only and a drawn poly resistor would add to the fingers' resistance instead of standing for it.
+     - The analog cell keeps five pin pairs apart across 2 um gaps, and the level above joins each with its element. The top cell that a chip places bridges each gap with a metal5 patch, so the product has one net there (note Gate resistance and feed inductance at the drawn macro).
+     - LVS of rumba_front in signoff/rumba_front_macro.toml and of rumba_front_top in signoff/rumba_front_top.toml (run I). NF at every corner on the macro's extraction with the gate resistors in place, run I.
+   * - P5
+     - medium
+     - sar_cal's routed GDS failed the kit's rules in the top cell: Magic's full rules find licon.8a inside clkdlybuf4s15 and a2111oi_0, KLayout finds npc.2 inside o2bb2ai_1 and fa_1, and psdm and hvtp notches appear where cells of adjacent rows meet. The flow's pin labels were plain text, so LVS saw no ports.
+     - The flow does without those cells and maps no adders, a step after the flow fills the implant notches away from diffusion and the other implant, and another makes the pin labels ports (notes sar_cal's routed GDS against the kit's rules and sar_cal's pins in the routed GDS).
+     - signoff/rumba_front_top.toml, run I: DRC and LVS of sar_cal and of the top cell, and the flow rows in signoff/rumba_front.toml.
+   * - P6
+     - low
+     - signoff marked core_current_mismatch and en_drop_done "met on the schematic", because their decks hold the kit buffers of the logic interface, which had no layout in the configuration (W6).
+     - The kit buffer is listed with the kit's own layout of it, so signoff simulates its extraction too.
+     - Run I: signoff's table of signoff/rumba_front.toml marks every row that it judges "met" or "measured", none on the schematic.
