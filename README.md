@@ -1,6 +1,6 @@
 # rumba-front
 
-rumba-front is a 2.4 GHz low-noise amplifier IP for an industrial wireless sensor radio on SKY130. Its core is an inductively degenerated cascode of nfet_01v8 devices with an off-chip gate inductor. The bias current of the core is calibrated at start-up: a 1:4 replica of the core is compared with the chip's 50 uA reference current by a StrongARM comparator, and SAR logic sets a 6-bit current DAC until the replica carries its target. The core then carries four times that target, so gain and input match hold from 1.62 to 1.98 V and from -40 to 85 C.
+rumba-front is a 2.4 GHz low-noise amplifier IP for an industrial wireless sensor radio on SKY130, drawn as one macro that a chip can place, with its LEF and xschem symbol. Its core is an inductively degenerated cascode of nfet_01v8 devices with an off-chip gate inductor. The bias current of the core is calibrated at start-up: a 1:4 replica of the core is compared with the chip's 50 uA reference current by a StrongARM comparator, and SAR logic sets a 6-bit current DAC until the replica carries its target. The core then carries four times that target, so gain and input match hold from 1.62 to 1.98 V and from -40 to 85 C.
 
 Once the calibration is done, the replica sleeps, and the input low_gain selects a low-gain mode for strong blockers. It takes about 4 dB ahead of M1 with a switched shunt at the gate and about 14 dB in the cascode, where a steering cascode carries four fifths of the signal current away from the output.
 
@@ -16,6 +16,7 @@ Once the calibration is done, the replica sleeps, and the input low_gain selects
                                |                                            sar_cal: code, half, swap, fast, done
  enable_sw: en low clamps the core gate and opens iref, fast bypasses Rb while the gate settles; bias_dac holds vb until its mirror is on
  low_gain and done --> mode_sw: low gain only while done is high; the replica sleeps while done is high
+ rumba_front_top: the drawn analog cell rumba_front beside sar_cal's routed block; Ls and Ld stay off it on the pins s1, sdeg, d2 and core_feed
 ```
 
 | Block | Source | Contents |
@@ -26,9 +27,11 @@ Once the calibration is done, the replica sleeps, and the input low_gain selects
 | strongarm | xschem/strongarm.sch, layout/strongarm.tcl | input swap, StrongARM latch with a common-centroid input pair, SR latch, output buffer |
 | enable_sw | xschem/enable_sw.sch, layout/enable_sw.tcl | gate clamp, Rb bypass, two-stage iref switch that parks the pin and the middle node at vdd while en is low |
 | mode_sw | xschem/mode_sw.sch, layout/mode_sw.tcl | low-gain select from low_gain and done, switched gate shunt (0.5 pF MIM, about 460 ohm of poly, NMOS switch, 100 kohm bleed), M2b and M3 gate switches with their own resistors and MIMs, replica sleep switch and the matched core switch |
-| rumba_front | spice/rumba_front.spice | analog top with Ls, Ld, Rb, Cdc, Cout, DC source degeneration of M1 and M1r with its RF bypass, gate resistors of M1 and the cascodes, drain damping, the steering drain with its own MIM, 10 ohm to the core feed and the drawn feed inductance, cascode gate feed and damped decoupling |
+| rumba_front | spice/rumba_front.spice, layout/rumba_front.tcl | the drawn analog cell: the six leaves, Rb, Cdc, Cout, DC source degeneration of M1 and M1r with its RF bypass and the replica's metal5 source resistor, drain damping, the steering drain with its own MIM and 10 ohm to the core feed, cascode gate feed and damped decoupling; pin pairs that the level above joins |
+| rumba_front_lumped | spice/rumba_front_lumped.spice, spice/strip.spice | rumba_front with what its extraction cannot hold: Ls and Ld (lumped, stated Q), the gate resistors of M1 and the cascodes, and the drawn route strips of the Ls return and the d3 feed as Grover inductance and kit metal resistance |
+| rumba_front_top | spice/rumba_front_top.spice, layout/rumba_front_top.tcl, xschem/rumba_front_top.sym | the cell that a chip places: rumba_front and sar_cal's routed block side by side, the bridges of the pin pairs, a vss ring, the pins, the LEF |
 | sar_cal | rtl/sar_cal.sv | calibration sequence, two searches of opposite polarity, their mean, hold and done |
-| rumba_front_cal | spice/rumba_front_cal.spice | rumba_front with sar_cal in Icarus through d_cosim, bridges and kit buffers |
+| rumba_front_cal | spice/rumba_front_cal.spice | rumba_front_lumped with sar_cal in Icarus through d_cosim, bridges and kit buffers |
 
 The design of the input match and its noise budget are worked by hand in the document *Input match and noise of the degenerated input* (doc/).
 
@@ -36,7 +39,7 @@ The design of the input match and its noise budget are worked by hand in the doc
 
 | Port | Direction | Description |
 |---|---|---|
-| rf_in | input | gate side of the pad, after the off-chip Lg |
+| rf_in | input | gate side of the pad, after the off-chip Lg (9.1 nH, Q 40) |
 | rf_out | output | 50 ohm output |
 | vdd_rf | supply | core drain supply through Ld |
 | vdd | supply | bias, replica, DAC, comparator and logic, 1.62 to 1.98 V |
@@ -47,6 +50,8 @@ The design of the input match and its noise budget are worked by hand in the doc
 | low_gain | input | high selects the low-gain mode once done is high; CMOS levels of vdd, may change at any time |
 | done | output | calibration finished, code frozen |
 | code[5:0] | output | calibrated DAC code, for test |
+| s1, sdeg | inductor | the two ends of Ls (1.6 nH, Q 10), which the chip draws between these pads |
+| d2, core_feed | inductor | the two ends of Ld (4.6 nH, Q 8) |
 
 ## Results
 
@@ -221,9 +226,10 @@ You need the tools below on PATH: ngspice, xschem, Magic, Netgen, KLayout, Icaru
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the netlists, the layouts and the d_cosim module, then runs the whole sign-off of every configuration in signoff/ |
+| `make signoff` | builds the netlists, the layouts, the top cell and the d_cosim module, then runs the whole sign-off of every configuration in signoff/ |
 | `make test` | builds everything, runs the sar_cal loop bench and reset test in Icarus and the script tests with pytest |
-| `make layout` | draws every leaf in Magic into build/layout/ |
+| `make layout` | draws every leaf and the analog cell rumba_front in Magic into build/layout/ |
+| `make top` | runs the stock flow of sar_cal if its sources changed, then draws the top cell rumba_front_top and writes its LEF |
 | `make layout-png` | renders the layout pictures in doc/layout/ from the built GDS |
 | `make crossings` | runs cmp, copy, sp, cal and mode at the five crossings of crossings/crossings.toml |
 | `make mismatch` | runs cal_mc at ss_cold on 200 fixed-seed mismatch samples and prints the worst, mean and standard deviation |
@@ -248,7 +254,8 @@ signoff sim signoff/rumba_front.toml sp --corner tt
 | cal | command: whole IP, calibration, tone bursts 3 us and 8 us after enable, clock stopped at 4 us | done_us, tone_gain_db, tone_error_db, code_margin_lsb, power_mw (replica asleep), current errors, M1 and M1r drain voltages, Vds - Vdsat of M2a and M2r (the replica's in the hold phase), the lowest vb between en and done, replica_hold_ma, replica_sleep_ua, enable_low_ua and iref_low_ua with en low |
 | cal_drop | deck: whole IP, an 80 ns en drop in search A | done_us after the last en rise, final code |
 | mode | command: whole IP, low_gain changed twice after done, an en drop with low_gain high, low_gain changed 5 ns before a decision in each search of the next calibration | code_hold_lsb, recal_shift_lsb, the toggle leads |
-| reset_code | command: .sp at the reset code, no calibration, first with done low as in a calibration that never ends, then with done high in both modes | s21_stalled_db, s21_db, s21_low_db, gain_step_db |
+| reset_code | command: .sp at the reset code, no calibration, first with done low as in a calibration that never ends, then with done high in both modes; also the row of signoff/rumba_front_macro.toml | s21_stalled_db, s21_db, s21_low_db, gain_step_db |
+| coupling | command, in signoff/rumba_front_top.toml: reads the top cell's extraction, no corners | clock_rf_coupling_ff and logic_rf_coupling_ff, the capacitance from the clocks and from every logic net to the RF nodes |
 | cal_mc | deck: whole IP, no tone, clock stopped 0.25 us after done | core_error_pct 1.5 us after done, and at 0.3 us and 2 us |
 | cmp | deck: strongarm through cal_loads at their real currents | offset_mv, offset_swap_mv, delay_ns, supply_ua |
 | iip3 | command: calibration, then two tones at 2.440 and 2.460 GHz and a single-tone staircase of eight levels, in both modes | iip3_dbm, iip3_low_dbm, p1db_dbm, p1db_low_dbm, p1db_gain_db |
@@ -264,7 +271,7 @@ signoff sim signoff/rumba_front.toml sp --corner tt
 | flow | command: sar_cal through the stock OpenROAD flow, no corners | setup_slack_ns and hold_slack_ns (worst of slow and fast), route_violations, gating_slack_ns (comparator clock gate, worst of slow and fast), and the slack of each corner |
 | compression | command, in records/linearity.toml: calibration, then ten single-tone levels at the found code | p1db_dbm |
 
-Every bench of the whole IP feeds it through a 50 ohm source, the off-chip Lg with Q = 40, the 100 fF pad, and 1 nH bond wires on both supplies. The calibration clock and enable reach the IP through kit buffers.
+Every bench of the whole IP feeds it through a 50 ohm source, the off-chip Lg (9.1 nH, Q = 40), the 100 fF pad, and 1 nH bond wires on both supplies. The calibration clock and enable reach the IP through kit buffers, and the logic's outputs reach the analog cell through kit buffers that stand for sar_cal's output drivers.
 
 ## Packages
 
@@ -275,14 +282,14 @@ The Python packages that the specification names (scikit-rf, numpy and scipy) ar
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics |
-| spice/ | hand-written SPICE above the leaves |
+| spice/ | the analog cell's and the top cell's schematics, the lumped level above the analog cell and the whole IP with its logic |
 | rtl/ | sar_cal and its d_cosim wrapper |
 | model/ | the Verilog-A model lna_model |
-| flow/ | the OpenROAD flow script of sar_cal, its configuration, constraints and step scripts |
+| flow/ | the OpenROAD flow script of sar_cal, its configuration, constraints and step scripts, and the steps that turn its result into the top cell's netlist and GDS |
 | benches/ | ngspice decks and the command benches that compose them |
 | analysis/ | S-parameter, noise and two-tone measurement code, and the model's equations and fit |
 | tests/ | script tests, their inputs in tests/cases/, the sar_cal loop bench and reset test, and the planted faults |
-| layout/ | Magic scripts of the drawn leaves and the picture renderer |
+| layout/ | Magic scripts of the drawn leaves, the analog cell and the top cell, and the picture renderer |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | crossings/ | the configuration that adds the crossing corners, for `make crossings` |
 | records/ | the configuration of long records outside CI, for `make linearity` |
