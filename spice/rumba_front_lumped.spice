@@ -25,12 +25,17 @@ Xstrip_sdeg_cdeg ls_return sdeg strip_m5 len=7.0 w=3.0
 Xld core_feed d2 inductor_q l=4.6n q=8 fsr=14g w=6
 
 * steering drain feed from M3 to Cd3, as drawn
-* The drain current enters the 35.9 um strap along its length, so half of it
-* is in series. The d3 pin sits on the strap's end, and the top cell bridges
-* the 2 um gap to the d3_feed pin.
-Xstrap_d3 d3 d3_strap_end strip_m3 len=18 w=3.2
+* The drain current enters the 35.9 um strap evenly along its length and
+* leaves at the d3 pin on its end, which stores a third of the energy of the
+* whole current along the whole strap. The top cell bridges the 2 um gap to
+* the d3_feed pin. From there the metal5 bar runs 3.5 um to the contact on
+* Cd3's first column, 44.13 um on to the second column's and 31.64 um to the
+* third's, each column taking a third of the current.
+Xstrap_d3 d3 d3_strap_end strip_m3 len=35.9 w=3.2 share=0.57735
 Xbridge_d3 d3_strap_end d3_bridge strip_m5 len=2.0 w=3.2
-Xstrip_d3_feed d3_bridge d3_feed strip_m5 len=3.5 w=3.2
+Xstrip_d3_feed d3_bridge d3_bar1 strip_m5 len=3.5 w=3.2
+Xbar_d3_second d3_bar1 d3_bar2 strip_m5 len=44.13 w=3.2 share=0.66667
+Xbar_d3_third d3_bar2 d3_feed strip_m5 len=31.64 w=3.2 share=0.33333
 
 * gate resistance of the drawn M1 and cascodes
 * The kit's transistor card has no gate resistance, so each gate gets it here.

@@ -59,3 +59,10 @@ print inductance resistance
     found = dict(re.findall(r"^(inductance|resistance) = (\S+)", log, re.M))
     assert float(found["inductance"]) == pytest.approx(1.13668e-9, rel=1e-4)
     assert float(found["resistance"]) == pytest.approx(2.75, rel=1e-6)
+
+    # a bar that carries half the current counts a quarter of both
+    deck.write_text(deck.read_text().replace("len=1000 w=10", "len=1000 w=10 share=0.5"))
+    log = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True).stdout
+    found = dict(re.findall(r"^(inductance|resistance) = (\S+)", log, re.M))
+    assert float(found["inductance"]) == pytest.approx(1.13668e-9 / 4, rel=1e-4)
+    assert float(found["resistance"]) == pytest.approx(2.75 / 4, rel=1e-6)
