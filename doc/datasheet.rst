@@ -17,6 +17,7 @@ Block diagram
                                  |                                            sar_cal: code, half, swap, fast, done
    enable_sw: en low clamps the core gate and parks iref at vdd, fast bypasses Rb while the gate settles
    mode_sw: low_gain switches the gate shunt, M2b and M3 while done is high, done puts the replica to sleep
+   rumba_front_top: the drawn analog cell rumba_front beside sar_cal's routed block; Ls and Ld stay off it on four pins
 
 Pins
 ----
@@ -144,9 +145,9 @@ Modes
 
 High gain is the default mode, and every row of the specification is stated in it. You select the low-gain mode for strong blockers by setting low_gain high. The mode acts only while done is high. A change of low_gain during a calibration is held off until done rises, and a falling en returns the IP to high gain with the rest of the reset. The mode bench checks both cases at every corner. It changes low_gain twice after done, and it drops en with low_gain high and changes low_gain shortly before a comparator decision in each search of the next calibration. The electrical tables give the code change in each case.
 
-The gain step is taken in two places, because the amplifier compresses at M1 and no change behind M1 can move that point. At the input, a switch in mode_sw connects a shunt of a 0.5 pF MIM and about 460 ohm of poly from the gate to vss, which takes part of the step ahead of M1. The switch is also closed whenever done is low, and a 100 kohm bleed holds the shunt node at vss in high gain, so that neither the start-up nor a change of mode disturbs the gate bias. In the cascode, M2 is split into M2a (8 fingers, on in both modes) and M2b (32 fingers, off in low gain). The steering cascode M3 (32 fingers, on in low gain only) takes the rest of M1's signal current into its own drain node d3, which has its own 9.8 pF MIM and 10 ohm to core_feed. M1 sees the same cascode width and current in both modes, so its drain voltage and the input match do not move with the steering. The gates of M2b and M3 are charged from vdd through their own resistor and MIM and emptied by an NMOS switch, to avoid sharing charge with vcas.
+The gain step is taken in two places, because the amplifier compresses at M1 and no change behind M1 can move that point. At the input, a switch in mode_sw connects a shunt of a 0.5 pF MIM and about 360 ohm of poly from the gate to vss, which takes part of the step ahead of M1. The switch is also closed whenever done is low, and a 100 kohm bleed holds the shunt node at vss in high gain, so that neither the start-up nor a change of mode disturbs the gate bias. In the cascode, M2 is split into M2a (8 fingers, on in both modes) and M2b (32 fingers, off in low gain). The steering cascode M3 (32 fingers, on in low gain only) takes the rest of M1's signal current into its own drain node d3, which has its own 9.8 pF MIM and 10 ohm to core_feed. M1 sees the same cascode width and current in both modes, so its drain voltage and the input match do not move with the steering. The gates of M2b and M3 are charged from vdd through their own resistor and MIM and emptied by an NMOS switch, to avoid sharing charge with vcas.
 
-The settling time in the tables runs from the low_gain edge (half vdd) to the last tone period whose gain lies more than 0.5 dB from the final gain, which is the mean over the last 20 ns of a 145 ns window after the edge. The figure below is the sp bench at tt with the calibrated code held, a -30 dBm tone at 2.44 GHz, low_gain rising about 40 ns into the run and falling at about 190 ns, every leaf extracted. The feed from d3 to its MIM (about 60 um of met3) is entered as a lumped 60 pH, because the extraction holds capacitance only. The lower plots widen the time around each edge, and the dotted line marks the settling time.
+The settling time in the tables runs from the low_gain edge (half vdd) to the last tone period whose gain lies more than 0.5 dB from the final gain, which is the mean over the last 20 ns of a 145 ns window after the edge. The figure below is the sp bench at tt with the calibrated code held, a -30 dBm tone at 2.44 GHz, low_gain rising about 40 ns into the run and falling at about 190 ns, the drawn analog cell extracted. The feed from M3's drain strap to its MIM is entered at the level above as strips of its drawn geometry (about 26 pH), because the extraction holds capacitance only. The lower plots widen the time around each edge, and the dotted line marks the settling time.
 
 .. image:: figures/mode_timing.png
 
@@ -155,14 +156,14 @@ Once done is high, the replica has no task. A switch in mode_sw opens the bottom
 Electrical characteristics
 --------------------------
 
-Each figure is the least, typical and greatest over the four corners, with the corner in parentheses. A row that is run at tt alone gives its figure under Typ and a dash under Min and Max. The source column says where a figure comes from and names its run. Extracted means every leaf is simulated from its drawn layout (capacitance only), with the passives of the analog top and the lumped Ls and Ld from their netlist, since the top is not drawn yet. Model means the Verilog-A model lna_model, fitted at each corner to those transistors (the document *The behavioural model lna_model*).
+Each figure is the least, typical and greatest over the four corners, with the corner in parentheses. A row that is run at tt alone gives its figure under Typ and a dash under Min and Max. The source column says where a figure comes from and names its run. Extracted means that the drawn analog cell rumba_front, with its six leaves and every passive of the analog top, is simulated from its extraction (capacitance only). Ls and Ld (lumped, with their stated Q), the gate resistance of the drawn fingers and the drawn route strips of the Ls return and the d3 feed are joined to it at the level above, because the extraction cannot hold them. The kit buffers that stand for sar_cal's output drivers are extracted from the kit's layout. Model means the Verilog-A model lna_model, fitted at each corner to those transistors (the document *The behavioural model lna_model*).
 
 .. include:: figures/electrical.rst
 
 Small-signal response
 ---------------------
 
-The S-parameters and the noise figure below are taken at the code that the calibration found at each corner, with Lg (Q = 40) and the 100 fF pad ahead of rf_in and 1 nH bond wires on both supplies. The solid curves are high gain, and the dashed curves are S21 and S11 in low gain at the same code. Ld (4.6 nH) and Cout (0.65 pF) centre S22 on the band. The noise figure is shown in high gain only and is referred to 290 K. It leaves out flicker noise, which the .sp analysis does not pass. The electrical tables give the noise figure in low gain. The grey band is 2.400 to 2.4835 GHz, and the dotted lines are the specification's limits in high gain.
+The S-parameters and the noise figure below are taken at the code that the calibration found at each corner, with Lg (9.1 nH, Q = 40) and the 100 fF pad ahead of rf_in and 1 nH bond wires on both supplies. The solid curves are high gain, and the dashed curves are S21 and S11 in low gain at the same code. Ld (4.6 nH) and Cout (0.65 pF) centre S22 on the band. The noise figure is shown in high gain only and is referred to 290 K. It leaves out flicker noise, which the .sp analysis does not pass. The electrical tables give the noise figure in low gain. The grey band is 2.400 to 2.4835 GHz, and the dotted lines are the specification's limits in high gain.
 
 .. image:: figures/sparameters.png
 

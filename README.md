@@ -26,7 +26,7 @@ Once the calibration is done, the replica sleeps, and the input low_gain selects
 | cal_loads | xschem/cal_loads.sch, layout/cal_loads.tcl | R_L (5 units in parallel), R_ref = 25 R_L (ten series pairs) and R_D = R_L / 4 (20 in parallel) from one res_high_po unit, interleaved in one row, 2 pF MIM on both comparator inputs |
 | strongarm | xschem/strongarm.sch, layout/strongarm.tcl | input swap, StrongARM latch with a common-centroid input pair, SR latch, output buffer |
 | enable_sw | xschem/enable_sw.sch, layout/enable_sw.tcl | gate clamp, Rb bypass, two-stage iref switch that parks the pin and the middle node at vdd while en is low |
-| mode_sw | xschem/mode_sw.sch, layout/mode_sw.tcl | low-gain select from low_gain and done, switched gate shunt (0.5 pF MIM, about 460 ohm of poly, NMOS switch, 100 kohm bleed), M2b and M3 gate switches with their own resistors and MIMs, replica sleep switch and the matched core switch |
+| mode_sw | xschem/mode_sw.sch, layout/mode_sw.tcl | low-gain select from low_gain and done, switched gate shunt (0.5 pF MIM, about 360 ohm of poly, NMOS switch, 100 kohm bleed), M2b and M3 gate switches with their own resistors and MIMs, replica sleep switch and the matched core switch |
 | rumba_front | spice/rumba_front.spice, layout/rumba_front.tcl | the drawn analog cell: the six leaves, Rb, Cdc, Cout, DC source degeneration of M1 and M1r with its RF bypass and the replica's metal5 source resistor, drain damping, the steering drain with its own MIM and 10 ohm to the core feed, cascode gate feed and damped decoupling; pin pairs that the level above joins |
 | rumba_front_lumped | spice/rumba_front_lumped.spice, spice/strip.spice | rumba_front with what its extraction cannot hold: Ls and Ld (lumped, stated Q), the gate resistors of M1 and the cascodes, and the drawn route strips of the Ls return and the d3 feed as Grover inductance and kit metal resistance |
 | rumba_front_top | spice/rumba_front_top.spice, layout/rumba_front_top.tcl, xschem/rumba_front_top.sym | the cell that a chip places: rumba_front and sar_cal's routed block side by side, the bridges of the pin pairs, a vss ring, the pins, the LEF |
