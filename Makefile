@@ -40,9 +40,9 @@ LEAVES := lna_core bias_dac cal_loads strongarm enable_sw mode_sw
 $(BUILD)/layout/rumba_front/rumba_front.gds: $(foreach cell,$(LEAVES),$(BUILD)/layout/$(cell)/$(cell).gds)
 
 # render the committed layout pictures
-layout-png: layout
+layout-png: layout top
 	@mkdir -p doc/layout
-	for cell in $(LAYOUTS); do \
+	for cell in $(LAYOUTS) rumba_front_top; do \
 	    klayout -zz -r layout/render.py -rd gds=$(BUILD)/layout/$$cell/$$cell.gds -rd png=doc/layout/$$cell.png || exit 1; \
 	done
 

@@ -197,16 +197,22 @@ The flow also times the enable of the comparator clock gate against the clock. O
 
 ## Layout
 
-Every leaf is drawn by one Magic Tcl script under layout/, with the kit's device generators and hand-drawn wiring, and passes DRC (KLayout and Magic), LVS and capacitance extraction in its own configuration of kind analog, which also holds one row on that leaf alone. The sizes below are signoff's area figures of run H. The pictures are generated from the built GDS by layout/render.py (`make layout-png`). The analog top and sar_cal are not yet assembled into one drawn macro, which signoff/pending lists.
+The IP is drawn as one macro, rumba_front_top, which a chip places. It holds the drawn analog cell rumba_front and sar_cal's routed block from the stock flow side by side, with their connections, the bridges of the analog cell's pin pairs, a 3 um metal4 vss ring and the pins, and Magic writes its LEF (`make top`). rumba_front holds the six leaves and every passive of the analog top, drawn with the kit's generators and wired by hand, with rf_in on the west edge at Cdc, the inductor pins as metal5 pads over the core's straps, and the logic pins on the north edge toward sar_cal. Every cell is drawn by one Magic Tcl script under layout/ and passes DRC (KLayout and Magic), LVS and capacitance extraction in its own configuration of kind analog, which also holds one row. Every bench of the whole IP simulates rumba_front from its extraction. The sizes below are signoff's area figures of run I. The pictures are generated from the built GDS by layout/render.py (`make layout-png`). The datasheet gives the pins with their sides and metals, and the LEF.
 
 | Cell | Size | Contents | Row of its own configuration |
 |---|---|---|---|
+| rumba_front_top | 328.8 x 624.1 um (205 217 um2) | rumba_front, sar_cal (76.0 x 76.0 um) north of it over a channel of 16 metal3 tracks, the five bridges, the vss ring, the pins | clock_rf_coupling, extracted capacitance from clk and clk_cmp to the RF nodes, at most 0.1 fF |
+| rumba_front | 310.0 x 516.0 um (159 960 um2) | the six leaves, Cdc as six cap_mim_m3_2 units at the rf_in pin, Rb, Rdeg, Rdegr, Cdeg, Rsr in four rm5 pieces, Cd3 and Rd3 beside the d3 strap, Ccas and Rcas, Cout and the drain damping, Cvdd, Cfeed and their damping resistors | cell_gain_tt, S21 at 2.44 GHz at the reset code with done high, at least 11 dB at tt |
 | lna_core | 41.5 x 25.9 um (1073 um2) | three rows of 5 um fingers in the same columns, M1 with M1r in the middle, M2a, M2b and M2r above, M3 and dummies below, replica fingers spread mirror-symmetric through the core fingers on a common centroid, end dummies, p+ guard ring | replica_ratio (locked) |
 | bias_dac | 136.0 x 81.4 um (11 071 um2) | 5 x 32 PMOS unit array, each weight, the half unit, MPD and the start-up detector point-symmetric about the centre, dummy ring; bit slices, mirrors, MB and its source resistor in a PMOS and an NMOS row below | reference_copy (locked) |
 | cal_loads | 191.0 x 67.5 um (12 921 um2) | 47 equal res_high_po units in one mirror-symmetric row that interleaves R_L, R_ref (ten series pairs) and R_D with dummies at both ends, four equal MIM units of the two 2 pF capacitors | load_ratio, R_ref / R_L against 25, at most 0.9 % |
 | strongarm | 46.2 x 43.9 um (2032 um2) | input pair AABB over BBAA on a common centroid, latch, precharge devices and swap switches mirrored about the tail device, logic at one end | swap_residue, the offset left after the two searches, at most 1.8 mV |
 | enable_sw | 542 um2 | PMOS and NMOS rows about a channel of metal3 tracks, gate clamp, Rb bypass and the two-stage iref switch with its parks | iref_park (at most 0.1 uA with en low) and rb_bypass (at most 2 kohm) |
 | mode_sw | 117.4 x 65.5 um (7685 um2) | MSR and MSC as 25 units of eight fingers (CCRCC five times between dummies), gate shunt, cascode gate switches with their MIMs, select logic | sleep_switch_ratio, 4 R_MSC / R_MSR against 1, at most 1.5 % |
+
+![rumba_front_top layout](doc/layout/rumba_front_top.png)
+
+![rumba_front layout](doc/layout/rumba_front.png)
 
 ![lna_core layout](doc/layout/lna_core.png)
 
