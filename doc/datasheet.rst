@@ -324,8 +324,9 @@ Open items
 
 The datasheet states what the runs above measured. These points are open:
 
-- The analog top and sar_cal's routed block are not assembled into one layout, so the IP has no measured area, no pin placement and no extraction as a whole. The passives of the analog top, the gate line and the feed of d3 (a lumped 60 pH estimate) enter the benches from their netlist, not from a drawing.
-- The drawn leaves add capacitance at the core gate (9.4 fF of enable_sw wiring, the gate shunt's switch and MIM in mode_sw), which moved the high-gain input match by about 2 dB against run G. The input design of the assembled macro has to count it, with its own gate line.
-- The low-gain input match is still centred below the band (its S11 minimum lies at 2.175 to 2.275 GHz on the extraction), although its band maximum is -10 dB or lower at every corner. A resistive shunt behind a capacitor cannot add the inductive susceptance that would move the resonance up (note *Low-gain input match below the band*).
+- S21 at ss_hot is S21_SSHOT dB on the macro's extraction, against the 14 dB that the budgets of the modes keep at the worst corner (14.08 dB on the drawn leaves before the macro, run H). The specification's 11 dB holds. Three recorded attempts with Lg and Ld did not reach 14 dB, because the gain at ss_hot, not the centring of either network, sets the figure (runs/macro-input/lg-ld-sweep.txt).
+- The extraction holds capacitance only. The wire resistance of the drawn cell is not in the benches, except for the route strips that the level above enters in series with Ls and in the d3 feed. Ls and Ld themselves are lumped models with their stated Q, which the chip draws between the four inductor pins, so their routes on the chip are the chip's.
+- The top cell's vss ring and the rf_in line to its west edge take the strip west of Cdc that the analog cell keeps clear, so the variant with the gate inductor on chip has to open the ring there or place its spiral inside it.
+- sar_cal's routed GDS passes the kit's rules only with four cell families left out of the flow and a step after the flow that fills the implant notches between rows (note *sar_cal's routed GDS against the kit's rules*). Antenna rules are not run by the sign-off.
 - The comparator's decisions inside the calibration transients and the cmp bench are simulated with ngspice's default trapezoidal rule. The leaf's own residue bench showed that this rule can shift a decision by several millivolts at ff_cold (note *Swap residue at ff_cold*). The calibration run again with the gear rule at the four corners gave the same code at tt, ss_hot and ff_cold and half a unit higher at ss_cold (runs/integration/calibration-gear.txt), so the calibrated current errors carry up to about 0.4 % from the integration rule.
 - Noise figures come from the .sp analysis without flicker noise, and the calibration transient carries no device noise, since ngspice's devices are silent in transient.

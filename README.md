@@ -57,7 +57,7 @@ The design of the input match and its noise budget are worked by hand in the doc
 
 The datasheet (doc/datasheet.rst) gives every figure over the four corners, with its curves, the start-up sequence, the layout and the areas. The tables below hold the specification's rows and the project's own.
 
-Every figure below comes from run H, `.ci/run` on a clean clone of revision dfddf3e with ../shared beside it and an empty HOME (the commits after it change documents only). In it every bench of signoff/rumba_front.toml simulates all six leaves (lna_core, bias_dac, cal_loads, strongarm, enable_sw and mode_sw) from their extracted layouts, capacitance only. The passives of the analog top and the lumped Ls and Ld come from spice/rumba_front.spice, because the top is not drawn yet. signoff's own table marks these rows "met". It marks core_current_mismatch and en_drop_done "met on the schematic", because the decks of cal_mc and cal_drop also hold the kit's sky130_fd_sc_hd__buf_2 cells of the logic interface, which have no layout here. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
+Every figure below comes from run I, `.ci/run` on a clean clone of revision RUN_I_REV with ../shared beside it and an empty HOME. In it every bench of signoff/rumba_front.toml simulates the drawn analog cell rumba_front from its extracted layout, capacitance only, with its six leaves and every passive of the analog top. Ls and Ld (lumped, with their stated Q), the gate resistance of the drawn fingers and the drawn route strips in series with Ls and in the d3 feed are joined to it at the level above (spice/rumba_front_lumped.spice), and the kit buffers that stand for sar_cal's output drivers are extracted from the kit's layout. signoff's own table marks every row that it judges "met", or "measured" where the row only states a figure, and none "on the schematic". The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
