@@ -5,7 +5,7 @@ The four corners of the sign-off (tt, ss_cold, ss_hot and ff_cold) pair slow tra
 
    make crossings
 
-which calls ``signoff sim crossings/crossings.toml cmp copy sp cal --corner ss_cold_hv_low,ff_hot_lv_high,tt_hot_lv --samples 0``. The configuration crossings/crossings.toml adds the three corners to signoff/rumba_front.toml, so every bench runs as in the sign-off, with lna_core and bias_dac extracted, and without mismatch. The record below is run C, on this revision, and its whole output is kept in runs/crossings/make-crossings.txt.
+which calls ``signoff sim crossings/crossings.toml cmp copy sp cal mode --corner ss_cold_hv_low,ff_hot_lv_high,tt_hot_lv,fs_hot_lv_high,sf_hot_lv_high --samples 0``. The configuration crossings/crossings.toml adds these five corners to signoff/rumba_front.toml, so every bench runs as in the sign-off and without mismatch. The first record below was made when only lna_core and bias_dac were drawn and only the first three corners and four benches existed, and the section Drawn macro gives the run on the drawn macro. The record below is run C, on this revision, and its whole output is kept in runs/crossings/make-crossings.txt.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -187,6 +187,108 @@ The kit's skewed corners pair fast NMOS with slow PMOS (fs) and the reverse (sf)
 
 At fs_hot_lv_high the current from the supplies with en low is 3.86 uA, because the open DAC-side gate of the iref switch leaks from its parked middle node into the bias_dac input diode (note *iref park against switch leakage*). The reference itself delivers 0.027 uA there.
 
+Drawn macro
+-----------
+
+``make crossings`` was run again on revision bdd91fd, in which every bench simulates the drawn analog cell rumba_front from its extraction, at all five crossings (``signoff sim crossings/crossings.toml cmp copy sp cal mode --corner ss_cold_hv_low,ff_hot_lv_high,tt_hot_lv,fs_hot_lv_high,sf_hot_lv_high --samples 0``, whole output in runs/crossings/macro-crossings.txt). Every row of the specification and every mode row holds at every crossing. The command exits with an error because of one project row, power_after_done_tt, which states the power after done at tt and 1.8 V. At ss_cold_hv_low, with 1.98 V on both supplies, that power is 10.84 mW against the row's 10.5 mW, a supply that the row does not cover. The specification's power limit of 20 mW holds there with 9 mW to spare (power_tt reads the same 10.84 mW).
+
+.. list-table:: Crossings on the drawn macro, revision bdd91fd
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold_hv_low
+     - ff_hot_lv_high
+     - tt_hot_lv
+     - fs_hot_lv_high
+     - sf_hot_lv_high
+   * - s21_min_db
+     - at least 11 dB
+     - 17.41
+     - 12.52
+     - 14.49
+     - 13.43
+     - 13.67
+   * - s11_max_db
+     - at most -7 dB
+     - -12.31
+     - -10.80
+     - -11.39
+     - -11.53
+     - -11.48
+   * - nf_db
+     - at most 4.0 dB
+     - 0.91
+     - 1.71
+     - 1.61
+     - 1.71
+     - 1.65
+   * - k_min
+     - above 1
+     - 3.57
+     - 1.88
+     - 5.13
+     - 2.66
+     - 2.45
+   * - tone_gain_db
+     - at least 11 dB
+     - 17.42
+     - 12.67
+     - 14.60
+     - 13.57
+     - 13.79
+   * - code_margin_lsb
+     - at least 2 LSB
+     - 29
+     - 10
+     - 15
+     - 12
+     - 15
+   * - Core current error after calibration
+     - stated
+     - -0.30 %
+     - -0.92 %
+     - -0.43 %
+     - -1.09 %
+     - -0.58 %
+   * - M2a and M2r Vds - Vdsat
+     - 0.15 V or more
+     - 0.637, 0.663 V
+     - 0.323, 0.383 V
+     - 0.413, 0.465 V
+     - 0.401, 0.462 V
+     - 0.325, 0.387 V
+   * - Low gain: gain step, S11 band maximum
+     - 15 to 21 dB, at most -7 dB
+     - 18.21, -11.27 dB
+     - 16.59, -12.67 dB
+     - 17.19, -12.57 dB
+     - 16.81, -13.54 dB
+     - 16.90, -13.31 dB
+   * - mode_settle
+     - at most 100 ns
+     - 19.8 ns
+     - 27.2 ns
+     - 24.7 ns
+     - 28.4 ns
+     - 30.5 ns
+   * - Current into iref with en low
+     - -0.1 to 0.1 uA
+     - 0.000002 uA
+     - 0.0056 uA
+     - 0.0002 uA
+     - 0.027 uA
+     - 0.000004 uA
+   * - Power after done
+     - 20 mW (specification), 10.5 mW at tt and 1.8 V (project)
+     - 10.84 mW
+     - 8.82 mW
+     - 8.85 mW
+     - 8.80 mW
+     - 8.84 mW
+
+ff_hot_lv_high is again the least comfortable crossing: S21 12.52 dB, K 1.88 and the M2a headroom 0.323 V. The mode rows (code hold and recalibration shift) are 0 LSB at all five.
+
 Long mismatch run
 -----------------
 
@@ -238,4 +340,25 @@ The modes and the replica sleep switches (revision f4d1767) changed the mismatch
      - 0.72 %
      - 0
 
-Only the summary line of that run is kept here, not its values. The run is repeated on the drawn macro, where every leaf is extracted.
+Only the summary line of that run is kept here, not its values.
+
+Drawn macro
+^^^^^^^^^^^
+
+``make mismatch`` was run on revision e5017ea, in which cal_mc simulates the drawn analog cell rumba_front from its extraction (runs/mismatch/macro-200.txt). The later changes of the gate shunt resistor and the d3 feed's lumped strips sit behind MIMs or carry no current in high gain, so they do not enter the calibrated DC current; the first 40 samples of this run and the 40 samples of run I can be compared for that.
+
+.. list-table:: ``make mismatch`` on revision e5017ea, core_error_pct at ss_cold
+   :header-rows: 1
+
+   * - Samples
+     - Worst
+     - Mean
+     - Standard deviation
+     - Samples over 6 %
+   * - 200
+     - 3.15 %
+     - 1.01 %
+     - 0.75 %
+     - 0
+
+The worst of the 200 is sample 1, which is also the worst of the 40 that the row runs, so the row's figure is the worst seen here too. The mean and the spread are within 0.05 % of the milestone 4 run.
