@@ -123,18 +123,19 @@ The specification states core_current_mismatch on schematic transistors. It is r
 
 Every NF figure includes the gate resistance of the drawn M1 and M2 as kit poly resistors at the level above the drawn core, because the kit's transistor card has none. The .sp analysis passes no flicker noise into its noise figure, so the .noise figure of the input_terms bench is slightly higher. Both points are worked in the document *Input match and noise of the degenerated input*.
 
-The drawn leaves put capacitance on the core gate that their schematics did not hold (the wiring of enable_sw and the gate shunt of mode_sw), so S11 at tt moved from -15.84 dB (run G) to -12.34 dB and S21 at ss_hot from 14.32 dB to 14.08 dB. The notes *Gate shunt capacitance in high gain* and *enable_sw layout* give the figures, and the macro's input design has to count them.
+The drawn macro put 71.5 fF of wiring on rf_in and 21.7 fF on the gate, which moved the input match to 2.28 GHz with the earlier 10.1 nH Lg (S11 -8.90 dB at tt). Lg is now 9.1 nH, which centres it on the band again (note *Gate resistance and feed inductance at the drawn macro*, runs/macro-input/lg-ld-sweep.txt and the design review's P1). S21 at ss_hot fell from 14.08 dB on the drawn leaves to S21_SSHOT dB, under the 14 dB that the budgets of the modes keep, and three recorded attempts with Lg and Ld did not restore it (P2). The specification's 11 dB holds with margin, and the datasheet lists the figure as open. The recentred match let the gate shunt resistor return to 7 um, which holds p1db_gain_tt (P3).
 
-The shortest benches were also run at the crossings of the specification's ranges (run C, before the modes), and cal, sp and mode at the two skewed process corners that milestone 5 added to `make crossings`. cal_mc was run on 200 mismatch samples on revision f4d1767 (worst 3.14 %). Both records are in the document *Crossings and long mismatch run*.
+`make crossings` ran cmp, copy, sp, cal and mode at all five crossings on the drawn macro (revision bdd91fd), where every row of the specification and every mode row holds, and `make mismatch` ran cal_mc on 200 samples at ss_cold on the drawn macro (revision e5017ea): worst 3.15 %, mean 1.01 %, standard deviation 0.75 %. Both records, with the earlier ones, are in the document *Crossings and long mismatch run*.
 
-Five planted faults are rerun by the sign-off, each a patch applied to a copy of the project. Run H caught all four of signoff/rumba_front.toml and the layout fault of signoff/lna_core.toml.
+Six planted faults are rerun by the sign-off, each a patch applied to a copy of the project. Run I caught all of them.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tests/faults/cout_side.patch | the output capacitor's side entered a decade small | reset_gain_tt in signoff/rumba_front.toml |
-| tests/faults/ls_decade.patch | the source inductor entered a decade large (16 nH); the model's S21 at 2.44 GHz follows the transistors' from 15.97 to -1.07 dB against -1.03 dB (runs/model/ls-decade-tt.txt, an earlier revision) | reset_gain_tt in signoff/rumba_front.toml |
+| tests/faults/cout_side.patch | the output capacitor's side entered as 8 um instead of 18 um, in the analog cell's schematic and its layout script alike | reset_gain_tt in signoff/rumba_front.toml |
+| tests/faults/ls_decade.patch | the source inductor at the level above the drawn cell entered a decade large (16 nH) | reset_gain_tt in signoff/rumba_front.toml |
 | tests/faults/cascode_phase.patch | the M3 gate switches driven from the phase of the M2b gate switches, in the mode_sw schematic and its layout script alike, so M3 steers in high gain | reset_step_tt in signoff/rumba_front.toml |
 | tests/faults/search_b_sign.patch | search B inverts the comparator's decision a second time | sar_bench in signoff/rumba_front.toml |
+| tests/faults/d2_pad_open.patch | the Ld pin drawn over the drain strap without its via stack in the analog cell's script | cell_gain_tt in signoff/rumba_front_macro.toml |
 | tests/faults/d1r_bus_on_d1.patch | the replica's d1r bus drawn at the height of the core's d1 bus in the lna_core script | lvs in signoff/lna_core.toml |
 
 ## CPU time
