@@ -123,7 +123,7 @@ The specification states core_current_mismatch on schematic transistors. It is r
 
 Every NF figure includes the gate resistance of the drawn M1 and M2 as kit poly resistors at the level above the drawn core, because the kit's transistor card has none. The .sp analysis passes no flicker noise into its noise figure, so the .noise figure of the input_terms bench is slightly higher. Both points are worked in the document *Input match and noise of the degenerated input*.
 
-The drawn macro put 71.5 fF of wiring on rf_in and 21.7 fF on the gate, which moved the input match to 2.28 GHz with the earlier 10.1 nH Lg (S11 -8.90 dB at tt). Lg is now 9.1 nH, which centres it on the band again (note *Gate resistance and feed inductance at the drawn macro*, runs/macro-input/lg-ld-sweep.txt and the design review's P1). S21 at ss_hot fell from 14.08 dB on the drawn leaves to S21_SSHOT dB, under the 14 dB that the budgets of the modes keep, and three recorded attempts with Lg and Ld did not restore it (P2). The specification's 11 dB holds with margin, and the datasheet lists the figure as open. The recentred match let the gate shunt resistor return to 7 um, which holds p1db_gain_tt (P3).
+The drawn macro put 71.5 fF of wiring on rf_in and 21.7 fF on the gate, which moved the input match to 2.28 GHz with the earlier 10.1 nH Lg (S11 -8.90 dB at tt). Lg is now 9.1 nH, which centres it on the band again (note *Input match moved by the drawn macro* and the design review's P1). S21 at ss_hot fell from 14.08 dB on the drawn leaves to S21_SSHOT dB, under the 14 dB that the budgets of the modes keep, and three recorded attempts with Lg and Ld did not restore it (note *S21 at ss_hot on the drawn macro*, P2). The specification's 11 dB holds with margin, and the datasheet lists the figure as open. The recentred match let the gate shunt resistor return to 7 um, which holds p1db_gain_tt (P3).
 
 `make crossings` ran cmp, copy, sp, cal and mode at all five crossings on the drawn macro (revision bdd91fd), where every row of the specification and every mode row holds, and `make mismatch` ran cal_mc on 200 samples at ss_cold on the drawn macro (revision e5017ea): worst 3.15 %, mean 1.01 %, standard deviation 0.75 %. Both records, with the earlier ones, are in the document *Crossings and long mismatch run*.
 
