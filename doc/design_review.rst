@@ -301,12 +301,12 @@ M4 and M5 come from the review of the macro plan. P1 to P6 were found while the 
    * - P1
      - medium
      - With Lg at 10.1 nH the input match on the macro's extraction was centred at 2.28 GHz and S11 reached -8.90 dB at tt and -7.45 dB with a 120 fF pad, against -12.34 dB on the drawn leaves (run H).
-     - Lg is 9.1 nH, which centres the match on the band with the drawn input wiring. The first sweep moved the S11 minimum from 2.275 to 2.425 GHz between 10.1 and 9.0 nH (runs/macro-input/lg-ld-sweep.txt).
+     - Lg is 9.1 nH, which centres the match on the band with the drawn input wiring. The first sweep moved the S11 minimum from 2.275 to 2.425 GHz between 10.1 and 9.0 nH (note Input match moved by the drawn macro, runs/macro-input/lg-ld-sweep.txt).
      - sp at every corner, run I (row s11_band_max), and the pad sweep above.
    * - P2
      - low
      - On the macro's extraction S21 at ss_hot is 13.73 dB, against the 14 dB that the budgets of the modes keep at the worst corner (14.08 dB on the drawn leaves, run H). The specification's 11 dB holds with 2.7 dB of margin.
-     - Three recorded attempts did not reach 14 dB: Lg at 8.5 and 8.8 nH (13.80 and 13.79 dB) and Ld at 4.3 and 4.0 nH (13.62 and 13.37 dB) at ss_hot (runs/macro-input/lg-ld-sweep.txt). The gain at ss_hot, not the centring of either network, sets the figure, so Lg stays at 9.1 nH and Ld at 4.6 nH, and the datasheet lists the figure as open.
+     - Three recorded attempts did not reach 14 dB: Lg at 8.5 and 8.8 nH (13.80 and 13.79 dB) and Ld at 4.3 and 4.0 nH (13.62 and 13.37 dB) at ss_hot (runs/macro-input/lg-ld-sweep.txt). The gain at ss_hot, not the centring of either network, sets the figure, so Lg stays at 9.1 nH and Ld at 4.6 nH, and the datasheet lists the figure as open (note S21 at ss_hot on the drawn macro).
      - sp at every corner, run I (row s21_band_min).
    * - P3
      - medium
