@@ -57,73 +57,77 @@ The design of the input match and its noise budget are worked by hand in the doc
 
 The datasheet (doc/datasheet.rst) gives every figure over the four corners, with its curves, the start-up sequence, the layout and the areas. The tables below hold the specification's rows and the project's own.
 
-Every figure below comes from run I, `.ci/run` on a clean clone of revision RUN_I_REV with ../shared beside it and an empty HOME. In it every bench of signoff/rumba_front.toml simulates the drawn analog cell rumba_front from its extracted layout, capacitance only, with its six leaves and every passive of the analog top. Ls and Ld (lumped, with their stated Q), the gate resistance of the drawn fingers and the drawn route strips in series with Ls and in the d3 feed are joined to it at the level above (spice/rumba_front_lumped.spice), and the kit buffers that stand for sar_cal's output drivers are extracted from the kit's layout. signoff's own table marks every row that it judges "met", or "measured" where the row only states a figure, and none "on the schematic". The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
+Every figure below comes from run I, `.ci/run` on a clean clone of revision 6e74adb with ../shared beside it and an empty HOME (the commits after it change documents and run records only). In it every bench of signoff/rumba_front.toml simulates the drawn analog cell rumba_front from its extracted layout, capacitance only, with its six leaves and every passive of the analog top. Ls and Ld (lumped, with their stated Q), the gate resistance of the drawn fingers and the drawn route strips in series with Ls and in the d3 feed are joined to it at the level above (spice/rumba_front_lumped.spice), and the kit buffers that stand for sar_cal's output drivers are extracted from the kit's layout. signoff's own table marks every row that it judges "met", or "measured" where the row only states a figure, and none "on the schematic". The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| tone_gain_tt | at least 11 dB | 15.75 dB | | met |
-| tone_gain | at least 11 dB | 15.75 dB | 14.22 dB (ss_hot) | met |
-| s21_band_min | at least 11 dB | 15.64 dB | 14.08 dB (ss_hot) | met |
-| s11_band_max | at most -7 dB | -12.34 dB | -11.72 dB (ff_cold) | met |
-| nf_2g44 | at most 4.0 dB | 1.28 dB | 1.74 dB (ss_hot) | met |
-| k_min | at least 1 | 4.17 | 2.12 (ff_cold) | met |
+| tone_gain_tt | at least 11 dB | 15.51 dB | | met |
+| tone_gain | at least 11 dB | 15.51 dB | 13.86 dB (ss_hot) | met |
+| s21_band_min | at least 11 dB | 15.39 dB | 13.73 dB (ss_hot) | met |
+| s11_band_max | at most -7 dB | -12.04 dB | -11.64 dB (ss_hot) | met |
+| nf_2g44 | at most 4.0 dB | 1.25 dB | 1.73 dB (ss_hot) | met |
+| k_min | at least 1 | 4.33 | 2.18 (ff_cold) | met |
 | delta_max | at most 1 | 0.9955 | 0.9960 (ss_hot) | met |
-| core_current_mismatch | at most 6 % | | 3.38 % (ss_cold, worst of 40) | met |
+| core_current_mismatch | at most 6 % | | 3.15 % (ss_cold, worst of 40) | met |
 | cal_done | at most 3 us | 2.053 us | 2.053 us | met |
-| cal_tone_settled | at most 0.5 dB | 0.0007 dB | 0.0007 dB (tt) | met |
-| dac_range | at least 2 LSB | 22 LSB | 17 LSB (ss_hot) | met |
-| power_tt | at most 20 mW | 9.85 mW | | met |
-| current_error_before | stated | -7.97 % | -12.15 to +4.76 % | stated |
-| current_error_after | stated | -0.41 % | -0.67 to -0.18 % | stated |
+| cal_tone_settled | at most 0.5 dB | 0.0002 dB | 0.0006 dB (ss_cold) | met |
+| dac_range | at least 2 LSB | 22 LSB | 15 LSB (ss_hot) | met |
+| power_tt | at most 20 mW | 9.83 mW | | met |
+| current_error_before | stated | -8.44 % | -13.46 to +4.84 % | stated |
+| current_error_after | stated | -0.52 % | -0.52 to -0.10 % | stated |
 | comparator_offset | stated | 2.57 mV (sigma of 40) | | stated |
-| iip3_tt (stretch) | at least -10 dBm | -4.47 dBm | | met |
-| nf_tt_stretch (stretch) | at most 3.0 dB | 1.28 dB | | met |
-| model_s21 | at most 0.5 dB | 0.010 dB | 0.013 dB (ff_cold) | met |
+| iip3_tt (stretch) | at least -10 dBm | -3.98 dBm | | met |
+| nf_tt_stretch (stretch) | at most 3.0 dB | 1.25 dB | | met |
+| model_s21 | at most 0.5 dB | 0.005 dB | 0.007 dB (ss_cold) | met |
 | sar_bench, sar_reset | 0 | 0 | | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 25.55 ns, 0.092 ns | | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 26.42 ns, 0.123 ns | | met |
 | flow_violations | at most 0 | 0 | | met |
 
 The rows below are the project's own, for the modes and the repairs, in signoff/rumba_front.toml.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| gain_step | 15 to 21 dB | 17.38 dB | 16.68 dB (ss_hot), 18.46 dB (ff_cold) | met |
-| s11_band_max_low | at most -7 dB | -11.12 dB | -10.27 dB (ff_cold) | met |
-| k_min_low, delta_max_low | above 1, below 1 | 53.4, 0.9912 | 24.4 (ff_cold), 0.9927 (ff_cold) | met |
-| nf_2g44_low | stated | 9.83 dB | 8.34 to 10.71 dB | stated |
-| mode_settle | at most 100 ns | 23.5 ns | 30.9 ns (ss_cold) | met |
+| gain_step | 15 to 21 dB | 17.52 dB | 16.83 dB (ss_hot), 18.57 dB (ff_cold) | met |
+| s11_band_max_low | at most -7 dB | -12.14 dB | -10.88 dB (ff_cold) | met |
+| k_min_low, delta_max_low | above 1, below 1 | 39.9, 0.9920 | 19.2 (ff_cold), 0.9932 (ff_cold) | met |
+| nf_2g44_low | stated | 10.07 dB | 8.53 to 11.03 dB | stated |
+| mode_settle | at most 100 ns | 23.9 ns | 31.3 ns (ss_cold) | met |
 | mode_code_hold | 0 LSB | 0 | 0 | met |
 | mode_recalibration | 0 LSB | 0 | 0 | met |
-| iip3_low_tt (stated) | | +0.16 dBm | | stated |
-| p1db_gain_tt (stretch) | at least 4 dB | 4.30 dB (-14.63 to -10.33 dBm) | | met |
-| power_after_done_tt | at most 10.5 mW | 9.85 mW | | met |
-| replica_sleep | at most 1 uA | 0.0041 uA | 0.0053 uA (ss_hot) | met |
-| enable_low_current (stated) | | 0.154 uA | 0.090 to 0.155 uA | stated |
+| iip3_low_tt (stated) | | +0.70 dBm | | stated |
+| p1db_gain_tt (stretch) | at least 4 dB | 4.35 dB (-14.27 to -9.92 dBm) | | met |
+| power_after_done_tt | at most 10.5 mW | 9.83 mW | | met |
+| replica_sleep | at most 1 uA | 0.0054 uA | 0.0068 uA (ss_hot) | met |
+| enable_low_current (stated) | | 0.145 uA | 0.091 to 0.159 uA | stated |
 | iref_low_current | -0.1 to 0.1 uA | 0.000003 uA | 0.000007 uA (ss_hot) | met |
-| model_s21_low | at most 0.5 dB | 0.121 dB | 0.121 dB (tt) | met |
-| reset_gain_tt (done low, a stalled calibration), reset_step_tt | at least 11 dB, 15 to 21 dB | 12.77 dB, 17.36 dB | | met |
-| reset_gain_stalled, reset_gain_done (stated) | | 12.77 dB, 15.66 dB | 11.62 dB and 14.03 dB (ss_hot) | stated |
+| model_s21_low | at most 0.5 dB | 0.110 dB | 0.119 dB (ss_hot) | met |
+| reset_gain_tt (done low, a stalled calibration), reset_step_tt | at least 11 dB, 15 to 21 dB | 12.34 dB, 17.50 dB | | met |
+| reset_gain_stalled, reset_gain_done (stated) | | 12.34 dB, 15.41 dB | 11.04 dB and 13.63 dB (ss_hot) | stated |
 | en_drop_done | at most 3 us | 2.073 us | | met |
-| flow_gating_slack | at least 0 ns | 0.269 ns | | met |
+| flow_gating_slack | at least 0 ns | 0.272 ns | | met |
 
-Each drawn leaf has its own configuration of kind analog with one row on the leaf alone. These rows are also from run H, on each leaf's extraction.
+At tt the sp bench also runs the pad at 80 and 120 fF: S11 band maximum -13.98 and -10.16 dB, S21 band minimum 15.55 and 15.19 dB. With bond wires of 0.5 and 2 nH K stays at 4.34 and 4.33.
+
+Each drawn cell has its own configuration of kind analog with one row on that cell alone. These rows are also from run I.
 
 | Configuration | Row | Limit | Worst | Status |
 |---|---|---|---|---|
+| signoff/rumba_front_top.toml | clock_rf_coupling | at most 0.1 fF | 0 fF (1.995 fF from all logic nets, stated) | met |
+| signoff/rumba_front_macro.toml | cell_gain_tt | at least 11 dB | 15.41 dB (tt) | met |
 | signoff/lna_core.toml | replica_ratio | at most 6 % | 5.68 % (ss_cold, worst of 40) | met |
 | signoff/bias_dac.toml | reference_copy | at most 6 % | 0.60 % (ss_cold, worst of 40) | met |
 | signoff/cal_loads.toml | load_ratio | at most 0.9 % | 0.668 % (ss_cold, worst of 40) | met |
 | signoff/strongarm.toml | swap_residue | at most 1.8 mV | 1.221 mV (ss_cold and ff_cold, worst of 40 at each) | met |
 | signoff/enable_sw.toml | iref_park, rb_bypass | -0.1 to 0.1 uA, at most 2 kohm | 0.020 uA (fs_hot), 1216 ohm (ss_cold) | met |
-| signoff/mode_sw.toml | sleep_switch_ratio | at most 1.5 % | 0.285 % (ss_cold, worst of 40) | met |
+| signoff/mode_sw.toml | sleep_switch_ratio | at most 1.5 % | 0.237 % (ss_cold, worst of 40) | met |
 
 replica_ratio is the lna_core alone at equal gate voltage, without the source degeneration of the analog top, so it shows the bare replica against core mismatch that the degeneration divides by about 1.8 in the calibrated IP.
 
-The specification states core_current_mismatch on schematic transistors. It is run here on the extracted leaves, which is the harder case, and the same bench on the schematic leaves is one `signoff sim signoff/rumba_front.toml cal_mc --corner ss_cold --schematic` away.
+The specification states core_current_mismatch on schematic transistors. It is run here on the extracted macro, which is the harder case, and the same bench on the schematics is one `signoff sim signoff/rumba_front.toml cal_mc --corner ss_cold --schematic` away.
 
-Every NF figure includes the gate resistance of the drawn M1 and M2 as kit poly resistors at the level above the drawn core, because the kit's transistor card has none. The .sp analysis passes no flicker noise into its noise figure, so the .noise figure of the input_terms bench is slightly higher. Both points are worked in the document *Input match and noise of the degenerated input*.
+Every NF figure includes the gate resistance of the drawn M1 and the cascodes as kit poly resistors at the level above the drawn cell, joined across the cell's pin pairs, because the kit's transistor card has none. The .sp analysis passes no flicker noise into its noise figure, so the .noise figure of the input_terms bench is slightly higher. Both points are worked in the document *Input match and noise of the degenerated input*.
 
-The drawn macro put 71.5 fF of wiring on rf_in and 21.7 fF on the gate, which moved the input match to 2.28 GHz with the earlier 10.1 nH Lg (S11 -8.90 dB at tt). Lg is now 9.1 nH, which centres it on the band again (note *Input match moved by the drawn macro* and the design review's P1). S21 at ss_hot fell from 14.08 dB on the drawn leaves to S21_SSHOT dB, under the 14 dB that the budgets of the modes keep, and three recorded attempts with Lg and Ld did not restore it (note *S21 at ss_hot on the drawn macro*, P2). The specification's 11 dB holds with margin, and the datasheet lists the figure as open. The recentred match let the gate shunt resistor return to 7 um, which holds p1db_gain_tt (P3).
+The drawn macro put 71.5 fF of wiring on rf_in and 21.7 fF on the gate, which moved the input match to 2.28 GHz with the earlier 10.1 nH Lg (S11 -8.90 dB at tt). Lg is now 9.1 nH, which centres it on the band again (note *Input match moved by the drawn macro* and the design review's P1). S21 at ss_hot fell from 14.08 dB on the drawn leaves to 13.73 dB, under the 14 dB that the budgets of the modes keep, and three recorded attempts with Lg and Ld did not restore it (note *S21 at ss_hot on the drawn macro*, P2). The specification's 11 dB holds with margin, and the datasheet lists the figure as open. The recentred match let the gate shunt resistor return to 7 um, which holds p1db_gain_tt (P3).
 
 `make crossings` ran cmp, copy, sp, cal and mode at all five crossings on the drawn macro (revision bdd91fd), where every row of the specification and every mode row holds, and `make mismatch` ran cal_mc on 200 samples at ss_cold on the drawn macro (revision e5017ea): worst 3.15 %, mean 1.01 %, standard deviation 0.75 %. Both records, with the earlier ones, are in the document *Crossings and long mismatch run*.
 
@@ -140,32 +144,32 @@ Six planted faults are rerun by the sign-off, each a patch applied to a copy of 
 
 ## CPU time
 
-Run H took 23.6 minutes and 140.6 CPU-minutes (user and system time of the whole .ci/run) on 8 cores, with SIGNOFF PASS for all seven configurations (rumba_front 33 of 33 rows and 4 of 4 faults). The table gives each bench of that run as the run time of its runs summed, each run being one ngspice thread, so it is close to its CPU time. make test, the DRC, LVS and extraction of the leaves, and the faults make up the rest. CPU time differs up to threefold between machines, and on a 2-core machine this run would take a little over an hour.
+Run I took 31.2 minutes and 174.5 CPU-minutes (user and system time of the whole .ci/run) on 8 cores, with SIGNOFF PASS for all nine configurations (rumba_front 33 of 33 rows and 4 of 4 faults, rumba_front_macro its row and its fault). That is over the 150 CPU-minutes that CI is held to, which is listed as open below. The table gives each bench of that run as the run time of its runs summed, each run being one ngspice thread, so it is close to its CPU time. make test, `make top` (which runs the stock flow of sar_cal once more), the DRC, LVS and extraction of every cell, and the faults make up the rest.
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
-| rumba_front | cal_mc | 40 | 38.7 |
-| rumba_front | cal | 4 | 21.3 |
-| rumba_front | model | 4 | 15.4 |
-| rumba_front | sp | 4 | 11.4 |
-| rumba_front | iip3 | 1 | 9.0 |
-| rumba_front | mode | 4 | 8.5 |
-| rumba_front | cmp | 40 | 8.1 |
+| rumba_front | cal_mc | 40 | 49.9 |
+| rumba_front | cal | 4 | 24.3 |
+| rumba_front | model | 4 | 21.9 |
+| rumba_front | sp | 4 | 10.9 |
+| rumba_front | mode | 4 | 10.7 |
+| rumba_front | iip3 | 1 | 9.5 |
+| rumba_front | cmp | 40 | 9.1 |
 | rumba_front | flow | 1 | 1.9 |
-| rumba_front | cal_drop | 1 | 1.5 |
-| rumba_front | reset_code, sar | 5 | 0.4 |
-| strongarm | residue | 80 | 16.1 |
-| lna_core | ratio | 40 | 2.6 |
-| bias_dac | copy | 40 | 2.1 |
+| rumba_front | cal_drop | 1 | 1.7 |
+| rumba_front | reset_code, sar | 5 | 0.5 |
+| rumba_front_macro | reset_code | 1 | 0.1 |
+| rumba_front_top | coupling | 3 | under 0.1 |
+| strongarm | residue | 80 | 17.7 |
+| lna_core | ratio | 40 | 3.0 |
+| bias_dac | copy | 40 | 1.7 |
 | mode_sw | sleep_ratio | 40 | 0.7 |
 | cal_loads | loads_ratio | 40 | 0.2 |
 | enable_sw | enable | 4 | under 0.1 |
 
-The same .ci/run on a clean clone of revision c0bedd8, whose commits after run H change documents and run records only, was green in 19.4 minutes and 116.9 CPU-minutes on the same machine, with every figure equal to run H. Its benches took cal_mc 33.0, cal 16.2, strongarm residue 15.8, model 13.1, cmp 8.6, iip3 7.5, sp 6.8 and mode 6.7 minutes, the rest under 2 each. The two runs show how much CPU time varies on one machine.
+Against run H (140.6 CPU-minutes on the drawn leaves), cal_mc grew from 38.7 to 49.9 and model from 15.4 to 21.9 minutes. Each ngspice run of the whole IP now spends about 15 s reading and setting up the 880 devices of the flat extracted macro before it simulates, which cal_mc pays 40 times, and one cal_mc sample took 53 s of CPU alone against about 75 s with eight runs sharing the machine. A trial of ngspice's KLU solver on the same decks gave equal figures but no saving in the calibration runs, and a two-tone run under it ended without data, so the benches keep the default solver. The same code took 117 and 141 CPU-minutes in two CI runs on this machine before the macro, so the figure moves by about a fifth between runs; on a 2-core machine run I would take about 90 minutes.
 
-The two-tone runs of the model and iip3 benches now take a 4 ps step over 70 ns (note *Time step of the two-tone runs*), which cut the iip3 bench from 8.9 to 5.2 CPU-minutes at the same figures when it ran alone. The minutes above were taken with eight runs sharing the machine, which makes each run slower than alone.
-
-Open items are listed with their reasons in signoff/pending, which CI prints. On this revision it names the drawn macro and the variant with the gate inductor on chip, which are not built yet. The points that no run covers are listed at the end of the datasheet.
+Open items are listed with their reasons in signoff/pending, which CI prints. On this revision it names the variant with the gate inductor on chip, which is not built yet. The CI time over 150 CPU-minutes and the points that no run covers are listed at the end of the datasheet.
 
 ## Model
 
