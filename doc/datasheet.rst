@@ -101,9 +101,9 @@ Operating conditions
      - 50 ohm
      -
 
-The four corners of every figure below are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -40 C, low). The figures, tables and plots below come from run H, ``.ci/run`` on a clean clone of this revision, whose ``signoff run signoff/rumba_front.toml`` simulates every leaf from its extracted layout, unless they name another run.
+The four corners of every figure below are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -40 C, low). The figures, tables and plots below come from run I, ``.ci/run`` on a clean clone of revision 6e74adb (the commits after it change documents and run records only), whose ``signoff run signoff/rumba_front.toml`` simulates the drawn analog cell from its extraction, unless they name another run.
 
-Beyond these corners, the benches of the calibration, the small-signal response and the modes were run once at the skewed process corners, fs and sf, each at 85 C, 1.62 V and high passives (revision dfddf3e, every leaf extracted). Every measured row holds there. The least margins are S21 13.78 dB and the tone gain 13.93 dB at fs, the cascode's Vds - Vdsat 0.325 V at sf, and the current into iref with en low, 0.027 uA at fs. The document *Crossings and long mismatch run* gives every figure, with the crossings of supply, temperature and passives run before the modes.
+Beyond these corners, ``make crossings`` ran the benches of the comparator, the reference copy, the calibration, the small-signal response and the modes at five crossings of supply, temperature, passives and the skewed process corners, on the drawn macro (revision bdd91fd). Every row of the specification and every mode row holds there. The least margins are at ff, 85 C, 1.62 V with high passives: S21 12.52 dB, K 1.88 and the cascode's Vds - Vdsat 0.323 V. The power after done at 1.98 V is 10.84 mW, above the 10.5 mW that the project states at tt and 1.8 V and within the specification's 20 mW. The document *Crossings and long mismatch run* gives every figure.
 
 Start-up and calibration
 ------------------------
@@ -136,7 +136,7 @@ While en is low, the core gate and vb are clamped to vss, the DAC and the iref p
      - 1
      - done rises, fast falls, the comparator clock stops and the code is frozen
 
-done rises on the 21st rising clk edge after en, and the electrical tables give the time at each corner. Every calibration runs in high gain with the replica awake, whatever low_gain is. The amplifier works from the reset code while a calibration runs, with the gate shunt closed because done is low. S21 at 2.44 GHz during a calibration is then 12.77 dB at tt and 11.62 dB at ss_hot, the least of the four corners, so an IP whose calibration never finishes still amplifies, with less margin than after done (reset_code bench, run H; the electrical tables give both states). The figure below comes from the cal bench at tt, with every leaf extracted.
+done rises on the 21st rising clk edge after en, and the electrical tables give the time at each corner. Every calibration runs in high gain with the replica awake, whatever low_gain is. The amplifier works from the reset code while a calibration runs, with the gate shunt closed because done is low. S21 at 2.44 GHz during a calibration is then 12.34 dB at tt and 11.04 dB at ss_hot, the least of the four corners, so an IP whose calibration never finishes still amplifies, with little margin at ss_hot (reset_code bench, run I; the electrical tables give both states). The figure below comes from the cal bench at tt, with the drawn macro extracted.
 
 .. image:: figures/calibration.png
 
@@ -170,14 +170,14 @@ The S-parameters and the noise figure below are taken at the code that the calib
 Linearity
 ---------
 
-IIP3 is taken on the transistors at tt with two tones of -25 dBm at 2.440 and 2.460 GHz, and the 1 dB compression point with one tone at 2.44 GHz stepped from -30 to -6 dBm, both in each mode at the calibrated code (iip3 bench). The electrical tables give both. The low-gain mode compresses at a higher input level because its gate shunt takes part of the step ahead of M1. At the other corners the tables give the model's IIP3 and compression point in high gain, whose cubic term is fitted to a short two-tone run of the transistors at that corner. At tt the model compresses at -14.00 dBm against -14.63 dBm for the transistors (run H), so its compression points are about 0.6 dB optimistic there. The figure below shows the model at every corner, with the transistor staircase at tt in both modes.
+IIP3 is taken on the transistors at tt with two tones of -25 dBm at 2.440 and 2.460 GHz, and the 1 dB compression point with one tone at 2.44 GHz stepped from -30 to -6 dBm, both in each mode at the calibrated code (iip3 bench). The electrical tables give both. The low-gain mode compresses at a higher input level because its gate shunt takes part of the step ahead of M1. At the other corners the tables give the model's IIP3 and compression point in high gain, whose cubic term is fitted to a short two-tone run of the transistors at that corner. At tt the model compresses at -13.62 dBm against -14.27 dBm for the transistors (run I), so its compression points are about 0.65 dB optimistic there. The figure below shows the model at every corner, with the transistor staircase at tt in both modes.
 
 .. image:: figures/compression.png
 
 Calibration accuracy
 --------------------
 
-The core current after calibration lies within 3.38 % of its 5.0 mA target on 40 fixed-seed mismatch samples at ss_cold (cal_mc bench, every leaf extracted, run H), against the specification's 6 %. The comparator's input-referred offset has a standard deviation of 2.57 mV over 40 samples at tt (cmp bench, strongarm and cal_loads extracted, run H), which the two searches of opposite polarity cancel. What they leave, on strongarm alone, is at most 1.22 mV over 40 samples at ss_cold and at ff_cold (swap_residue, run H). A longer run of 200 samples at ss_cold on the milestone 4 revision, before the last four leaves were drawn, stayed within 3.14 % (mean magnitude 0.96 %, document *Crossings and long mismatch run*).
+The core current after calibration lies within 3.15 % of its 5.0 mA target on 40 fixed-seed mismatch samples at ss_cold (cal_mc bench, the drawn macro extracted, run I), against the specification's 6 %. The comparator's input-referred offset has a standard deviation of 2.57 mV over 40 samples at tt (cmp bench, strongarm and cal_loads extracted, run I), which the two searches of opposite polarity cancel. What they leave, on strongarm alone, is at most 1.22 mV over 40 samples at ss_cold and at ff_cold (swap_residue, run I). A longer run of 200 samples at ss_cold on the drawn macro (revision e5017ea) stayed within the same 3.15 %, with a mean magnitude of 1.01 % and a standard deviation of 0.75 % (document *Crossings and long mismatch run*).
 
 .. image:: figures/mismatch.png
 
@@ -208,7 +208,7 @@ The IP is drawn as two cells in Magic, each by one script under layout/ with the
    * - rumba_front
      - 310.0 x 516.0 um, 0.160 mm2
      - the six leaves, Cdc at the rf_in pin on the west edge, the passives of the analog top, the inductor pads over the core straps
-     - cell_gain_tt, S21 at 2.44 GHz at the reset code with done high, at least 11 dB at tt: CELL_GAIN dB (run I)
+     - cell_gain_tt, S21 at 2.44 GHz at the reset code with done high, at least 11 dB at tt: 15.41 dB (run I)
    * - sar_cal
      - 76.0 x 76.0 um
      - stock OpenROAD flow on sky130hd, its pins on the south edge, routed with no violation
@@ -216,27 +216,27 @@ The IP is drawn as two cells in Magic, each by one script under layout/ with the
    * - lna_core
      - 41.5 x 25.9 um
      - three rows of fingers, M1 with the 1:4 replica interdigitated on a common centroid in the middle, M2a, M2b and M2r above, M3 and dummies below, end dummies, guard ring
-     - replica_ratio, core against four times the replica at equal bias, at most 6 %, 40 samples at ss_cold: 5.68 % (run H)
+     - replica_ratio, core against four times the replica at equal bias, at most 6 %, 40 samples at ss_cold: 5.68 % (run I)
    * - bias_dac
      - 136.0 x 81.4 um
      - 5 x 32 PMOS unit array with dummy ring, mirrors, MB and the bit switches
-     - reference_copy, error of the cascoded iref copy, at most 6 %, 40 samples: 0.60 % (run H)
+     - reference_copy, error of the cascoded iref copy, at most 6 %, 40 samples: 0.60 % (run I)
    * - cal_loads
      - 191.0 x 67.5 um
      - 47 equal res_high_po units in one mirror-symmetric interleaved row (R_L 5, R_ref 20 as ten series pairs, R_D 20, dummies at both ends), four equal MIM units of the two 2 pF capacitors
-     - load_ratio, R_ref / R_L against 25, at most 0.9 %, 40 samples at ss_cold: 0.668 % (run H)
+     - load_ratio, R_ref / R_L against 25, at most 0.9 %, 40 samples at ss_cold: 0.668 % (run I)
    * - strongarm
      - 46.2 x 43.9 um
      - input pair as AABB over BBAA on a common centroid, latch and swap switches mirrored about the tail device, logic at one end
-     - swap_residue, half the sum of the offsets with swap low and high, at most 1.8 mV, 40 samples at ss_cold and at ff_cold: 1.221 mV (run H)
+     - swap_residue, half the sum of the offsets with swap low and high, at most 1.8 mV, 40 samples at ss_cold and at ff_cold: 1.221 mV (run I)
    * - enable_sw
      - 542 um2
      - PMOS and NMOS rows about a channel of metal3 tracks, two-stage iref switch with its parks
-     - iref_park, current into iref with en low, at most 0.1 uA, also at fs, 85 C, 1.62 V: 0.020 uA at fs_hot (run H)
+     - iref_park, current into iref with en low, at most 0.1 uA, also at fs, 85 C, 1.62 V: 0.020 uA at fs_hot (run I)
    * - mode_sw
      - 117.4 x 65.5 um
      - MSR and MSC as 25 units of eight 5 um fingers, CCRCC five times between dummies, gate shunt drawn compact, cascode gate switches with their MIMs
-     - sleep_switch_ratio, 4 R_MSC / R_MSR against 1, at most 1.5 %, 40 samples at ss_cold: 0.285 % (run H)
+     - sleep_switch_ratio, 4 R_MSC / R_MSR against 1, at most 1.5 %, 40 samples at ss_cold: 0.237 % (run I)
 
 .. image:: layout/rumba_front_top.png
 
@@ -325,6 +325,8 @@ Open items
 The datasheet states what the runs above measured. These points are open:
 
 - S21 at ss_hot is 13.73 dB on the macro's extraction, against the 14 dB that the budgets of the modes keep at the worst corner (14.08 dB on the drawn leaves before the macro, run H). The specification's 11 dB holds. Three recorded attempts with Lg and Ld did not reach 14 dB, because the gain at ss_hot, not the centring of either network, sets the figure (runs/macro-input/lg-ld-sweep.txt).
+- The low-gain input match is still centred below the band, its S11 minimum at 2.150 to 2.275 GHz, although its band maximum is -10.88 dB or lower at every corner (run I). A resistive shunt behind a capacitor cannot add the inductive susceptance that would move it up (note *Low-gain input match below the band*).
+- CI took 174.5 CPU-minutes in run I, over the 150 that it is held to (README, section CPU time). Each ngspice run of the whole IP spends about 15 s setting up the flat extracted macro, and cal_mc alone took 49.9 CPU-minutes.
 - The extraction holds capacitance only. The wire resistance of the drawn cell is not in the benches, except for the route strips that the level above enters in series with Ls and in the d3 feed. Ls and Ld themselves are lumped models with their stated Q, which the chip draws between the four inductor pins, so their routes on the chip are the chip's.
 - The top cell's vss ring and the rf_in line to its west edge take the strip west of Cdc that the analog cell keeps clear, so the variant with the gate inductor on chip has to open the ring there or place its spiral inside it.
 - sar_cal's routed GDS passes the kit's rules only with four cell families left out of the flow and a step after the flow that fills the implant notches between rows (note *sar_cal's routed GDS against the kit's rules*). Antenna rules are not run by the sign-off.

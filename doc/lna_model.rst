@@ -39,7 +39,7 @@ The source carries the whole i_d, because M1 sees the same cascode width and cur
      - Value
      - Source
    * - cbot, cdc, rb, rg
-     - 60 fF, 9.84 pF, 30.2 kohm, 5.75 ohm
+     - 71.5 fF (rf_in to vss in the extraction), 9.84 pF, 30.2 kohm, 5.75 ohm
      - drawn values of rumba_front
    * - rls, rdeg, cdeg
      - 2.45 ohm, 16 ohm, 9.84 pF
@@ -71,7 +71,7 @@ ls is fitted rather than taken from the drawn 1.6 nH, because the source lead of
 The model bench
 ---------------
 
-``signoff sim signoff/rumba_front.toml model --corner tt`` runs the model bench at one corner. It calibrates the whole IP (transistors, with sar_cal in Icarus), holds the found code, and runs the transistors three times: an S-parameter sweep of 25 points from 2.15 to 2.75 GHz, an S-parameter and noise run at 2.43, 2.44 and 2.45 GHz, and a two-tone transient of 70 ns (tones of -25 dBm, 50 ns analysed). The seven small-signal parameters are fitted by least squares to S11, S21 (weighted by its own magnitude) and S22 of the sweep, whose points miss 2.44 GHz. gamma is then set from two noise runs of the compiled model, since the noise factor is linear in gamma, and g3 from the intercept of the gate swing, corrected by the model's own two-tone run until it is within 0.05 dB of the transistors (at most four runs). After the high-gain runs the same deck sets low_gain = 1 (alterparam and reset) and repeats the 25-point sweep and the centre run at the same code. share is then fitted by least squares to S21 of the low-gain sweep, weighted by its own magnitude as in the high-gain fit, with every other parameter held at its high-gain value. It is bounded to 0.01 to 1, and the bench ends with an error if the fit does not converge, if the share lands on a bound, or if any record of the transistors or the model is missing. The compiled model then runs in the same fixture as the transistors (Lg with Q = 40 and the 100 fF pad) in both modes, and the bench prints:
+``signoff sim signoff/rumba_front.toml model --corner tt`` runs the model bench at one corner. It calibrates the whole IP (transistors, with sar_cal in Icarus), holds the found code, and runs the transistors three times: an S-parameter sweep of 25 points from 2.15 to 2.75 GHz, an S-parameter and noise run at 2.43, 2.44 and 2.45 GHz, and a two-tone transient of 70 ns (tones of -25 dBm, 50 ns analysed). The seven small-signal parameters are fitted by least squares to S11, S21 (weighted by its own magnitude) and S22 of the sweep, whose points miss 2.44 GHz. gamma is then set from two noise runs of the compiled model, since the noise factor is linear in gamma, and g3 from the intercept of the gate swing, corrected by the model's own two-tone run until it is within 0.05 dB of the transistors (at most four runs). After the high-gain runs the same deck sets low_gain = 1 (alterparam and reset) and repeats the 25-point sweep and the centre run at the same code. share is then fitted by least squares to S21 of the low-gain sweep, weighted by its own magnitude as in the high-gain fit, with every other parameter held at its high-gain value. It is bounded to 0.01 to 1, and the bench ends with an error if the fit does not converge, if the share lands on a bound, or if any record of the transistors or the model is missing. The compiled model then runs in the same fixture as the transistors (Lg of 9.1 nH with Q = 40 and the 100 fF pad) in both modes, and the bench prints:
 
 .. list-table::
    :header-rows: 1

@@ -88,7 +88,7 @@ def plot_sparameters(spec, run, out):
     modes = [plt.Line2D([], [], color="grey", label="high gain"),
              plt.Line2D([], [], color="grey", linestyle="--", label="low gain")]
     axes[0, 1].legend(handles=modes, fontsize=8, loc="lower right")
-    figure.suptitle("Small-signal response at the calibrated code in both modes, every leaf extracted")
+    figure.suptitle("Small-signal response at the calibrated code in both modes, the drawn macro extracted")
     save(figure, run, out / "sparameters.png", 0.02)
 
 
@@ -146,7 +146,7 @@ def plot_mode_timing(spec, run, out):
     whole.set_ylabel("Tone gain (dB)")
     whole.grid(True, alpha=0.3)
     figure.suptitle("Tone gain at 2.44 GHz, -30 dBm, through two changes of low_gain at tt, held code,\n"
-                    "every leaf extracted (shaded: 0.5 dB around each final gain)", fontsize=11)
+                    "the drawn macro extracted (shaded: 0.5 dB around each final gain)", fontsize=11)
     save(figure, run, out / "mode_timing.png", 0.02)
 
 
@@ -169,7 +169,7 @@ def plot_calibration(spec, run, out):
     axes[2].set_xlabel("Time (us)")
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    figure.suptitle("Start-up and calibration at tt (1.80 V, 27 C), en rises at 0.2 us, every leaf extracted",
+    figure.suptitle("Start-up and calibration at tt (1.80 V, 27 C), en rises at 0.2 us, the drawn macro extracted",
                     fontsize=11)
     save(figure, run, out / "calibration.png", 0.02)
 
@@ -187,7 +187,7 @@ def plot_mismatch(spec, run, out):
     axis.set_xlabel("Core current against four times the replica target (%)")
     axis.set_ylabel("Samples")
     axis.set_title("Calibrated core current, 40 mismatch samples at ss_cold (1.62 V, -40 C),\n"
-                   "every leaf extracted", fontsize=10)
+                   "the drawn macro extracted", fontsize=10)
     save(figure, run, out / "mismatch.png", 0.03)
 
 
@@ -233,7 +233,7 @@ def plot_linearity(spec, run, out):
     axis.set_xlabel("Available input power at 2.44 GHz (dBm)")
     axis.set_ylabel("Output power (dBm)")
     axis.set_title("Single-tone compression at 2.44 GHz, model in high gain and\n"
-                   "transistors at tt in both modes (every leaf extracted)", fontsize=10)
+                   "transistors at tt in both modes (the drawn macro extracted)", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
     save(figure, run, out / "compression.png", 0.03)
