@@ -221,8 +221,8 @@ Z1 to Z6 come from the review of the landed modes (milestone 4). N1 to N6 were f
    * - Z5
      - low
      - The 200-sample mismatch record was not rerun after milestone 4.
-     - The review's ``make mismatch`` on revision f4d1767 is recorded in the document Crossings and long mismatch run (worst 3.14 %, mean 0.96 %, standard deviation 0.72 %). It is rerun on the macro.
-     - Reading; the rerun on the macro is not yet made.
+     - The review's ``make mismatch`` on revision f4d1767 is recorded in the document Crossings and long mismatch run (worst 3.14 %, mean 0.96 %, standard deviation 0.72 %), and the run is repeated on the drawn macro.
+     - ``make mismatch`` on the drawn macro (revision e5017ea): worst 3.15 %, mean 1.01 %, standard deviation 0.75 % over 200 samples (document Crossings and long mismatch run).
    * - Z6
      - medium
      - At fs, 85 C and 1.62 V with en low, the leakage of the open iref switch pulled the pin 2.3 mV under vdd and the reference delivered 2.3 uA into the IP.
@@ -292,12 +292,12 @@ M4 and M5 come from the review of the macro plan. P1 to P6 were found while the 
      - medium
      - Routes in series with Ls that no bench sees shift S21 and, in the core's source alone, the calibrated current.
      - The s1 and d2 pins are metal5 pads on via stacks straight over the core's straps, so those routes have no length, and sdeg is a pad beside Rdeg and Cdeg. Both degenerations return to one vss point at mode_sw's vss strap. The one route left in series with Ls, 7.0 um of 3 um metal5 from the sdeg pad to Cdeg (0.064 ohm, about 3 pH), is entered at the level above as a strip whose inductance follows Grover's expression and whose resistance is the kit's metal5 resistor. The d3 feed is entered the same way, in place of the earlier 60 pH estimate: a third of the drawn strap, whose current enters along its length, the 2 um bridge, and the metal5 bar to Cd3's three columns, each piece weighted by the square of the share of the current that it carries, about 26 pH and 0.4 ohm in all. Rsr is drawn as four rm5 pieces with 356.8 squares in all, the jogs counted, at the 1.6 um width that the Ls model now uses (notes rumba_front layout and Gate resistance and feed inductance at the drawn macro).
-     - tests/test_strips.py checks that the level above enters the drawn geometry and checks the strip model against Grover's value for a 1 mm bar. sp and cal_mc on the macro's extraction, run I: CURRENT_MISMATCH_I % worst of 40 at ss_cold; ``make mismatch`` on the macro, 200 samples: MISMATCH_200.
+     - tests/test_strips.py checks that the level above enters the drawn geometry and checks the strip model against Grover's value for a 1 mm bar. sp and cal_mc on the macro's extraction, run I: 3.15 % worst of 40 at ss_cold; ``make mismatch`` on the macro (revision e5017ea), 200 samples: worst 3.15 %, mean 1.01 %, standard deviation 0.75 %.
    * - M5
      - low
      - About 44 fF of wiring at rf_in uses the whole S11 margin to the -10 dB budget.
      - rf_in is a 3 um metal5 line at the west edge onto Cdc, which is drawn as cap_mim_m3_2 units so that its rf_in plate is metal4, with nothing under it. The gate line is Cdc's own metal5 top plate and a 4 um pad. The extraction gives 71.5 fF from rf_in to vss and 21.7 fF from the gate to vss, and this wiring moved the match to 2.28 GHz, which P1 takes up.
-     - sp on the macro's extraction at every corner with the 80 and 120 fF pad sweep at tt, run I: S11 band maximum S11_TT dB at tt and S11_WORST dB at worst, PAD80 and PAD120 dB with 80 and 120 fF.
+     - sp on the macro's extraction at every corner with the 80 and 120 fF pad sweep at tt, run I: S11 band maximum -12.04 dB at tt and -11.64 dB at worst (ss_hot), -13.98 and -10.16 dB at tt with 80 and 120 fF.
    * - P1
      - medium
      - With Lg at 10.1 nH the input match on the macro's extraction was centred at 2.28 GHz and S11 reached -8.90 dB at tt and -7.45 dB with a 120 fF pad, against -12.34 dB on the drawn leaves (run H).
@@ -328,3 +328,8 @@ M4 and M5 come from the review of the macro plan. P1 to P6 were found while the 
      - signoff marked core_current_mismatch and en_drop_done "met on the schematic", because their decks hold the kit buffers of the logic interface, which had no layout in the configuration (W6).
      - The kit buffer is listed with the kit's own layout of it, so signoff simulates its extraction too.
      - Run I: signoff's table of signoff/rumba_front.toml marks every row that it judges "met" or "measured", none on the schematic.
+   * - P7
+     - medium
+     - CI took 174.5 CPU-minutes in run I, over the 150 that it is held to. Each ngspice run of the whole IP spends about 15 s setting up the 880 devices of the flat extracted macro, cal_mc grew from 38.7 to 49.9 and model from 15.4 to 21.9 CPU-minutes, and eight runs sharing the machine cost about 40 % more CPU each than one alone.
+     - Not mended. ngspice's KLU solver gave equal figures but no saving in the calibration runs and ended a two-tone run without data, so the benches keep the default solver. The figure is listed in signoff/pending and in the datasheet's open items.
+     - Run I, timed, with the CPU time of each bench in the README.
