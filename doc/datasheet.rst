@@ -156,7 +156,7 @@ Once done is high, the replica has no task. A switch in mode_sw opens the bottom
 Electrical characteristics
 --------------------------
 
-Each figure is the least, typical and greatest over the four corners, with the corner in parentheses. A row that is run at tt alone gives its figure under Typ and a dash under Min and Max. The source column says where a figure comes from and names its run. Extracted means that the drawn analog cell rumba_front, with its six leaves and every passive of the analog top, is simulated from its extraction (capacitance only). Ls and Ld (lumped, with their stated Q), the gate resistance of the drawn fingers and the drawn route strips of the Ls return and the d3 feed are joined to it at the level above, because the extraction cannot hold them. The kit buffers that stand for sar_cal's output drivers are extracted from the kit's layout. Model means the Verilog-A model lna_model, fitted at each corner to those transistors (the document *The behavioural model lna_model*).
+Each figure is the least, typical and greatest over the four corners, with the corner in parentheses. A row that is run at tt alone gives its figure under Typ and a dash under Min and Max. The source column says where a figure comes from and names its run. Extracted means that the drawn analog cell rumba_front, with its six leaves and every passive of the analog top, is simulated from its extraction (capacitance only). Ls and Ld (lumped, with their stated Q), the gate resistance of the drawn fingers and the drawn route strips of the Ls return and the d3 feed are joined to it at the level above, because the extraction cannot hold them. The kit buffers that stand for sar_cal's output drivers are extracted from the kit's layout in the decks of cal_mc and cal_drop, and taken from the kit's schematic library in the command benches. Model means the Verilog-A model lna_model, fitted at each corner to those transistors (the document *The behavioural model lna_model*).
 
 .. include:: figures/electrical.rst
 

@@ -326,7 +326,7 @@ M4 and M5 come from the review of the macro plan. P1 to P6 were found while the 
    * - P6
      - low
      - signoff marked core_current_mismatch and en_drop_done "met on the schematic", because their decks hold the kit buffers of the logic interface, which had no layout in the configuration (W6).
-     - The kit buffer is listed with the kit's own layout of it, so signoff simulates its extraction too.
+     - The kit buffer is listed with the kit's own layout of it, so signoff simulates its extraction in the decks of cal_mc and cal_drop. The command benches take it from the kit's schematic library, which signoff does not mark.
      - Run I: signoff's table of signoff/rumba_front.toml marks every row that it judges "met" or "measured", none on the schematic.
    * - P7
      - medium
