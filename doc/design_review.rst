@@ -277,7 +277,7 @@ Z1 to Z6 come from the review of the landed modes (milestone 4). N1 to N6 were f
 Review of milestone 6
 ---------------------
 
-M4 and M5 come from the review of the macro plan. P1 to P6 were found while the IP was assembled as one drawn macro. Run I is ``.ci/run`` on a clean clone of the submitted revision, in which every bench of the whole IP simulates the drawn analog cell rumba_front from its extraction, with Ls, Ld, the gate resistance and the drawn route strips at the level above it (spice/rumba_front_lumped.spice).
+M4 and M5 come from the review of the macro plan. P1 to P7 were found while the IP was assembled as one drawn macro. Run I is ``.ci/run`` on a clean clone of the submitted revision, in which every bench of the whole IP simulates the drawn analog cell rumba_front from its extraction, with Ls, Ld, the gate resistance and the drawn route strips at the level above it (spice/rumba_front_lumped.spice).
 
 .. list-table::
    :header-rows: 1
