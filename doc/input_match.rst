@@ -5,6 +5,8 @@ The input of rumba-front is a series-resonant, inductively degenerated common-so
 
 This page works the match and the noise factor by hand and sets each figure beside its simulation. Every simulated figure comes from ``signoff sim signoff/rumba_front.toml input_terms --corner tt`` on the schematic (calibrated code 39, 1.8 V, 27 C), unless the row names another run. That bench calibrates, holds the found code, and runs ``.op``, ``.noise`` at 2.44 GHz and ``.sp`` from 1.8 to 3.2 GHz. All noise figures are referred to 290 K by F290 = 1 + (F - 1) T / T0 with T = 300.15 K, so every noise share computed at the circuit temperature is multiplied by 1.035.
 
+The drawn macro later put 71.5 fF on rf_in and 21.7 fF on the gate, and Lg became 9.1 nH to keep the match on the band (note *Input match moved by the drawn macro*). The figures on this page stay those of the schematic with 10.1 nH.
+
 Note that the hand figures below are for the input before the DC source degeneration of M1, with Ls at 0.88 nH straight to vss. The source now passes through 16 ohm of kit poly bypassed by 9.8 pF, and Ls is 1.6 nH. At 2.44 GHz that network leaves about 6 ohm and -j5 ohm in series with Ls. The same bench on this revision (calibrated code 38) reads NF = 1.160 dB, a degeneration share of 0.0121, an Ls loss share of 0.0129, a gate-node impedance of 111.9 - j264.5 ohm and a -10 dB S11 bandwidth of 564 MHz. The note on mismatch attempt 2 gives the reasons for these sizes.
 
 Operating point
