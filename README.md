@@ -179,26 +179,21 @@ lna_model (model/lna_model.va) is a Verilog-A model of the calibrated amplifier,
 
 sar_cal (rtl/sar_cal.sv) is checked by a self-checking loop bench (tests/sar/sar_cal_tb.sv). It models the replica current against the code with a stated comparator offset, the comparator's sign and the swap, and runs every target code from 2 to 61 with zero, positive and negative offsets, en dropped for 30 and 250 ns after every clock edge of a calibration, and the clock stopped with en high. A reset test (tests/sar/sar_reset_tb.sv) counts unknown outputs after en falls, with and without a clock, and after the synchronised release. The sar bench runs both in Icarus. In run F the loop bench ran 304 cases with 50 050 checks and no failure, and the reset test found no unknown output in 244 samples.
 
-sar_cal goes through the stock OpenROAD flow on sky130hd by flow/sar_cal.sh, which runs the flow's Makefile with flow/config.mk on 2 cores and puts all of its output in the folder that you give it. The flow times and repairs the slow corner (ss, 1.60 V, 100 C) and the fast corner (ff, 1.95 V, -40 C) in one run, with the 5 % derate and the constraints of flow/constraint.sdc. The flow bench reads the worst slack of each corner from the flow's own corner report, and the routing DRC and antenna violations from its detailed route metrics. These figures are from run F.
+sar_cal goes through the stock OpenROAD flow on sky130hd by flow/sar_cal.sh, which runs the flow's Makefile with flow/config.mk on 2 cores and puts all of its output in the folder that you give it. The flow times and repairs the slow corner (ss, 1.60 V, 100 C) and the fast corner (ff, 1.95 V, -40 C) in one run, with the 5 % derate and the constraints of flow/constraint.sdc. The flow bench reads the worst slack of each corner from the flow's own corner report, and the routing DRC and antenna violations from its detailed route metrics. All of sar_cal's pins lie on the south edge, toward the analog cell (flow/io_pins.tcl), and four cell families that the kit's own rules refuse are left out (note *sar_cal's routed GDS against the kit's rules*). These figures are from run I.
 
 | Figure | slow | fast |
 |---|---|---|
-| Worst setup slack | 25.55 ns | 28.48 ns |
-| Worst hold slack, recovery and removal included | 0.414 ns | 0.092 ns |
+| Worst setup slack | 26.42 ns | 28.70 ns |
+| Worst hold slack, recovery and removal included | 0.333 ns | 0.123 ns |
 
 | Figure | Value |
 |---|---|
-| Die | 75.06 x 75.06 um |
-| Cells without fill | 226, of which 32 flip-flops and 52 tap cells |
+| Die | 76.0 x 76.0 um (5770 um2) |
+| Cells without fill | 244, of which 32 flip-flops and 52 tap cells |
 | DRC errors after detailed routing | 0 |
 | Nets with antenna violations | 0 |
 
-The flow also times the enable of the comparator clock gate against the clock. OpenSTA infers no gating check on the nor2b cell that synthesis chooses, because clk_cmp reaches no register, so the constraints find the gate that drives clk_cmp and place two data checks on it. cmp_enable must settle before the falling clk edge opens the gate, and it must not change before the rising edge closes it. The flow bench reads their slack from a second corner report and prints the worse of the two checks at each corner and over both corners (gating_slack_ns, at least 0 ns in signoff/rumba_front.toml). The note *Comparator clock as an output* describes the checks. These figures are from `signoff sim signoff/rumba_front.toml flow` on this revision, which also repeated the run F figures above.
-
-| Check at the gate | slow | fast |
-|---|---|---|
-| Setup of cmp_enable, against the falling clk edge | 48.55 ns | 49.38 ns |
-| Hold of cmp_enable, against the rising clk edge | 0.889 ns | 0.269 ns |
+The flow also times the enable of the comparator clock gate against the clock. OpenSTA infers no gating check on the nor2b cell that synthesis chooses, because clk_cmp reaches no register, so the constraints find the gate that drives clk_cmp and place two data checks on it. cmp_enable must settle before the falling clk edge opens the gate, and it must not change before the rising edge closes it. The flow bench reads their slack from a second corner report and prints the worse of the two checks at each corner and over both corners (gating_slack_ns, at least 0 ns in signoff/rumba_front.toml). The note *Comparator clock as an output* describes the checks. In run I the worse of the two checks is 0.893 ns at the slow corner and 0.272 ns at the fast corner, in both cases the hold check against the rising edge, as in earlier runs.
 
 ## Layout
 
