@@ -193,7 +193,7 @@ sar_cal goes through the stock OpenROAD flow on sky130hd by flow/sar_cal.sh, whi
 | DRC errors after detailed routing | 0 |
 | Nets with antenna violations | 0 |
 
-The flow also times the enable of the comparator clock gate against the clock. OpenSTA infers no gating check on the nor2b cell that synthesis chooses, because clk_cmp reaches no register, so the constraints find the gate that drives clk_cmp and place two data checks on it. cmp_enable must settle before the falling clk edge opens the gate, and it must not change before the rising edge closes it. The flow bench reads their slack from a second corner report and prints the worse of the two checks at each corner and over both corners (gating_slack_ns, at least 0 ns in signoff/rumba_front.toml). The note *Comparator clock as an output* describes the checks. In run I the worse of the two checks is 0.893 ns at the slow corner and 0.272 ns at the fast corner, in both cases the hold check against the rising edge, as in earlier runs.
+The flow also times the enable of the comparator clock gate against the clock. OpenSTA infers no gating check on the nor2b cell that synthesis chooses, because clk_cmp reaches no register, so the constraints find the gate that drives clk_cmp and place two data checks on it. cmp_enable must settle before the falling clk edge opens the gate, and it must not change before the rising edge closes it. The flow bench reads their slack from a second corner report and prints the worse of the two checks at each corner and over both corners (gating_slack_ns, at least 0 ns in signoff/rumba_front.toml). The note *Comparator clock as an output* describes the checks. In run I the worse of the two checks is 0.893 ns at the slow corner and 0.272 ns at the fast corner; the bench prints only the worse one.
 
 ## Layout
 
