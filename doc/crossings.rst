@@ -345,7 +345,7 @@ Only the summary line of that run is kept here, not its values.
 Drawn macro
 ^^^^^^^^^^^
 
-``make mismatch`` was run on revision e5017ea, in which cal_mc simulates the drawn analog cell rumba_front from its extraction (runs/mismatch/macro-200.txt). The later changes of the gate shunt resistor and the d3 feed's lumped strips sit behind MIMs or carry no current in high gain, so they do not enter the calibrated DC current; the first 40 samples of this run and the 40 samples of run I can be compared for that.
+``make mismatch`` was run on revision e5017ea, in which cal_mc simulates the drawn analog cell rumba_front from its extraction (runs/mismatch/macro-200.txt). The later changes of the gate shunt resistor and the d3 feed's lumped strips sit behind MIMs or carry no current in high gain, so they do not enter the calibrated DC current. The first 40 samples of this run and the 40 samples of run I can be compared for that.
 
 .. list-table:: ``make mismatch`` on revision e5017ea, core_error_pct at ss_cold
    :header-rows: 1

@@ -292,7 +292,7 @@ M4 and M5 come from the review of the macro plan. P1 to P7 were found while the 
      - medium
      - Routes in series with Ls that no bench sees shift S21 and, in the core's source alone, the calibrated current.
      - The s1 and d2 pins are metal5 pads on via stacks straight over the core's straps, so those routes have no length, and sdeg is a pad beside Rdeg and Cdeg. Both degenerations return to one vss point at mode_sw's vss strap. The one route left in series with Ls, 7.0 um of 3 um metal5 from the sdeg pad to Cdeg (0.064 ohm, about 3 pH), is entered at the level above as a strip whose inductance follows Grover's expression and whose resistance is the kit's metal5 resistor. The d3 feed is entered the same way, in place of the earlier 60 pH estimate: a third of the drawn strap, whose current enters along its length, the 2 um bridge, and the metal5 bar to Cd3's three columns, each piece weighted by the square of the share of the current that it carries, about 26 pH and 0.4 ohm in all. Rsr is drawn as four rm5 pieces with 356.8 squares in all, the jogs counted, at the 1.6 um width that the Ls model now uses (notes rumba_front layout and Gate resistance and feed inductance at the drawn macro).
-     - tests/test_strips.py checks that the level above enters the drawn geometry and checks the strip model against Grover's value for a 1 mm bar. sp and cal_mc on the macro's extraction, run I: 3.15 % worst of 40 at ss_cold; ``make mismatch`` on the macro (revision e5017ea), 200 samples: worst 3.15 %, mean 1.01 %, standard deviation 0.75 %.
+     - tests/test_strips.py checks that the level above enters the drawn geometry and checks the strip model against Grover's value for a 1 mm bar. sp and cal_mc on the macro's extraction, run I: 3.15 % worst of 40 at ss_cold. ``make mismatch`` on the macro (revision e5017ea), 200 samples: worst 3.15 %, mean 1.01 %, standard deviation 0.75 %.
    * - M5
      - low
      - About 44 fF of wiring at rf_in uses the whole S11 margin to the -10 dB budget.

@@ -167,7 +167,7 @@ Run I took 31.2 minutes and 174.5 CPU-minutes (user and system time of the whole
 | cal_loads | loads_ratio | 40 | 0.2 |
 | enable_sw | enable | 4 | under 0.1 |
 
-Against run H (140.6 CPU-minutes on the drawn leaves), cal_mc grew from 38.7 to 49.9 and model from 15.4 to 21.9 minutes. Each ngspice run of the whole IP now spends about 15 s reading and setting up the 880 devices of the flat extracted macro before it simulates, which cal_mc pays 40 times, and one cal_mc sample took 53 s of CPU alone against about 75 s with eight runs sharing the machine. A trial of ngspice's KLU solver on the same decks gave equal figures but no saving in the calibration runs, and a two-tone run under it ended without data, so the benches keep the default solver. The same code took 117 and 141 CPU-minutes in two CI runs on this machine before the macro, so the figure moves by about a fifth between runs; on a 2-core machine run I would take about 90 minutes.
+Against run H (140.6 CPU-minutes on the drawn leaves), cal_mc grew from 38.7 to 49.9 and model from 15.4 to 21.9 minutes. Each ngspice run of the whole IP now spends about 15 s reading and setting up the 880 devices of the flat extracted macro before it simulates, which cal_mc pays 40 times, and one cal_mc sample took 53 s of CPU alone against about 75 s with eight runs sharing the machine. A trial of ngspice's KLU solver on the same decks gave equal figures but no saving in the calibration runs, and a two-tone run under it ended without data, so the benches keep the default solver. The same code took 117 and 141 CPU-minutes in two CI runs on this machine before the macro, so the figure moves by about a fifth between runs. On a 2-core machine run I would take about 90 minutes.
 
 Open items are listed with their reasons in signoff/pending, which CI prints. On this revision it names the variant with the gate inductor on chip, which is not built yet. The CI time over 150 CPU-minutes and the points that no run covers are listed at the end of the datasheet.
 
@@ -193,7 +193,7 @@ sar_cal goes through the stock OpenROAD flow on sky130hd by flow/sar_cal.sh, whi
 | DRC errors after detailed routing | 0 |
 | Nets with antenna violations | 0 |
 
-The flow also times the enable of the comparator clock gate against the clock. OpenSTA infers no gating check on the nor2b cell that synthesis chooses, because clk_cmp reaches no register, so the constraints find the gate that drives clk_cmp and place two data checks on it. cmp_enable must settle before the falling clk edge opens the gate, and it must not change before the rising edge closes it. The flow bench reads their slack from a second corner report and prints the worse of the two checks at each corner and over both corners (gating_slack_ns, at least 0 ns in signoff/rumba_front.toml). The note *Comparator clock as an output* describes the checks. In run I the worse of the two checks is 0.893 ns at the slow corner and 0.272 ns at the fast corner; the bench prints only the worse one.
+The flow also times the enable of the comparator clock gate against the clock. OpenSTA infers no gating check on the nor2b cell that synthesis chooses, because clk_cmp reaches no register, so the constraints find the gate that drives clk_cmp and place two data checks on it. cmp_enable must settle before the falling clk edge opens the gate, and it must not change before the rising edge closes it. The flow bench reads their slack from a second corner report and prints the worse of the two checks at each corner and over both corners (gating_slack_ns, at least 0 ns in signoff/rumba_front.toml). The note *Comparator clock as an output* describes the checks. In run I the worse of the two checks is 0.893 ns at the slow corner and 0.272 ns at the fast corner. The bench prints only the worse one.
 
 ## Layout
 
