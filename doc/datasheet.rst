@@ -326,7 +326,7 @@ The datasheet states what the runs above measured. These points are open:
 
 - S21 at ss_hot is 13.73 dB on the macro's extraction, against the 14 dB that the budgets of the modes keep at the worst corner (14.08 dB on the drawn leaves before the macro, run H). The specification's 11 dB holds. Three recorded attempts with Lg and Ld did not reach 14 dB, because the gain at ss_hot, not the centring of either network, sets the figure (runs/macro-input/lg-ld-sweep.txt).
 - The low-gain input match is still centred below the band, its S11 minimum at 2.150 to 2.275 GHz, although its band maximum is -10.88 dB or lower at every corner (run I). A resistive shunt behind a capacitor cannot add the inductive susceptance that would move it up (note *Low-gain input match below the band*).
-- CI took 174.5 CPU-minutes in run I, over the 150 that it is held to (README, section CPU time). Each ngspice run of the whole IP spends about 15 s setting up the flat extracted macro, and cal_mc alone took 49.9 CPU-minutes.
+- CI took 145.4 CPU-minutes in run J and 174.5 in run I on the same code and machine, against the 150 that it is held to (README, section CPU time). Each ngspice run of the whole IP spends about 15 s setting up the flat extracted macro, and cal_mc alone takes 36 to 50 CPU-minutes, so the margin is thin.
 - The extraction holds capacitance only. The wire resistance of the drawn cell is not in the benches, except for the route strips that the level above enters in series with Ls and in the d3 feed. Ls and Ld themselves are lumped models with their stated Q, which the chip draws between the four inductor pins, so their routes on the chip are the chip's.
 - The top cell's vss ring and the rf_in line to its west edge take the strip west of Cdc that the analog cell keeps clear, so the variant with the gate inductor on chip has to open the ring there or place its spiral inside it.
 - sar_cal's routed GDS passes the kit's rules only with four cell families left out of the flow and a step after the flow that fills the implant notches between rows (note *sar_cal's routed GDS against the kit's rules*). Antenna rules are not run by the sign-off.

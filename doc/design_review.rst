@@ -330,6 +330,6 @@ M4 and M5 come from the review of the macro plan. P1 to P7 were found while the 
      - Run I: signoff's table of signoff/rumba_front.toml marks every row that it judges "met" or "measured", none on the schematic.
    * - P7
      - medium
-     - CI took 174.5 CPU-minutes in run I, over the 150 that it is held to. Each ngspice run of the whole IP spends about 15 s setting up the 880 devices of the flat extracted macro, cal_mc grew from 38.7 to 49.9 and model from 15.4 to 21.9 CPU-minutes, and eight runs sharing the machine cost about 40 % more CPU each than one alone.
-     - Not mended. ngspice's KLU solver gave equal figures but no saving in the calibration runs and ended a two-tone run without data, so the benches keep the default solver. The figure is listed in signoff/pending and in the datasheet's open items.
-     - Run I, timed, with the CPU time of each bench in the README.
+     - CI took 174.5 CPU-minutes in run I, over the 150 that it is held to, and 145.4 in run J on the same code. Each ngspice run of the whole IP spends about 15 s setting up the 880 devices of the flat extracted macro, cal_mc grew from 38.7 to 49.9 and model from 15.4 to 21.9 CPU-minutes, and eight runs sharing the machine cost about 40 % more CPU each than one alone.
+     - Not mended. ngspice's KLU solver gave equal figures but no saving in the calibration runs and ended a two-tone run without data, so the benches keep the default solver. The thin margin is listed in the datasheet's open items.
+     - Runs I and J, timed, with the CPU time of each bench in the README.
