@@ -271,7 +271,7 @@ signoff sim signoff/rumba_front.toml sp --corner tt
 | residue | deck: strongarm alone, inputs through equivalent source impedances, a slow ramp with swap low and then high | residue_mv (half the sum of both offsets), offset_mv, offset_swap_mv |
 | enable | deck: enable_sw alone with the bench reference and the bias_dac input mirror as loads | iref_low_ua with en low, iref_drop_mv and bypass_ohm with en high |
 | sleep_ratio | deck: mode_sw alone, the sleep switches at their real currents | the on-resistance ratio of MSC to MSR against 1/4 |
-| input_terms | command: .noise and .sp at the calibrated code | noise factor shares and input match figures; run it with --schematic, because it names the schematic devices |
+| input_terms | command: .noise and .sp at the calibrated code | noise factor shares and input match figures; run it with --schematic, because it names the schematic devices. Since Lg is 9.1 nH for the drawn cell's wiring, the schematic's match lies near 3.0 GHz, so on this revision the bench prints the noise shares (NF 1.35 dB at tt, gate resistance share 0.070) and then stops with the -10 dB S11 band off its sweep |
 | model | command: calibration, transistor .sp, noise and two-tone runs at the found code, .sp and noise again in low gain, the fitted lna_model in the same fixture in both modes | s21_error_db and s21_error_db_low, the transistor and model S21 and NF at 2.44 GHz in both modes, the fitted low-gain share, the model's band figures, IIP3 and 1 dB compression point |
 | sar | command: the sar_cal loop bench and reset test in Icarus, no corners | failures, unknown_outputs |
 | flow | command: sar_cal through the stock OpenROAD flow, no corners | setup_slack_ns and hold_slack_ns (worst of slow and fast), route_violations, gating_slack_ns (comparator clock gate, worst of slow and fast), and the slack of each corner |
