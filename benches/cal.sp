@@ -111,7 +111,8 @@ let replica_sleep_ua = abs(replica_after) * 1e6
 echo "replica_hold_ma = $&replica_hold_ma"
 echo "replica_sleep_ua = $&replica_sleep_ua"
 
-* current with en low, from the supplies and from the reference apart
+* current with en low and clk running, from the supplies and from the reference apart
+* sar_cal is a logic model here and draws no supply current.
 meas tran supply_idle avg i(vsupply) from=50n to=190n
 meas tran core_idle avg i(vsupply_rf) from=50n to=190n
 meas tran iref_idle avg i(v.xip.viref) from=50n to=190n

@@ -19,7 +19,7 @@ Vc3 c3 0 {code3 * vdd}
 Vc4 c4 0 {code4 * vdd}
 Vc5 c5 0 {code5 * vdd}
 Ccmp cmp 0 5f
-* done high unless a bench alters done_level, as in a stalled calibration
+* done high unless a bench sets done_level to 0, the state before fast rises
 .param done_level=1
 Vdone done 0 {done_level * vdd}
 

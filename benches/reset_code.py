@@ -12,7 +12,7 @@ from benches import deck  # noqa: E402
 
 CENTRE = 2.44e9
 
-# done low first, as in a calibration that never ends, then done high in both modes
+# done and fast low first, as before fast rises, then done high in both modes
 CONTROL = """.control
 set num_threads=1
 alterparam done_level=0

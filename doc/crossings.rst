@@ -164,7 +164,7 @@ The kit's skewed corners pair fast NMOS with slow PMOS (fs) and the reverse (sf)
      - -0.1 to 0.1 uA
      - 0.027 uA
      - 0.000004 uA
-   * - Supply current with en low, reference apart
+   * - Supply current with en low and clk running, reference and sar_cal apart
      - stated
      - 3.86 uA
      - 0.17 uA
@@ -185,7 +185,7 @@ The kit's skewed corners pair fast NMOS with slow PMOS (fs) and the reverse (sf)
      - 0, 0
      - 0, 0
 
-At fs_hot_lv_high the current from the supplies with en low is 3.86 uA, because the open DAC-side gate of the iref switch leaks from its parked middle node into the bias_dac input diode (note *iref park against switch leakage*). The reference itself delivers 0.027 uA there.
+At fs_hot_lv_high the current from the supplies with en low, the reference and sar_cal apart, is 3.86 uA, because the open DAC-side gate of the iref switch leaks from its parked middle node into the bias_dac input diode (note *iref park against switch leakage*). The reference itself delivers 0.027 uA there.
 
 Drawn macro
 -----------

@@ -43,7 +43,7 @@ Pins
      - bias, replica, DAC, comparator and logic, 1.62 to 1.98 V
    * - vss
      - ground
-     - one ground for RF, bias and substrate
+     - one ground for RF, bias and substrate. Every figure is taken with vss tied directly to the ground of the RF source and load. Inductance in that return, even less than that of one downbond, brings Rollett K below 1, so vss needs a ground of negligible inductance, such as an exposed pad with many downbonds
    * - iref
      - input
      - 50 uA reference current sunk into the IP from the chip's bias generator, held at vdd with no current while en is low
@@ -101,6 +101,8 @@ Operating conditions
      - 50 ohm
      -
 
+Every figure below is taken with vss tied directly to the ground of the 50 ohm source and load, while vdd and vdd_rf each reach their supply through a 1 nH bond wire. The output current returns through any inductance in the vss return, and that inductance lies in the degenerated input loop, so even less than that of one downbond brings Rollett K below 1. vss therefore needs a ground of negligible inductance, such as an exposed pad with many downbonds.
+
 The four corners of every figure below are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -40 C, low). The figures, tables and plots below come from run K, ``.ci/run`` on a clean clone of revision a794d46 whose ``signoff run signoff/rumba_front.toml`` simulates the drawn analog cell from its extraction, unless they name another run. Run L, the CI run of the submitted revision e2f8f1a, gave every figure equal, and so did run I, the CI run of milestone 6, for every row of the specification.
 
 Beyond these corners, ``make crossings`` ran the benches of the comparator, the reference copy, the calibration, the small-signal response and the modes at five crossings of supply, temperature, passives and the skewed process corners, on the drawn macro (revision bdd91fd). Every row of the specification and every mode row holds there. The least margins are at ff, 85 C, 1.62 V with high passives: S21 12.52 dB, K 1.88 and the cascode's Vds - Vdsat 0.323 V. The power after done at 1.98 V is 10.84 mW, above the 10.5 mW that the project states at tt and 1.8 V and within the specification's 20 mW. The document *Crossings and long mismatch run* gives every figure.
@@ -136,7 +138,7 @@ While en is low, the core gate and vb are clamped to vss, the DAC and the iref p
      - 1
      - done rises, fast falls, the comparator clock stops and the code is frozen
 
-done rises on the 21st rising clk edge after en, and the electrical tables give the time at each corner. Every calibration runs in high gain with the replica awake, whatever low_gain is. The amplifier works from the reset code while a calibration runs, with the gate shunt closed because done is low. S21 at 2.44 GHz during a calibration is then 12.34 dB at tt and 11.04 dB at ss_hot, the least of the four corners, so an IP whose calibration never finishes still amplifies, with little margin at ss_hot (reset_code bench, run K; the electrical tables give both states). The figure below comes from the cal bench at tt, with the drawn macro extracted.
+done rises on the 21st rising clk edge after en, and the electrical tables give the time at each corner. Every calibration runs in high gain with the replica awake, whatever low_gain is, and the gate shunt stays closed until done rises. From the rise of en to the third rising clk edge, sar_cal holds the reset code with done and fast low. S21 at 2.44 GHz is then 12.34 dB at tt and 11.04 dB at ss_hot, the least of the four corners (reset_code bench, run K). fast rises on the third edge and stays high until done rises, so Rb is bypassed for the whole search. With fast high at the reset code, S21 at 2.44 GHz is below 11 dB at tt and at ss_hot, so a calibration that stalls with clk stopped leaves S21 below 11 dB there. No row of the specification covers the gain while a calibration runs, since its S21 holds after calibration. The figure below comes from the cal bench at tt, with the drawn macro extracted.
 
 .. image:: figures/calibration.png
 
@@ -186,7 +188,7 @@ Supply current and enable
 
 After the calibration the core draws its 5.0 mA from vdd_rf, and the replica is asleep. The Supply and enable table gives the power from both supplies in that state, with the reference current included, against the specification's 20 mW at tt and 1.8 V. It also gives the replica current in the hold phase, just before done, and after done.
 
-While en is low, enable_sw opens the iref path and holds the iref pin at vdd. A reference source that feeds iref from vdd is then left with no voltage across it, so it carries no current. The table gives the current from the supplies with en low, the reference apart, and the current into iref and the voltage of the pin. The cal bench reads them before en rises.
+While en is low, enable_sw opens the iref path and holds the iref pin at vdd. A reference source that feeds iref from vdd is then left with no voltage across it, so it carries no current. The table gives the current into iref and the voltage of the pin, which the cal bench reads before en rises, with clk already running. It also gives the supply current in that window, the reference apart. That figure counts the analog cell, the kit buffers that stand for sar_cal's output drivers and the bench's own drivers of clk, en and low_gain, whose clk buffer switches at 10 MHz. sar_cal is a logic model in that bench and draws no current, so neither its clock tree nor its leakage is included. While clk runs with en low, sar_cal's clock tree draws far more than this figure, so you stop clk while en is low to reach the least current.
 
 Layout and area
 ---------------
@@ -400,4 +402,5 @@ The datasheet states what the runs above measured. These points are open:
 - The variant's vdd_rf pin reaches the top cell through about 1.1 ohm of metal5, which the benches do not hold. The variant has no xschem symbol of its own.
 - sar_cal's routed GDS passes the kit's rules only with four cell families left out of the flow and a step after the flow that fills the implant notches between rows (note *sar_cal's routed GDS against the kit's rules*). Antenna rules are not run by the sign-off.
 - The comparator's decisions inside the calibration transients and the cmp bench are simulated with ngspice's default trapezoidal rule. The leaf's own residue bench showed that this rule can shift a decision by several millivolts at ff_cold (note *Swap residue at ff_cold*). The calibration run again with the gear rule at the four corners gave the same code at tt, ss_hot and ff_cold and half a unit higher at ss_cold (runs/integration/calibration-gear.txt), so the calibrated current errors carry up to about 0.4 % from the integration rule.
+- No bench of the sign-off holds an inductance in the vss return, the gain with fast high or sar_cal's own supply current, so the statements above on the vss return, the gain while a calibration runs and the current with clk running rest on no row.
 - Noise figures come from the .sp analysis without flicker noise, and the calibration transient carries no device noise, since ngspice's devices are silent in transient.

@@ -162,7 +162,7 @@ The findings below come from the review of the modes and macro plan (M1 to M3) a
      - medium
      - With en low the IP still sank the 50 uA reference.
      - enable_sw opens the iref path with a transmission gate and parks the pin at vdd through a PMOS, so a current source feeding it sits at its supply and carries no current.
-     - cal at every corner, run G: current into iref with en low 0.000003 to 0.029 uA, from the supplies 0.091 to 0.151 uA, iref pin at vdd (row iref_low_current).
+     - cal at every corner, run G: current into iref with en low 0.000003 to 0.029 uA, from the supplies, the reference and sar_cal apart, 0.091 to 0.151 uA, iref pin at vdd (row iref_low_current).
    * - W4
      - low
      - The comparator clock gate was untimed in the flow.
@@ -201,7 +201,7 @@ Z1 to Z6 come from the review of the landed modes (milestone 4). N1 to N6 were f
    * - Z1
      - medium
      - reset_gain_tt named the gain of an IP whose calibration never ends, but reset_code held done high. With done low the gate shunt is closed and S21 at tt is about 12 dB, not 15.85 dB.
-     - reset_code runs first with done low, then with done high in both modes. reset_gain_tt (at least 11 dB, tt) now takes the done-low figure, and reset_gain_stalled and reset_gain_done state both at every corner. The datasheet gives the gain during a calibration.
+     - reset_code runs first with done low, then with done high in both modes. reset_gain_tt (at least 11 dB, tt) now takes the done-low figure, and reset_gain_stalled and reset_gain_done state both at every corner.
      - reset_code at every corner, run H: S21 at the reset code with done low 12.77 dB at tt and 11.62 dB at worst (ss_hot), with done high 15.66 dB at tt and 14.03 dB at ss_hot. The circuit faults cout_side and ls_decade are caught by reset_gain_tt and cascode_phase by reset_step_tt (run H).
    * - Z2
      - low
@@ -337,7 +337,7 @@ M4 and M5 come from the review of the macro plan. P1 to P7 were found while the 
 Review of milestone 7
 ---------------------
 
-L1 to L5 come from the review of the on-chip gate inductor plan. G1 to G6 were found while the spiral and the variant rumba_front_lg were built. Run K is ``.ci/run`` on a clean clone of revision a794d46, and run L the same on the submitted revision e2f8f1a with every figure equal, in which signoff/rumba_front_lg.toml runs sp at every corner in both modes with the spiral's pi model between the pad and the drawn macro's extraction, at the nominal spiral and five spreads, and cal at tt.
+L1 to L5 come from the review of the on-chip gate inductor plan. G1 to G5 were found while the spiral and the variant rumba_front_lg were built, and D1 in the documents after them. Run K is ``.ci/run`` on a clean clone of revision a794d46, and run L the same on the submitted revision e2f8f1a with every figure equal, in which signoff/rumba_front_lg.toml runs sp at every corner in both modes with the spiral's pi model between the pad and the drawn macro's extraction, at the nominal spiral and five spreads, and cal at tt.
 
 .. list-table::
    :header-rows: 1
@@ -398,3 +398,8 @@ L1 to L5 come from the review of the on-chip gate inductor plan. G1 to G6 were f
      - The variant adds about 12 CPU-minutes to a CI that ran at 145 and 174 CPU-minutes on the same code.
      - The residue bench stops once it has read its last decision, and the model bench's two-tone runs take an 8 ps step, with every row figure unchanged. Restoring ngspice's truncation tolerance in the calibration benches was tried and refused, since it changed codes and failed core_current_mismatch (note CPU time of the residue and model benches).
      - Runs K and L, timed: 170.1 and 154.9 CPU-minutes, over the 150 that CI is held to, listed in signoff/pending.
+   * - D1
+     - medium
+     - vss inductance brings K below 1, S21 with fast high is below 11 dB, en-low current omitted sar_cal.
+     - The datasheet states the vss return and narrows both figures.
+     - Reading. No bench holds these cases.

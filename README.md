@@ -105,11 +105,11 @@ The rows below are the project's own, for the modes and the repairs, in signoff/
 | p1db_gain_tt (stretch) | at least 4 dB | 4.35 dB (-14.27 to -9.92 dBm) | | met |
 | power_after_done_tt | at most 10.5 mW | 9.83 mW | | met |
 | replica_sleep | at most 1 uA | 0.0054 uA | 0.0068 uA (ss_hot) | met |
-| enable_low_current (stated) | | 0.145 uA | 0.091 to 0.159 uA | stated |
+| enable_low_current (stated; clk running, reference and sar_cal apart) | | 0.145 uA | 0.091 to 0.159 uA | stated |
 | iref_low_current | -0.1 to 0.1 uA | 0.000003 uA | 0.000007 uA (ss_hot) | met |
 | model_s21_low | at most 0.5 dB | 0.110 dB | 0.119 dB (ss_hot) | met |
-| reset_gain_tt (done low, a stalled calibration), reset_step_tt | at least 11 dB, 15 to 21 dB | 12.34 dB, 17.50 dB | | met |
-| reset_gain_stalled, reset_gain_done (stated) | | 12.34 dB, 15.41 dB | 11.04 dB and 13.63 dB (ss_hot) | stated |
+| reset_gain_tt (done and fast low, before fast rises), reset_step_tt | at least 11 dB, 15 to 21 dB | 12.34 dB, 17.50 dB | | met |
+| reset_gain_stalled (done and fast low), reset_gain_done (stated) | | 12.34 dB, 15.41 dB | 11.04 dB and 13.63 dB (ss_hot) | stated |
 | en_drop_done | at most 3 us | 2.073 us | | met |
 | flow_gating_slack | at least 0 ns | 0.272 ns | | met |
 
@@ -296,7 +296,7 @@ signoff sim signoff/rumba_front.toml sp --corner tt
 | cal | command: whole IP, calibration, tone bursts 3 us and 8 us after enable, clock stopped at 4 us | done_us, tone_gain_db, tone_error_db, code_margin_lsb, power_mw (replica asleep), current errors, M1 and M1r drain voltages, Vds - Vdsat of M2a and M2r (the replica's in the hold phase), the lowest vb between en and done, replica_hold_ma, replica_sleep_ua, enable_low_ua and iref_low_ua with en low |
 | cal_drop | deck: whole IP, an 80 ns en drop in search A | done_us after the last en rise, final code |
 | mode | command: whole IP, low_gain changed twice after done, an en drop with low_gain high, low_gain changed 5 ns before a decision in each search of the next calibration | code_hold_lsb, recal_shift_lsb, the toggle leads |
-| reset_code | command: .sp at the reset code, no calibration, first with done low as in a calibration that never ends, then with done high in both modes; also the row of signoff/rumba_front_macro.toml | s21_stalled_db, s21_db, s21_low_db, gain_step_db |
+| reset_code | command: .sp at the reset code, no calibration, first with done and fast low, as from the rise of en until fast rises on the third clk edge, then with done high in both modes; also the row of signoff/rumba_front_macro.toml | s21_stalled_db, s21_db, s21_low_db, gain_step_db |
 | coupling | command, in signoff/rumba_front_top.toml and, with `--variant lg`, in signoff/rumba_front_lg_top.toml: reads the cell's extraction | clock_rf_coupling_ff and logic_rf_coupling_ff, the capacitance from the clocks and from every logic net to the RF nodes, and for the variant logic_spiral_coupling_ff to the spiral's two ends |
 | sp, cal with `--variant lg` | command, in signoff/rumba_front_lg.toml: the same benches with the 1 nH bond wire, the 100 fF pad and the spiral's pi model in place of the board's Lg; sp runs both modes at the nominal spiral and at L 95 and 105 %, R 120 % and oxide capacitance 80 and 120 %, without the mode settling run | the worst of the six cases for each figure of sp (s21_min_db, s11_max_db, nf_db, k_min, delta_max, s11_max_db_low, k_min_low, delta_max_low, gain_step_min_db, gain_step_max_db), and each case with its name; cal as above |
 | spiral | command, in signoff/gate_inductor.toml: reads Magic's capacitance from the spiral's extraction and runs the pi model at 2.44 GHz | q, l_nh, r_ohm, l_sheet_nh, srf_ghz, cap_model_ff, cap_extracted_ff, cap_ratio, wind_model_ff, wind_extracted_ff |
