@@ -199,6 +199,8 @@ Run L, `.ci/run` on a clean clone of the submitted revision e2f8f1a (the commits
 
 The variant adds about 12 minutes of benches. The residue bench now stops once it has read its last decision, and the model bench's two-tone runs take an 8 ps step, which together save 11 to 13 minutes against run J with every row figure unchanged. The machine's speed varies from run to run: cal_mc took about 59 s a sample in run L and 68 s in run K, against 43 s for the same sample alone earlier the same day, and 47.1 CPU-minutes for the bench with four runs at a time after run K, so the sharing of the machine is not the cause. Nearly all of the time is the calibration transients, whose decisions move when their accuracy is loosened, so they keep it (note *CPU time of the residue and model benches*). On a 2-core machine run L would take about 80 minutes.
 
+Run M, `.ci/run` on a clean clone of revision bf881ce, which changes documents, comments and row descriptions only, took 73.1 minutes and 324.3 CPU-minutes on 8 cores of the machine of that session, exit 0, with the same verdicts and every figure equal to run K's. Every bench took about twice its run L time there (cal_mc 86.8, cal 42.3, residue 26.9, model 23.9, sp 21.0, mode 20.1, iip3 19.1, rumba_front_lg sp 16.3, cmp 13.7 and rumba_front_lg cal 12.1 minutes). No deck statement or bench code changed, so the difference is the machine's speed.
+
 Open items are listed with their reasons in signoff/pending, which CI prints. On this revision it names S21 of the variant at ss_hot and the CI time. The points that no run covers are listed at the end of the datasheet.
 
 ## Model
