@@ -201,7 +201,7 @@ The variant adds about 12 minutes of benches. The residue bench now stops once i
 
 Run M, `.ci/run` on a clean clone of revision bf881ce, which changes documents, comments and row descriptions only, took 73.1 minutes and 324.3 CPU-minutes on 8 cores of the machine of that session, exit 0, with the same verdicts and every figure equal to run K's. Every bench took about twice its run L time there (cal_mc 86.8, cal 42.3, residue 26.9, model 23.9, sp 21.0, mode 20.1, iip3 19.1, rumba_front_lg sp 16.3, cmp 13.7 and rumba_front_lg cal 12.1 minutes). No deck statement or bench code changed, so the difference is the machine's speed.
 
-Open items are listed with their reasons in signoff/pending, which CI prints. On this revision it names S21 of the variant at ss_hot and the CI time. The points that no run covers are listed at the end of the datasheet.
+Open items are listed with their reasons in signoff/pending, which CI prints. On this revision it names S21 of the variant at ss_hot, the CI time, and a statement of the plan on the gain during a calibration that the project cannot change. The points that no run covers are listed at the end of the datasheet.
 
 ## Model
 
