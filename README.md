@@ -64,7 +64,7 @@ The variant rumba_front_lg has the same ports. Its rf_in is the spiral's outer e
 
 The datasheet (doc/datasheet.rst) gives every figure over the four corners, with its curves, the start-up sequence, the layout and the areas. The tables below hold the specification's rows and the project's own.
 
-Every figure below comes from run K, `.ci/run` on a clean clone of revision a794d46 with ../shared beside it and an empty HOME. Run L, the same on the submitted revision e2f8f1a, gave every figure equal, and so did run I, the CI run of milestone 6, for every row that it had. In it every bench of signoff/rumba_front.toml simulates the drawn analog cell rumba_front from its extracted layout, capacitance only, with its six leaves and every passive of the analog top. Ls and Ld (lumped, with their stated Q), the gate resistance of the drawn fingers and the drawn route strips in series with Ls and in the d3 feed are joined to it at the level above (spice/rumba_front_lumped.spice), and in the decks of cal_mc and cal_drop the kit buffers that stand for sar_cal's output drivers are extracted from the kit's layout (signoff/rumba_front.toml lists that cell), while the command benches take the buffers from the kit's schematic library. signoff's own table marks every row that it judges "met", or "measured" where the row only states a figure, and none "on the schematic". The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
+Every figure below comes from run K, `.ci/run` on a clean clone of revision a794d46 with ../shared beside it and an empty HOME. Run L, the same on revision e2f8f1a, and run M, the same on revision bf881ce, which changes documents only, gave every figure equal, and so did run I, the CI run of milestone 6, for every row that it had. In it every bench of signoff/rumba_front.toml simulates the drawn analog cell rumba_front from its extracted layout, capacitance only, with its six leaves and every passive of the analog top. Ls and Ld (lumped, with their stated Q), the gate resistance of the drawn fingers and the drawn route strips in series with Ls and in the d3 feed are joined to it at the level above (spice/rumba_front_lumped.spice), and in the decks of cal_mc and cal_drop the kit buffers that stand for sar_cal's output drivers are extracted from the kit's layout (signoff/rumba_front.toml lists that cell), while the command benches take the buffers from the kit's schematic library. signoff's own table marks every row that it judges "met", or "measured" where the row only states a figure, and none "on the schematic". The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
